@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+CONFIG := signoff/secmask.toml
+PYTHON ?= python3
+IVERILOG ?= iverilog
+BUILD := build
+
+.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/secmask_cosim.vvp
+
+$(BUILD)/rtl/secmask_cosim.vvp: rtl/secmask_controller.sv benches/secmask_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD)/rtl/secmask_controller_tb.vvp: rtl/secmask_controller.sv tb/secmask_controller_tb.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -o $@ $^
+
+check: test-scripts test-rtl
+
+test-scripts:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+test-rtl: $(BUILD)/rtl/secmask_controller_tb.vvp
+	vvp -n $<
+
+key: rtl
+	signoff sim $(CONFIG) key --corner tt --samples 1
+	@grep -h -E '^(trim_code|cal_error|cal_clocks|key|stable|correct_fraction|analog_power_uw) ' \
+	    $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/run.log
+
+test: check signoff
+
+signoff: rtl
+	@mkdir -p $(BUILD); set -o pipefail; status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log || status=1; \
+	done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+railed-bit: rtl
+	signoff sim $(CONFIG) railed_bit --corner tt
+
+clean:
+	rm -rf $(BUILD)
