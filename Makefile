@@ -8,9 +8,9 @@ BUILD := build
 
 all: rtl
 
-rtl: $(BUILD)/rtl/secmask_cosim.vvp
+rtl: $(BUILD)/rtl/secmask_controller.vvp
 
-$(BUILD)/rtl/secmask_cosim.vvp: rtl/secmask_controller.sv benches/secmask_cosim.sv
+$(BUILD)/rtl/secmask_controller.vvp: rtl/secmask_controller.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
@@ -24,7 +24,8 @@ test-scripts:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 test-rtl: $(BUILD)/rtl/secmask_controller_tb.vvp
-	vvp -n $<
+	vvp -n $< | tee $(BUILD)/rtl/secmask_controller_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/secmask_controller_tb.log
 
 key: rtl
 	signoff sim $(CONFIG) key --corner tt --samples 1
