@@ -8,15 +8,15 @@ BUILD := build
 
 all: rtl
 
-rtl: $(BUILD)/rtl/secmask_controller.vvp
+rtl: $(BUILD)/rtl/secmask_cosim.vvp
 
-$(BUILD)/rtl/secmask_controller.vvp: rtl/secmask_controller.sv
+$(BUILD)/rtl/secmask_cosim.vvp: benches/secmask_cosim.sv rtl/secmask_controller.sv
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s secmask_cosim -o $@ $^
 
-$(BUILD)/rtl/secmask_controller_tb.vvp: rtl/secmask_controller.sv tb/secmask_controller_tb.sv
+$(BUILD)/rtl/secmask_controller_tb.vvp: tb/secmask_controller_tb.sv rtl/secmask_controller.sv
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s secmask_controller_tb -o $@ $^
 
 check: test-scripts test-rtl
 

@@ -3,138 +3,279 @@
 module secmask_controller_tb;
 
   localparam real STEP_MV = 1.15;
+  localparam int  MASK_CODES = 6;
+  localparam int  SEARCH_START = 16;
+  localparam int  READ_START = 46;
+  localparam int  DONE_CLOCK = 206;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        decision = 1'b0;
-  logic [3:0]  row, col;
-  logic        read, equalize, centre, comp_en;
-  logic [5:0]  trim, trim_code;
-  logic [15:0] key, stable;
-  logic        cal_done, done, cal_error;
+  logic [3:0]  row;
+  logic [3:0]  col;
+  logic        read;
+  logic        equalize;
+  logic [5:0]  trim;
+  logic        centre;
+  logic        comp_en;
+  logic [15:0] key;
+  logic [15:0] stable;
+  logic        cal_done;
+  logic        done;
+  logic        cal_error;
+  logic [5:0]  trim_code;
 
   secmask_controller dut (.*);
 
   always #50 clk = ~clk;
 
-  // comparator stand-in
-  real offset_mv;
-  real input_mv [16];
+  // bench state
+  int  failures = 0;
+  int  clock = 0;
+  logic checking = 1'b0;
+  real offset_mv = 0.0;
+  real pair_mv [16];
+  logic [4:0] flips = '0;
+  int  expected_code;
+  string case_name = "";
 
-  function automatic real threshold_mv(input logic [5:0] code, input logic centre_in);
-    return offset_mv + STEP_MV * ($itor(code) - 31.5) + (centre_in ? STEP_MV / 2.0 : 0.0);
+  task automatic check(input logic ok, input string what);
+    if (ok !== 1'b1) begin
+      failures++;
+      $display("FAIL %s: %s (clock %0d, t = %0t)", case_name, what, clock, $time);
+    end
+  endtask
+
+  // behavioural comparator
+  function automatic real threshold_mv(input int code, input logic centre_in);
+    return offset_mv + STEP_MV * (code - 31.5 + (centre_in ? 0.5 : 0.0));
   endfunction
 
-  real difference_mv;
-  always @* begin
-    difference_mv = 0.0;
-    if (read) difference_mv = input_mv[4 * $clog2(row) + $clog2(col)];
+  function automatic int clamp_code(input int code);
+    return (code < 0) ? 0 : ((code > 63) ? 63 : code);
+  endfunction
+
+  function automatic int onehot_index(input logic [3:0] value);
+    for (int i = 0; i < 4; i++)
+      if (value == (4'b0001 << i)) return i;
+    return -1;
+  endfunction
+
+  function automatic real input_mv();
+    if (read && !equalize && onehot_index(row) >= 0 && onehot_index(col) >= 0)
+      return pair_mv[4 * onehot_index(row) + onehot_index(col)];
+    return 0.0;
+  endfunction
+
+  // The decision settles 5 ns after the falling edge and is held until the next evaluation.
+  always @(negedge clk) begin
+    if (comp_en === 1'b1) begin
+      logic outcome;
+      outcome = input_mv() > threshold_mv(trim, centre);
+      if (clock >= SEARCH_START && clock < READ_START && flips[(clock - SEARCH_START) % 5])
+        outcome = ~outcome;
+      decision <= #5 outcome;
+    end
   end
 
-  always @(negedge clk)
-    if (comp_en) decision <= (difference_mv > threshold_mv(trim, centre));
+  // clock count
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) clock <= 0;
+    else clock <= clock + 1;
+  end
 
-  integer failures = 0;
-  integer cycle;
+  // reference search on the same comparator
+  function automatic int reference_search();
+    int code = 0;
+    for (int t = 0; t < 6; t++) begin
+      int trial = code | (32 >> t);
+      int votes = 0;
+      for (int j = 0; j < 5; j++) begin
+        logic outcome = 0.0 > threshold_mv(trial, 1'b0);
+        if (flips[j]) outcome = ~outcome;
+        votes += outcome;
+      end
+      code = (votes >= 3) ? trial : code;
+    end
+    return code;
+  endfunction
 
-  task automatic fail(input string what);
-    failures++;
-    $display("FAIL %0s (offset %0.2f mV, code %0d)", what, offset_mv, trim_code);
+  // unknown outputs
+  // Icarus 13 can report a known concatenation wider than 32 bits as unknown,
+  // so the outputs are gathered into one vector before the test.
+  logic [61:0] every_output;
+
+  assign every_output = {row, col, read, equalize, trim, centre, comp_en, key, stable,
+                         cal_done, done, cal_error, trim_code};
+
+  always @(clk or rst_n) begin
+    #1;
+    if (checking) check(!$isunknown(every_output), "unknown output");
+  end
+
+  // sequence monitor, sampled in the middle of each low phase
+  int  trial_code;
+
+  always @(negedge clk) begin
+    #25;
+    if (checking && rst_n) begin
+      check($onehot(row) && $onehot(col), "row or col not one-hot");
+      check(!(read && equalize), "read and equalize both asserted");
+
+      if (clock < SEARCH_START) begin
+        check(equalize && !read && row == 4'b0001 && col == 4'b0001, "settle mode or address");
+        check(trim == 6'd32 && !centre && !comp_en, "settle trim, centre or comp_en");
+        check(!cal_done && !done, "flag early in settle");
+      end else if (clock < READ_START) begin
+        int t;
+        t = (clock - SEARCH_START) / 5;
+        check(equalize && !read && row == 4'b0001 && col == 4'b0001, "search mode or address");
+        check(comp_en && !centre, "search comp_en or centre");
+        check(trim[5 - t] && ((trim & ((6'd1 << (5 - t)) - 6'd1)) == 6'd0), "search trial code");
+        if ((clock - SEARCH_START) % 5 == 0) trial_code = trim;
+        else check(trim == trial_code, "trial code changed within a trial");
+        check(!cal_done && !done, "flag early in search");
+      end else if (clock < DONE_CLOCK) begin
+        int b, k, code_at;
+        b = (clock - READ_START) / 10;
+        k = (clock - READ_START) % 10;
+        check(row == (4'b0001 << (b / 4)) && col == (4'b0001 << (b % 4)), "read address");
+        check((k == 0) ? (equalize && !read) : (read && !equalize), "read mode");
+        check(comp_en == (k == 3 || k == 6 || k == 9), "read comp_en");
+        check(centre, "centre during reads");
+        check(cal_done && !done, "flags during reads");
+        if (k >= 3 && k <= 5) code_at = clamp_code(expected_code + MASK_CODES);
+        else if (k >= 6 && k <= 8) code_at = clamp_code(expected_code - MASK_CODES);
+        else code_at = expected_code;
+        check(trim == code_at, $sformatf("read trim %0d, expected %0d", trim, code_at));
+      end else begin
+        check(!read && !equalize && !comp_en, "done mode");
+        check(cal_done && done, "done flags");
+      end
+    end
+  end
+
+  // expected reads
+  task automatic check_results();
+    check(trim_code == expected_code, $sformatf("trim_code %0d, expected %0d", trim_code, expected_code));
+    check(cal_error == (expected_code < 6 || expected_code > 57), "cal_error");
+    for (int b = 0; b < 16; b++) begin
+      logic high, low, middle;
+      high   = pair_mv[b] > threshold_mv(clamp_code(expected_code + MASK_CODES), 1'b1);
+      low    = pair_mv[b] > threshold_mv(clamp_code(expected_code - MASK_CODES), 1'b1);
+      middle = pair_mv[b] > threshold_mv(expected_code, 1'b1);
+      check(key[b] == middle, $sformatf("key bit %0d", b));
+      check(stable[b] == (high == middle && low == middle), $sformatf("stable bit %0d", b));
+    end
   endtask
 
   task automatic release_reset();
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
+    @(posedge clk);
     #10 rst_n = 1'b1;
-    cycle = 0;
   endtask
 
-  task automatic check_known(input string where);
-    if ($isunknown({row, col, read, equalize, trim, centre, comp_en, key, stable, cal_done, done, cal_error, trim_code}))
-      fail({"unknown output ", where});
+  task automatic apply_reset();
+    #20 rst_n = 1'b0;
+    #1;
+    check(row == 4'b0001 && col == 4'b0001 && equalize && !read && trim == 6'd32 && !centre && !comp_en,
+          "outputs not at settle during reset");
+    check(key == '0 && stable == '0 && !cal_done && !done && !cal_error, "results not cleared by reset");
+    #230;
   endtask
 
-  // expected search result: the largest code whose threshold lies below zero
-  function automatic integer expected_code(input real offset);
-    integer code;
-    expected_code = 0;
-    for (code = 0; code < 64; code++)
-      if (offset + STEP_MV * ($itor(code) - 31.5) < 0.0) expected_code = code;
-  endfunction
-
-  task automatic run_die(input real offset, input integer pattern_seed);
-    integer bit_index, cal_clock, expected, plus, minus;
-    logic expected_key, expected_stable;
-    real threshold_c, threshold_plus, threshold_minus;
-    offset_mv = offset;
-    for (bit_index = 0; bit_index < 16; bit_index++)
-      input_mv[bit_index] = (((bit_index * 7 + pattern_seed) % 16) - 7.5) * 2.3;
-    release_reset();
-    check_known("after reset");
-    cal_clock = -1;
-    for (cycle = 0; cycle < 260 && !done; cycle++) begin
+  task automatic wait_clock(input int target);
+    while (clock < target) begin
       @(posedge clk);
       #1;
-      if (cal_done && cal_clock < 0) cal_clock = cycle + 1;
     end
-    if (!done) fail("done never rose");
-    if (cal_clock != 46) fail($sformatf("cal_done at clock %0d, not 46", cal_clock));
-    expected = expected_code(offset);
-    if (trim_code != expected) fail($sformatf("search gave %0d, expected %0d", trim_code, expected));
-    if (cal_error != (expected < 6 || expected > 57)) fail("cal_error");
-    plus = (expected + 6 > 63) ? 63 : expected + 6;
-    minus = (expected - 6 < 0) ? 0 : expected - 6;
-    threshold_c = offset + STEP_MV * ($itor(expected) - 31.5) + STEP_MV / 2.0;
-    threshold_plus = offset + STEP_MV * ($itor(plus) - 31.5) + STEP_MV / 2.0;
-    threshold_minus = offset + STEP_MV * ($itor(minus) - 31.5) + STEP_MV / 2.0;
-    for (bit_index = 0; bit_index < 16; bit_index++) begin
-      expected_key = input_mv[bit_index] > threshold_c;
-      expected_stable = (expected_key == (input_mv[bit_index] > threshold_plus))
-                     && (expected_key == (input_mv[bit_index] > threshold_minus));
-      if (key[bit_index] != expected_key) fail($sformatf("key bit %0d", bit_index));
-      if (stable[bit_index] != expected_stable) fail($sformatf("stable bit %0d", bit_index));
-    end
-    if (read || equalize || comp_en) fail("switches or comparator active after done");
-    check_known("at done");
   endtask
 
+  // one whole run from reset release to done
+  task automatic run_case(input string name, input real offset, input logic [4:0] flip_mask);
+    case_name = name;
+    offset_mv = offset;
+    flips = flip_mask;
+    expected_code = reference_search();
+    apply_reset();
+    release_reset();
+    wait_clock(READ_START - 1);
+    #75 check(!cal_done, "cal_done before clock 46");
+    wait_clock(READ_START);
+    #75 check(cal_done, "cal_done missing at clock 46");
+    wait_clock(DONE_CLOCK + 4);
+    #50 check_results();
+    if ($countones(flip_mask) < 3 && trim_code > 0 && trim_code < 63)
+      check(threshold_mv(trim_code, 1'b1) >= -STEP_MV / 2 && threshold_mv(trim_code, 1'b1) < STEP_MV / 2,
+            "read threshold more than half a step from zero");
+  endtask
+
+  int edge_codes [4] = '{5, 6, 57, 58};
+
   initial begin
-    // offsets on both sides, and near both ends of the trim range
-    run_die(0.3, 0);
-    run_die(-4.7, 3);
-    run_die(12.9, 5);
-    run_die(-21.0, 9);
+    // reset at start
+    #5 rst_n = 1'b0;
+    #1 checking = 1'b1;
 
-    // cal_error at codes 5, 6, 57 and 58
-    run_die(-STEP_MV * 0.5 - STEP_MV * (5 - 31.5) - 0.2, 1);
-    if (trim_code != 5 || !cal_error) fail("code 5 must raise cal_error");
-    run_die(-STEP_MV * 0.5 - STEP_MV * (6 - 31.5) - 0.2, 1);
-    if (trim_code != 6 || cal_error) fail("code 6 must not raise cal_error");
-    run_die(-STEP_MV * 0.5 - STEP_MV * (57 - 31.5) - 0.2, 1);
-    if (trim_code != 57 || cal_error) fail("code 57 must not raise cal_error");
-    run_die(-STEP_MV * 0.5 - STEP_MV * (58 - 31.5) - 0.2, 1);
-    if (trim_code != 58 || !cal_error) fail("code 58 must raise cal_error");
+    // stable and unstable pairs
+    pair_mv = '{25.0, -25.0, 11.0, -11.0, 4.0, -4.0, 0.3, -0.3,
+                8.0, -8.0, 6.0, -6.0, 50.0, -50.0, 1.2, -1.2};
 
-    // clamping at the ends of the range
-    run_die(40.0, 2);
-    if (trim_code != 0) fail("large positive offset must end at code 0");
-    run_die(-40.0, 2);
-    if (trim_code != 63) fail("large negative offset must end at code 63");
+    // search over offsets
+    run_case("offset 0 mV", 0.0, 5'b00000);
+    run_case("offset +3.4 mV", 3.4, 5'b00000);
+    run_case("offset -3.4 mV", -3.4, 5'b00000);
+    run_case("offset +17.3 mV", 17.3, 5'b00000);
+    run_case("offset -24.9 mV", -24.9, 5'b00000);
+    run_case("offset +40 mV beyond range", 40.0, 5'b00000);
+    run_case("offset -40 mV beyond range", -40.0, 5'b00000);
 
-    // reset in the search and in the reads
-    offset_mv = 2.0;
+    // majority vote
+    run_case("two of five votes flipped", 9.1, 5'b01010);
+    run_case("three of five votes flipped", 9.1, 5'b10011);
+
+    // clamping and cal_error
+    foreach (edge_codes[i]) begin
+      run_case($sformatf("calibrated code %0d", edge_codes[i]), STEP_MV * (31 - edge_codes[i]), 5'b00000);
+      check(expected_code == edge_codes[i], $sformatf("offset misses code %0d", edge_codes[i]));
+    end
+
+    // reset in the search
+    case_name = "reset in search";
+    offset_mv = -7.0;
+    flips = '0;
+    expected_code = reference_search();
+    apply_reset();
     release_reset();
-    repeat (30) @(posedge clk);
-    #10 rst_n = 1'b0;
-    #5 check_known("in reset during search");
-    if (cal_done || done || !equalize || trim != 6'd32 || comp_en) fail("reset during search");
-    run_die(2.0, 4);
+    wait_clock(30);
+    apply_reset();
     release_reset();
-    repeat (120) @(posedge clk);
-    #10 rst_n = 1'b0;
-    #5 if (cal_done || done || read || !equalize || trim != 6'd32) fail("reset during reads");
-    run_die(-2.0, 6);
+    wait_clock(READ_START);
+    #75 check(cal_done, "cal_done missing at clock 46 after reset in search");
+    wait_clock(DONE_CLOCK + 4);
+    #50 check_results();
 
+    // reset in the reads
+    case_name = "reset in reads";
+    offset_mv = 13.0;
+    expected_code = reference_search();
+    apply_reset();
+    release_reset();
+    wait_clock(123);
+    apply_reset();
+    release_reset();
+    wait_clock(READ_START - 1);
+    #75 check(!cal_done, "cal_done held over reset in reads");
+    wait_clock(DONE_CLOCK + 4);
+    #50 check_results();
+
+    // reset after done
+    case_name = "reset after done";
+    apply_reset();
+    release_reset();
+    wait_clock(3);
+    #75 check(!done && !cal_done && key == '0 && stable == '0, "results held over reset after done");
+
+    checking = 1'b0;
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "controller testbench failed");
     $finish;
