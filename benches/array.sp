@@ -1,34 +1,36 @@
-* secmask array bench: bias, regulator and array at address 0 into a stand-in read path
+* secmask array bench: the macro top at address 0 with its switch block and an idle comparator
 
-.param row0_on=1 row3_on=0 column0_on=1
+.include $ROOT/circuits/secmask_top.sp
+
+.param row0_on=1 row3_on=0
+.param thermal_voltage={8.617e-5*(temper + 273.15)}
 
 * supplies and reference
-Vbias_supply bias_supply 0 {vdd}
-Rbias_supply bias_supply vdda_bias 10
-Vregulator_supply regulator_supply 0 {vdd}
-Rregulator_supply regulator_supply vdda_regulator 10
-Varray_supply array_supply 0 {vdd}
-Rarray_supply array_supply vdda_array 10
-Vread_supply read_supply 0 {vdd}
-Rread_supply read_supply vdda_read 10
-Vlogic_supply logic_supply 0 {vddd}
-Rlogic_supply logic_supply vddd 10
+Vanalog analog_source 0 {vdd}
+Ranalog analog_source vdda 10
+Vlogic logic_source 0 {vddd}
+Rlogic logic_source vddd 10
 Vreference_supply reference_supply 0 {vdd}
 Ireference reference_supply ibias 1u
 
+* thermal voltage at the run temperature, for the VG compliance limit
+* ngspice takes temper in a resistor value but not in a source value, hence 1 uA into 1 Mohm per volt
+Ithermal 0 thermal 1u
+Rthermal thermal 0 {1meg*thermal_voltage}
+
 * address and mode sources
-* address 0 from the operating point, address 15 from 1000 ns, then address 0 again from 1300 ns
-* with equalize for one clock and read mode from 1400 ns
-Vrow0 row0_source 0 pwl(0 {row0_on*vddd} 1000n {row0_on*vddd} 1001n 0 1300n 0 1301n {vddd})
+* address 0 in read mode from the operating point, address 15 from 600 ns and address 0 again
+* from 1300 ns, each with one clock of equalize before read mode
+Vrow0 row0_source 0 pwl(0 {row0_on*vddd} 600n {row0_on*vddd} 601n 0 1300n 0 1301n {vddd})
 Vrow1 row1_source 0 0
 Vrow2 row2_source 0 0
-Vrow3 row3_source 0 pwl(0 {row3_on*vddd} 1000n {row3_on*vddd} 1001n {vddd} 1300n {vddd} 1301n 0)
-Vcolumn0 column0_source 0 pwl(0 {column0_on*vddd} 1000n {column0_on*vddd} 1001n 0 1300n 0 1301n {vddd})
+Vrow3 row3_source 0 pwl(0 {row3_on*vddd} 600n {row3_on*vddd} 601n {vddd} 1300n {vddd} 1301n 0)
+Vcolumn0 column0_source 0 pwl(0 {vddd} 600n {vddd} 601n 0 1300n 0 1301n {vddd})
 Vcolumn1 column1_source 0 0
 Vcolumn2 column2_source 0 0
-Vcolumn3 column3_source 0 pwl(0 0 1000n 0 1001n {vddd} 1300n {vddd} 1301n 0)
-Vread read_source 0 pwl(0 {vddd} 1300n {vddd} 1301n 0 1400n 0 1401n {vddd})
-Vequalize equalize_source 0 pwl(0 0 1300n 0 1301n {vddd} 1400n {vddd} 1401n 0)
+Vcolumn3 column3_source 0 pwl(0 0 600n 0 601n {vddd} 1300n {vddd} 1301n 0)
+Vread read_source 0 pwl(0 {vddd} 600n {vddd} 601n 0 700n 0 701n {vddd} 1300n {vddd} 1301n 0 1400n 0 1401n {vddd})
+Vequalize equalize_source 0 pwl(0 0 600n 0 601n {vddd} 700n {vddd} 701n 0 1300n 0 1301n {vddd} 1400n {vddd} 1401n 0)
 Rrow0 row0_source row0_in 1k
 Rrow1 row1_source row1_in 1k
 Rrow2 row2_source row2_in 1k
@@ -40,145 +42,162 @@ Rcolumn3 column3_source column3_in 1k
 Rread read_source read_in 1k
 Requalize equalize_source equalize_in 1k
 
+* comparator idle at code 32: clock high holds it in reset and enable is low
+Vhigh high_source 0 {vddd}
+Vlow low_source 0 0
+Rhigh high_source high_in 1k
+Rlow low_source low_in 1k
+
 * drivers
-Xdrive_row0 ROW0 row0_in vddd 0 sg13g2_buf_1
-Xdrive_row1 ROW1 row1_in vddd 0 sg13g2_buf_1
-Xdrive_row2 ROW2 row2_in vddd 0 sg13g2_buf_1
-Xdrive_row3 ROW3 row3_in vddd 0 sg13g2_buf_1
-Xdrive_column0 COL0 column0_in vddd 0 sg13g2_buf_1
-Xdrive_column1 COL1 column1_in vddd 0 sg13g2_buf_1
-Xdrive_column2 COL2 column2_in vddd 0 sg13g2_buf_1
-Xdrive_column3 COL3 column3_in vddd 0 sg13g2_buf_1
-Xdrive_read READ read_in vddd 0 sg13g2_buf_1
-Xdrive_equalize EQ equalize_in vddd 0 sg13g2_buf_1
+Xdrive_row0 row0 row0_in vddd 0 sg13g2_buf_1
+Xdrive_row1 row1 row1_in vddd 0 sg13g2_buf_1
+Xdrive_row2 row2 row2_in vddd 0 sg13g2_buf_1
+Xdrive_row3 row3 row3_in vddd 0 sg13g2_buf_1
+Xdrive_column0 col0 column0_in vddd 0 sg13g2_buf_1
+Xdrive_column1 col1 column1_in vddd 0 sg13g2_buf_1
+Xdrive_column2 col2 column2_in vddd 0 sg13g2_buf_1
+Xdrive_column3 col3 column3_in vddd 0 sg13g2_buf_1
+Xdrive_read read read_in vddd 0 sg13g2_buf_1
+Xdrive_equalize eq equalize_in vddd 0 sg13g2_buf_1
+Xdrive_clock clk high_in vddd 0 sg13g2_buf_1
+Xdrive_enable en low_in vddd 0 sg13g2_buf_1
+Xdrive_trim0 trim0 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim1 trim1 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim2 trim2 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim3 trim3 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim4 trim4 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim5 trim5 high_in vddd 0 sg13g2_buf_1
+Xdrive_centre centre low_in vddd 0 sg13g2_buf_1
 
-* device under test
-Xbias ibias VX VG VSEL VBLEED vdda_bias 0 secmask_bias
-Xregulator VG VBLEED VX vdda_regulator 0 secmask_regulator
-Xarray VX VSEL ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 OUTL OUTR vdda_array 0 secmask_array
-Cwire_vx VX 0 8f
-Cwire_vsel VSEL 0 6f
-Cwire_outl OUTL 0 4f
-Cwire_outr OUTR 0 4f
+* macro
+Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
++ trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
-* STAND-IN LOAD: the read path until the switch block and comparator are joined through secmask_top
-Xread_path OUTL OUTR READ EQ vdda_read 0 standin_read_path
-
-.subckt standin_read_path OUTL OUTR READ EQ VDDA VSS
-Xread_invert_p read_bar READ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xread_invert_n read_bar READ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xequal_invert_p equal_bar EQ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xequal_invert_n equal_bar EQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xread_left_n OUTL READ INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_left_p OUTL read_bar INP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_right_n OUTR READ INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_right_p OUTR read_bar INN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_out_n OUTL EQ OUTR VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_out_p OUTL equal_bar OUTR VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_in_n INP EQ INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_in_p INP equal_bar INN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the pmos gate sees its reservoir near VDDA during evaluation, so it loads the input with full oxide
-Xinput_left_n VSS INP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_left_p VDDA INP VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_right_n VSS INN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_right_p VDDA INN VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwire_inp INP VSS 2f
-Cwire_inn INN VSS 2f
-.ends standin_read_path
-
-* test currents into the outputs, zero unless altered
-Iinject_left 0 OUTL 0
-Iinject_right 0 OUTR 0
-Ikick_left 0 OUTL pulse(0 2n 10n 1n 1n 30n 4u)
-Ikick_right OUTR 0 pulse(0 2n 10n 1n 1n 30n 4u)
+* test currents into the array outputs, zero unless altered
+* a top-level element on a net named xtop.outl joins the flattened net inside the macro
+Iinject_left 0 xtop.outl 0
+Iinject_right 0 xtop.outr 0
+Ikick_left 0 xtop.outl pulse(0 2n 10n 1n 1n 30n 4u)
+Ikick_right xtop.outr 0 pulse(0 2n 10n 1n 1n 30n 4u)
 
 .control
-save all
+save v(xtop.outl) v(xtop.outr) v(xtop.vx) v(xtop.vg) v(xtop.vsel) v(thermal) v(vdda) v(analog_source) v(reference_supply)
+save v(xtop.xarray.left0_1) v(xtop.xarray.left0_3) v(xtop.xarray.left0_4) i(Vanalog) i(Vreference_supply)
 
 * address 0, read mode
 op
-let difference_mv = 1000*(v(OUTL) - v(OUTR))
-let outcm_mv = 500*(v(OUTL) + v(OUTR))
-let vx_mv = 1000*v(VX)
-let vg_mv = 1000*v(VG)
-let vsel_mv = 1000*v(VSEL)
-let vsd_row0_mv = 1000*(v(VX) - v(xarray.left0_1))
-let bias_power_uw = 1e6*v(bias_supply)*(-i(Vbias_supply) + 1e-6)
-let array_power_uw = 1e6*v(regulator_supply)*(-i(Vregulator_supply) - i(Varray_supply))
-let power_uw = bias_power_uw + array_power_uw
-let regulator_current = -i(Vregulator_supply)
+let difference_mv = 1000*(v(xtop.outl) - v(xtop.outr))
+let outcm_mv = 500*(v(xtop.outl) + v(xtop.outr))
+let vx_mv = 1000*v(xtop.vx)
+let vg_mv = 1000*v(xtop.vg)
+let vsel_mv = 1000*v(xtop.vsel)
+let vsd_row0_mv = 1000*(v(xtop.vx) - v(xtop.xarray.left0_1))
+let headroom_row0_mv = vsd_row0_mv - 100
+let vg_limit_mv = 1000*(v(vdda) - 4*v(thermal) - 0.03)
+let vg_margin_mv = vg_limit_mv - vg_mv
+let cell_current_na = 0.5e9*(@n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids] + @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids])
+let replica_sum = @n.xtop.xbias.xreplica0.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica1.nsg13_lv_pmos[ids]
+let replica_sum = replica_sum + @n.xtop.xbias.xreplica2.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica3.nsg13_lv_pmos[ids]
+let replica_sum = replica_sum + @n.xtop.xbias.xreplica4.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica5.nsg13_lv_pmos[ids]
+let replica_sum = replica_sum + @n.xtop.xbias.xreplica6.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica7.nsg13_lv_pmos[ids]
+let replica_cell_na = 1e9*replica_sum/8
+let replica_ratio = cell_current_na/replica_cell_na
+let follower_na = 1e9*@n.xtop.xregulator.xfollower.nsg13_lv_nmos[ids]
+let regulator_power_uw = 1e-3*v(vdda)*follower_na
+let power_uw = -1e6*(v(analog_source)*i(Vanalog) + v(reference_supply)*i(Vreference_supply))
 set difference_dc = "$&difference_mv"
 set outcm_dc = "$&outcm_mv"
-set regulator_selected = "$&regulator_current"
 echo "difference_mv = $&difference_mv"
 echo "outcm_mv = $&outcm_mv"
 echo "vx_mv = $&vx_mv"
 echo "vg_mv = $&vg_mv"
+echo "vg_margin_mv = $&vg_margin_mv"
 echo "vsel_mv = $&vsel_mv"
 echo "vsd_row0_mv = $&vsd_row0_mv"
-echo "bias_power_uw = $&bias_power_uw"
-echo "array_power_uw = $&array_power_uw"
+echo "headroom_row0_mv = $&headroom_row0_mv"
+echo "cell_current_na = $&cell_current_na"
+echo "replica_cell_na = $&replica_cell_na"
+echo "replica_ratio = $&replica_ratio"
+echo "follower_na = $&follower_na"
+echo "regulator_power_uw = $&regulator_power_uw"
 echo "power_uw = $&power_uw"
 
-* gain: differential over common-mode output resistance, from 0.5 nA injected at OUTL and OUTR
+* gain: differential over common-mode output resistance, from 0.5 nA injected at each output
 alter Iinject_left 0.5n
 alter Iinject_right -0.5n
 op
-let differential = (v(OUTL) - v(OUTR))*1000 - $difference_dc
+let differential = (v(xtop.outl) - v(xtop.outr))*1000 - $difference_dc
 set differential_mv = "$&differential"
 alter Iinject_right 0.5n
 op
-let common = 1000*(v(OUTL) + v(OUTR)) - 2*$outcm_dc
+let common = 1000*(v(xtop.outl) + v(xtop.outr)) - 2*$outcm_dc
 let gain = $differential_mv/common
 echo "gain = $&gain"
 alter Iinject_left 0
 alter Iinject_right 0
 
-* cell current from the regulator current with the column switch open
-alterparam column0_on=0
-reset
-op
-let cell_current_na = 1e9*($regulator_selected + i(Vregulator_supply))/2
-echo "cell_current_na = $&cell_current_na"
-
 * row 3 selected
-alterparam column0_on=1
 alterparam row0_on=0
 alterparam row3_on=1
 reset
 op
-let vsd_row3_mv = 1000*(v(xarray.left0_3) - v(xarray.left0_4))
+let vsd_row3_mv = 1000*(v(xtop.xarray.left0_3) - v(xtop.xarray.left0_4))
+let headroom_row3_mv = 1000*(v(xtop.vx) - v(xtop.xarray.left0_4)) - 100
+let cell_current_row3_na = 0.5e9*(@n.xtop.xarray.xleft0_3.nsg13_lv_pmos[ids] + @n.xtop.xarray.xright0_3.nsg13_lv_pmos[ids])
 echo "vsd_row3_mv = $&vsd_row3_mv"
+echo "headroom_row3_mv = $&headroom_row3_mv"
+echo "cell_current_row3_na = $&cell_current_row3_na"
 
-* differential kick from the operating point, then address change, equalize and read
+* kick, then address 15 and address 0 again, each after one clock of equalize
 alterparam row0_on=1
 alterparam row3_on=0
 reset
-tran 0.2n 1900n
-let difference = 1000*(v(OUTL) - v(OUTR))
-let after_kick = -1e9
-let settled = -1e9
-let decay = -1
-meas tran after_kick find difference at=42n
-meas tran settled find difference at=1890n
-if after_kick < -1e8 | settled < -1e8
-  echo "error: a transient measure failed"
+tran 1n 2260n
+let difference = 1000*(v(xtop.outl) - v(xtop.outr))
+let before_kick = -1e9
+let kick_early = -1e9
+let kick_late = -1e9
+let difference_250 = -1e9
+let difference_550 = -1e9
+let difference_850 = -1e9
+meas tran before_kick find difference at=9n
+meas tran kick_early find difference at=62n
+meas tran kick_late find difference at=142n
+meas tran difference_250 find difference at=1650n
+meas tran difference_550 find difference at=1950n
+meas tran difference_850 find difference at=2250n
+if before_kick lt -1e8 | kick_early lt -1e8 | kick_late lt -1e8
+  echo "error: a kick measure failed"
   quit 1
 end
-let target = $difference_dc + (after_kick - $difference_dc)*exp(-1)
-meas tran decay when difference=$&target fall=1 from=42n to=1000n
-if decay < 0
-  echo "error: the decay measure failed"
+if difference_250 lt -1e8 | difference_550 lt -1e8 | difference_850 lt -1e8
+  echo "error: a settling measure failed"
   quit 1
 end
-let tau_ns = 1e9*decay - 42
-let kick_mv = after_kick - $difference_dc
-let difference_tran_mv = settled
-let settle_error_mv = settled - $difference_dc
+
+* the kick decays as one pole, so two samples 80 ns apart give its time constant
+let early = kick_early - $difference_dc
+let late = kick_late - $difference_dc
+if early le 0 | late le 0 | late ge early
+  echo "error: the kick does not decay"
+  quit 1
+end
+let tau_ns = 80/ln(early/late)
+let kick_mv = early
+let start_error_mv = before_kick - $difference_dc
+let difference_250_mv = difference_250
+let difference_850_mv = difference_850
+let settle_error_250_mv = difference_250 - $difference_dc
+let settle_error_550_mv = difference_550 - $difference_dc
+let settle_error_850_mv = difference_850 - $difference_dc
 echo "kick_mv = $&kick_mv"
+echo "start_error_mv = $&start_error_mv"
 echo "tau_ns = $&tau_ns"
-echo "difference_tran_mv = $&difference_tran_mv"
-echo "settle_error_mv = $&settle_error_mv"
+echo "difference_250_mv = $&difference_250_mv"
+echo "difference_850_mv = $&difference_850_mv"
+echo "settle_error_250_mv = $&settle_error_250_mv"
+echo "settle_error_550_mv = $&settle_error_550_mv"
+echo "settle_error_850_mv = $&settle_error_850_mv"
 .endc
 
 .end

@@ -1,75 +1,72 @@
 * secmask array noise: estimate from .noise of the differential output at address 0 in read mode
 
-* supplies and reference
-Vanalog_supply analog_supply 0 {vdd}
-Ranalog_supply analog_supply vdda 10
-Vlogic_supply logic_supply 0 {vddd}
-Rlogic_supply logic_supply vddd 10
-Ireference vdda ibias 1u
+.include $ROOT/circuits/secmask_top.sp
 
-* address 0, read mode
+* KLU breaks .noise, so the run keeps the sparse solver
+.option sparse
+
+* supplies and reference
+Vanalog analog_source 0 {vdd}
+Ranalog analog_source vdda 10
+Vlogic logic_source 0 {vddd}
+Rlogic logic_source vddd 10
+Vreference_supply reference_supply 0 {vdd}
+Ireference reference_supply ibias 1u
+
+* address 0, read mode, comparator idle at code 32
 Vhigh high_source 0 {vddd}
 Vlow low_source 0 0
 Rhigh high_source high_in 1k
 Rlow low_source low_in 1k
-Xdrive_row0 ROW0 high_in vddd 0 sg13g2_buf_1
-Xdrive_row1 ROW1 low_in vddd 0 sg13g2_buf_1
-Xdrive_row2 ROW2 low_in vddd 0 sg13g2_buf_1
-Xdrive_row3 ROW3 low_in vddd 0 sg13g2_buf_1
-Xdrive_column0 COL0 high_in vddd 0 sg13g2_buf_1
-Xdrive_column1 COL1 low_in vddd 0 sg13g2_buf_1
-Xdrive_column2 COL2 low_in vddd 0 sg13g2_buf_1
-Xdrive_column3 COL3 low_in vddd 0 sg13g2_buf_1
-Xdrive_read READ high_in vddd 0 sg13g2_buf_1
-Xdrive_equalize EQ low_in vddd 0 sg13g2_buf_1
+Xdrive_row0 row0 high_in vddd 0 sg13g2_buf_1
+Xdrive_row1 row1 low_in vddd 0 sg13g2_buf_1
+Xdrive_row2 row2 low_in vddd 0 sg13g2_buf_1
+Xdrive_row3 row3 low_in vddd 0 sg13g2_buf_1
+Xdrive_column0 col0 high_in vddd 0 sg13g2_buf_1
+Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
+Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
+Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
+Xdrive_read read high_in vddd 0 sg13g2_buf_1
+Xdrive_equalize eq low_in vddd 0 sg13g2_buf_1
+Xdrive_clock clk high_in vddd 0 sg13g2_buf_1
+Xdrive_enable en low_in vddd 0 sg13g2_buf_1
+Xdrive_trim0 trim0 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim1 trim1 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim2 trim2 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim3 trim3 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim4 trim4 low_in vddd 0 sg13g2_buf_1
+Xdrive_trim5 trim5 high_in vddd 0 sg13g2_buf_1
+Xdrive_centre centre low_in vddd 0 sg13g2_buf_1
 
-* device under test
-Xbias ibias VX VG VSEL VBLEED vdda 0 secmask_bias
-Xregulator VG VBLEED VX vdda 0 secmask_regulator
-Xarray VX VSEL ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 OUTL OUTR vdda 0 secmask_array
-Cwire_vx VX 0 8f
-Cwire_vsel VSEL 0 6f
-Cwire_outl OUTL 0 4f
-Cwire_outr OUTR 0 4f
+* macro
+Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
++ trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
-* STAND-IN LOAD: the read path until the switch block and comparator are joined through secmask_top
-Xread_path OUTL OUTR READ EQ vdda 0 standin_read_path
-
-.subckt standin_read_path OUTL OUTR READ EQ VDDA VSS
-Xread_invert_p read_bar READ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xread_invert_n read_bar READ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xequal_invert_p equal_bar EQ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xequal_invert_n equal_bar EQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xread_left_n OUTL READ INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_left_p OUTL read_bar INP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_right_n OUTR READ INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xread_right_p OUTR read_bar INN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_out_n OUTL EQ OUTR VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_out_p OUTL equal_bar OUTR VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_in_n INP EQ INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xequal_in_p INP equal_bar INN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xinput_left_n VSS INP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_left_p VDDA INP VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_right_n VSS INN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xinput_right_p VDDA INN VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwire_inp INP VSS 2f
-Cwire_inn INN VSS 2f
-.ends standin_read_path
-
-* noise input, zero current
-Iinject_left 0 OUTL dc 0 ac 1
+* reference input of the noise analysis, zero current
+* a top-level element on a net named xtop.outl joins the flattened net inside the macro
+Iinject_left 0 xtop.outl dc 0 ac 1
 
 .control
 * the band starts at 100 Hz because flicker noise below it moves slower than one enrolment
 * and reads as drift, and ends well past the output pole
-noise v(OUTL,OUTR) Iinject_left dec 20 100 1g
+noise v(xtop.outl, xtop.outr) Iinject_left dec 20 100 1g
 setplot noise2
-let noise_mv_rms = 1000*onoise_total
-if noise_mv_rms <= 0
+let noise_output_mv_rms = 1000*onoise_total
+if noise_output_mv_rms le 0
   echo "error: no output noise"
   quit 1
 end
-echo "noise_mv_rms = $&noise_mv_rms"
+echo "noise_output_mv_rms = $&noise_output_mv_rms"
+
+* the same at the comparator input, behind the read switches
+noise v(xtop.inp, xtop.inn) Iinject_left dec 20 100 1g
+setplot noise4
+let noise_input_mv_rms = 1000*onoise_total
+if noise_input_mv_rms le 0
+  echo "error: no input noise"
+  quit 1
+end
+echo "noise_input_mv_rms = $&noise_input_mv_rms"
 .endc
 
 .end
