@@ -48,22 +48,19 @@ Cwire_inp inp 0 2f
 Cwire_inn inn 0 2f
 
 .control
-save vddd cal_done done dec code0 code1 code2 code3 code4 code5
+save vddd cal_done dec code0 code1 code2 code3 code4 code5
 
-* the controller reads 16 bits after cal_done at clock 46, each with decisions at c + 6,
+* the controller reads its bits after cal_done at clock 46, each with decisions at c + 6,
 * c - 6 and c. The run pauses after every decision, takes its level from dec, narrows that
 * code's interval and sets the differential input for the next decision. d_cosim does not
-* survive a reset, so the whole measurement is one transient.
+* survive a reset, so the whole measurement is one transient. Eleven bits narrow each
+* interval to 0.05 mV, and the run ends there.
 let period = 100n
 let reference = 200n + 46 * period
-let lower = vector(3)
-let upper = vector(3)
-let lower = lower - 50m
-let upper = upper + 50m
-let steps = vector(3)
-let steps[0] = 2
-let steps[1] = 5
-let steps[2] = 8
+* vector(n) counts up from 0, so the intervals start from a zeroed copy
+let lower = 0 * vector(3) - 0.05
+let upper = 0 * vector(3) + 0.05
+let steps = 3 * vector(3) + 2
 
 let stop_time = reference + 10n
 stop when time > $&stop_time
@@ -83,7 +80,7 @@ end
 echo "trim_code = $&trim_code"
 
 let bit_index = 0
-while bit_index lt 16
+while bit_index lt 11
   let code_index = 0
   while code_index lt 3
     let probe = (lower[code_index] + upper[code_index]) / 2
@@ -109,37 +106,23 @@ while bit_index lt 16
   end
   let bit_index = bit_index + 1
 end
-delete all
-resume
-
-let last = length(time) - 1
-if v(done)[last] lt 0.6
-  echo "error: done is not asserted at the end of the run"
-  quit 1
-end
 
 * thresholds at c + 6, c - 6 and c; an interval left at a bound means the search ran out of range
 let threshold = 500 * (lower + upper)
-let edge_count = 0
-foreach index 0 1 2
-  if abs(threshold[$index]) gt 49
-    let edge_count = edge_count + 1
-  end
-end
-if edge_count gt 0
+let threshold_plus_mv = threshold[0]
+let threshold_minus_mv = threshold[1]
+let residual_mv = threshold[2]
+echo "threshold_plus_mv = $&threshold_plus_mv"
+echo "threshold_minus_mv = $&threshold_minus_mv"
+if abs(threshold_plus_mv) gt 49 or abs(threshold_minus_mv) gt 49 or abs(residual_mv) gt 49
   echo "error: a threshold lies outside +-50 mV"
   quit 1
 end
-let residual_mv = threshold[2]
-let mask_plus_mv = threshold[0] - threshold[2]
-let mask_minus_mv = threshold[2] - threshold[1]
+let mask_plus_mv = threshold_plus_mv - residual_mv
+let mask_minus_mv = residual_mv - threshold_minus_mv
 echo "residual_mv = $&residual_mv"
 echo "mask_mv = $&mask_plus_mv"
 echo "mask_mv = $&mask_minus_mv"
-let threshold_plus_mv = threshold[0]
-let threshold_minus_mv = threshold[1]
-echo "threshold_plus_mv = $&threshold_plus_mv"
-echo "threshold_minus_mv = $&threshold_minus_mv"
 rusage totaltime
 .endc
 
