@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit clean
+.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator clean
 
 all: rtl
 
@@ -42,6 +42,9 @@ signoff: rtl
 
 railed-bit: rtl
 	signoff sim $(CONFIG) railed_bit --corner tt
+
+comparator:
+	signoff sim $(CONFIG) comparator --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -162,6 +162,13 @@ Xhold_reset_nb hold_reset_mid hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
 Xoutput_p DEC hold_bar VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xoutput_n DEC hold_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* input capacitors
+* about 40 fF on each input dilutes the charge that the pair draws when the reservoir
+* connects. A mismatch of that charge is an offset in read mode only, because equalize
+* mode shorts it, so the search cannot null it.
+Xkick_left INP VSS cap_cmim w=5.2u l=5.2u
+Xkick_right INN VSS cap_cmim w=5.2u l=5.2u
+
 * wire estimates
 Cwire_inp INP VSS 1f
 Cwire_inn INN VSS 1f

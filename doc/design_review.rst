@@ -16,7 +16,7 @@ The architecture was reviewed against the specification and the locked limits be
      - critical
      - A pair whose current ratio exceeds 1/r = 3 rails the weaker output of the cross-coupled load near VSS. The next bit recovers at about 20 nA into 17 to 26 fF, so a following +12 mV bit is read at about -40 mV and comes out wrong and unstable on about 11 % of dies.
      - Equalize mode ties OUTL, OUTR, INP and INN for clock 0 of every bit, and the key bit is the last of the three decisions.
-     - ``benches/railed_bit.sp`` (``make railed-bit``, tt only so far) and the key rows over samples. The other corners are open.
+     - ``benches/railed_bit.sp`` (``make railed-bit``) on the whole top, with bench currents that rail OUTL to 24 mV and then give an 11 mV opposite bit. At tt the three decisions are 1, 1, 1. The slow and fast corners are not run yet. The key rows over samples also cover it.
    * - 2
      - critical
      - Calibrating with the inputs tied to OUTL of address 0 runs the search near 0.05 V on a die whose address-0 pair is railed, where the FIA NMOS half is cut off, so the nulled offset is not the read offset.
@@ -26,7 +26,7 @@ The architecture was reviewed against the specification and the locked limits be
      - critical
      - A capacitor trim on the FIA outputs does not move the threshold, because the floating reservoir carries no common-mode current. The search would end at code 0 or 63.
      - The trim sits in the latch stage, where a common-mode current flows.
-     - ``benches/calibration.sp`` prints the decisions at codes 0 and 63 with shorted inputs and the thresholds at codes 0, 32 and 63, and the mask_threshold row.
+     - ``benches/comparator.sp`` (``make comparator``, tt only so far) prints the decisions at codes 0 and 63 with shorted inputs (1 and 0) and the thresholds at codes 0, 32 and 63 (-36.0, 1.0 and 36.1 mV at tt). ``benches/calibration.sp`` measures the thresholds at c + 6 and c - 6 at every corner, and the mask_threshold row fails if their order is swapped.
    * - 4
      - major
      - With a one-sided search error the stable window is six code steps, and at a 1.8 mV step it reaches 10.8 mV of the 11 mV rule. A capacitor-ratio trim also grows to 2.2 mV per step at the ends of the range.
@@ -51,7 +51,7 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - With VX at 0.60 V at ss, the selected cell has 38 mV across it and works in triode, because the unselected cells below it hold its drain near their threshold.
      - VX is at least the selected-cell drain plus 0.1 V at every corner, with a wide follower.
-     - ``benches/array.sp`` prints the selected-cell source-drain voltage for rows 0 and 3. It is run at slow only by hand so far.
+     - ``benches/array.sp`` prints the selected-cell source-drain voltage for rows 0 and 3. It has been run by hand at slow and fast with no mismatch (row 0 at 131 and 166 mV, row 3 at 396 and 384 mV), and is not yet a row.
    * - 9
      - minor
      - Array noise at the comparator input is about 2 mV rms, and transient runs are noiseless, so no row shows it.
@@ -71,4 +71,4 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - The sign conventions were not written down, and one flipped sign sends the search to code 0 or 63.
      - The conventions are stated once (decision 1 means INP - INN above the threshold, the threshold rises with the code).
-     - The sign check in ``benches/calibration.sp``.
+     - The shorted-input decisions in ``benches/comparator.sp`` and the order of the thresholds at c + 6 and c - 6 in ``benches/calibration.sp``.
