@@ -28,9 +28,9 @@ test-rtl: $(BUILD)/rtl/secmask_controller_tb.vvp
 	grep -q '^failures = 0$$' $(BUILD)/rtl/secmask_controller_tb.log
 
 key: rtl
-	signoff sim $(CONFIG) key --corner tt --samples 2 --seed 1 -j 2
+	signoff sim $(CONFIG) key --corner tt --samples 2 -j 2
 	@grep -h -E '^(trim_code|cal_error|cal_clocks|bit[0-9]+_(difference_mv|key|stable)|correct_fraction|analog_power_uw) ' \
-	    $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/run.log
+	    $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/run.log $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/post.log
 
 test: check signoff
 

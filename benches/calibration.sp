@@ -4,8 +4,10 @@ secmask calibration bench: search with the controller, then read thresholds by b
 .model secmask_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/secmask_cosim.vvp"] delay=100p
 
 * array output as seen by the switch block, from the array bench at tt
+* the array's own output is nearer 2 MOhm. A quarter of that still holds the input kick through
+* the 1.3 ns decision, and lets the input settle to the probe within the 255 ns before it.
 .param common_mode=0.2
-.param source_resistance=2Meg
+.param source_resistance=500k
 .param array_capacitance=15f
 
 * supplies
@@ -48,13 +50,13 @@ Cwire_inp inp 0 2f
 Cwire_inn inn 0 2f
 
 .control
-save vddd cal_done dec code0 code1 code2 code3 code4 code5
+save vddd cal_done dec inp inn code0 code1 code2 code3 code4 code5
 
 * the controller reads its bits after cal_done at clock 46, each with decisions at c + 6,
 * c - 6 and c. The run pauses after every decision, takes its level from dec, narrows that
 * code's interval and sets the differential input for the next decision. d_cosim does not
-* survive a reset, so the whole measurement is one transient. Eleven bits narrow each
-* interval to 0.05 mV, and the run ends there.
+* survive a reset, so the whole measurement is one transient.
+* Each interval is narrowed at the input actually seen 1 ns before the decision.
 let period = 100n
 let reference = 200n + 46 * period
 * vector(n) counts up from 0, so the intervals start from a zeroed copy
@@ -80,14 +82,15 @@ end
 echo "trim_code = $&trim_code"
 
 let bit_index = 0
-while bit_index lt 11
+while bit_index lt 12
   let code_index = 0
   while code_index lt 3
     let probe = (lower[code_index] + upper[code_index]) / 2
     let half = probe / 2
     alter vhalf_left dc=$&half
     alter vhalf_right dc=$&half
-    let stop_time = reference + period * (1 + 10 * bit_index + steps[code_index]) + 95n
+    let evaluate_time = reference + period * (1 + 10 * bit_index + steps[code_index]) + 49n
+    let stop_time = evaluate_time + 46n
     delete all
     stop when time > $&stop_time
     resume
@@ -97,10 +100,13 @@ while bit_index lt 11
       echo "error: decision level $&level at $&stop_time"
       quit 1
     end
+    let before = time lt evaluate_time
+    let index = mean(before) * length(before) - 1
+    let seen = v(inp)[index] - v(inn)[index]
     if level gt 0.5
-      let upper[code_index] = probe
+      let upper[code_index] = min(upper[code_index], seen)
     else
-      let lower[code_index] = probe
+      let lower[code_index] = max(lower[code_index], seen)
     end
     let code_index = code_index + 1
   end
@@ -112,6 +118,13 @@ let threshold = 500 * (lower + upper)
 let threshold_plus_mv = threshold[0]
 let threshold_minus_mv = threshold[1]
 let residual_mv = threshold[2]
+let width = 1000 * (upper - lower)
+let widest_mv = vecmax(width)
+echo "interval_mv = $&widest_mv"
+if widest_mv gt 0.5 or vecmin(width) lt 0
+  echo "error: a threshold interval did not narrow to 0.5 mV"
+  quit 1
+end
 echo "threshold_plus_mv = $&threshold_plus_mv"
 echo "threshold_minus_mv = $&threshold_minus_mv"
 if abs(threshold_plus_mv) gt 49 or abs(threshold_minus_mv) gt 49 or abs(residual_mv) gt 49
