@@ -16,12 +16,12 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone (spec/table.md of that run). Every figure is from the schematic (no layout is extracted yet), and the key, calibration and power figures come from the whole circuit with the controller acting through d_cosim.
+Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of this revision (its spec/table.md and run logs). Every figure is from the schematic (no layout is extracted yet), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench (switch block, comparator and controller).
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | CALIBRATION_RESIDUAL | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | CALIBRATION_MASK | tt, slow, fast, 6 samples each | schematic |
+| residual_offset | ±2 mV | -0.54 to +0.83 mV in 17 runs, open: the slow sample 6 run stops with a timestep error | tt, slow, fast, 6 samples each | schematic |
+| mask_threshold | 5 to 9 mV each sign | missed at slow (3.5 to 5.1 mV), met at tt (5.1 to 6.4 mV) and fast (7.2 to 8.5 mV) | tt, slow, fast, 6 samples each | schematic |
 | array_sigma | at least 20 mV | 42.4 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
