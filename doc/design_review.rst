@@ -31,7 +31,7 @@ The architecture was reviewed against the specification and the locked limits be
      - major
      - With a one-sided search error the stable window is six code steps, and at a 1.8 mV step it reaches 10.8 mV of the 11 mV rule. A capacitor-ratio trim also grows to 2.2 mV per step at the ends of the range.
      - A centring unit worth half a step is moved in after the search. The step is 1.15 mV at tt and held to 1.0 to 1.45 mV over the codes in use, and the masking step is 6 codes.
-     - residual_offset and mask_threshold over 6 samples at every corner. The trim-curve table in the datasheet is open.
+     - residual_offset and mask_threshold over 6 samples at every corner. In the sign-off run the masking step is within 5 to 9 mV at tt and fast and falls to 3.5 mV at slow, which is open in ``signoff/pending``. The trim-curve table in the datasheet is open.
    * - 5
      - major
      - No output marked the end of the search, so calibration_clocks would be timed on done at 206 clocks.
