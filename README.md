@@ -20,8 +20,8 @@ Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -0.54 to +0.83 mV in 17 runs, open: the slow sample 6 run stops with a timestep error | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | missed at slow (3.5 to 5.1 mV), met at tt (5.1 to 6.4 mV) and fast (7.2 to 8.5 mV) | tt, slow, fast, 6 samples each | schematic |
+| residual_offset | ±2 mV | -0.70 to +0.83 mV in 17 runs, open: the slow sample 6 run stops with a timestep error | tt, slow, fast, 6 samples each | schematic |
+| mask_threshold | 5 to 9 mV each sign | missed at slow (3.5 to 5.1 mV), met at tt (5.1 to 6.4 mV) and fast (7.1 to 8.5 mV) | tt, slow, fast, 6 samples each | schematic |
 | array_sigma | at least 20 mV | 42.4 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
