@@ -2,7 +2,7 @@
 
 ## Cause
 
-In the first sign-off run the calibration bench at the fast corner, sample 3, stopped with "Timestep too small" at 2.4 us, during the search, while every other run of the same deck finished. The comparator bench met the same stall when its step grew to about 90 ps over the quiet integration phase and then had to collapse at the onset of latch regeneration. The long benches (calibration and key) allow steps of 2 and 5 ns to keep their CPU time near 10 minutes a run, so they are exposed to it on some dies.
+In the first sign-off run the calibration bench at the fast corner, sample 3, stopped with "Timestep too small" at 2.4 us, during the search, while every other run of the same deck finished. After the bench source was changed to 500 kOhm, the same happened at the slow corner, sample 6, at 4.05 us, and fast sample 3 ran through. The comparator bench met the same stall when its step grew to about 90 ps over the quiet integration phase and then had to collapse at the onset of latch regeneration. The long benches (calibration and key) allow steps of 2 and 5 ns to keep their CPU time near 10 minutes a run, so they are exposed to it on some dies.
 
 ## Fix
 
