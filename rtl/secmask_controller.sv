@@ -8,6 +8,8 @@ module secmask_controller (
   output logic [3:0]  col,
   output logic        read,
   output logic        equalize,
+  output logic        reference,
+  output logic        ref_sign,
   output logic [5:0]  trim,
   output logic        centre,
   output logic        comp_en,
@@ -16,13 +18,14 @@ module secmask_controller (
   output logic        cal_done,
   output logic        done,
   output logic        cal_error,
-  output logic [5:0]  trim_code
+  output logic [5:0]  trim_code,
+  output logic [3:0]  mask_step_plus,
+  output logic [3:0]  mask_step_minus
 );
 
-  typedef enum logic [1:0] {SETTLE, SEARCH, READ, DONE} phase_t;
+  typedef enum logic [2:0] {SETTLE, SEARCH, REF_PLUS, REF_MINUS, READ, DONE} phase_t;
 
   localparam logic [5:0] MID_CODE = 6'd32;
-  localparam logic [5:0] MASK_STEP = 6'd6;
 
   // Clock n starts at the n-th rising edge of clk after rst_n rises, and the
   // reset state counts as clock 0. The settle phase is clocks 0 to 15.
@@ -31,26 +34,64 @@ module secmask_controller (
   logic [3:0] index;
   logic [2:0] votes;
   logic [5:0] result;
+  logic [3:0] step_plus;
+  logic [3:0] step_minus;
   logic       decision_plus;
   logic       decision_minus;
 
-  // search vote
+  // majority of five, this clock's decision included
   logic [2:0] tally;
+  logic       majority;
+
+  assign tally    = votes + {2'b00, decision};
+  assign majority = (tally >= 3'd3);
+
+  // the three searches count five decisions a trial alike
+  logic searching;
+  logic trial_end;
+
+  assign searching = (phase == SEARCH) || (phase == REF_PLUS) || (phase == REF_MINUS);
+  assign trial_end = searching && (step == 4'd4);
+
+  // offset search
   logic [5:0] trial_bit;
   logic [5:0] decided;
 
-  assign tally     = votes + {2'b00, decision};
   assign trial_bit = 6'b100000 >> index[2:0];
-  assign decided   = (tally >= 3'd3) ? result : (result & ~trial_bit);
+  assign decided   = majority ? result : (result & ~trial_bit);
 
-  // masking codes, clamped to the trim range
-  logic [6:0] sum_plus;
+  // reference searches, four bits from 8 down
+  logic [3:0] reference_bit;
+  logic [3:0] plus_decided;
+  logic [3:0] minus_decided;
+
+  assign reference_bit = 4'b1000 >> index[1:0];
+  assign plus_decided  = majority ? step_plus : (step_plus & ~reference_bit);
+  assign minus_decided = majority ? (step_minus & ~reference_bit) : step_minus;
+
+  // codes c + k and c - k, held inside the trim range
+  function automatic logic [5:0] code_above(input logic [5:0] code, input logic [4:0] offset);
+    logic [6:0] sum;
+    sum = {1'b0, code} + {2'b00, offset};
+    return sum[6] ? 6'd63 : sum[5:0];
+  endfunction
+
+  function automatic logic [5:0] code_below(input logic [5:0] code, input logic [4:0] offset);
+    return (code < {1'b0, offset}) ? 6'd0 : (code - {1'b0, offset});
+  endfunction
+
+  // read step, the mean of both searches rounded up
+  logic [5:0] step_sum;
+  logic [4:0] mask_step;
+
+  assign step_sum  = {2'b00, step_plus} + {2'b00, step_minus} + 6'd2;
+  assign mask_step = step_sum[5:1];
+
   logic [5:0] trim_plus;
   logic [5:0] trim_minus;
 
-  assign sum_plus   = {1'b0, result} + {1'b0, MASK_STEP};
-  assign trim_plus  = sum_plus[6] ? 6'd63 : sum_plus[5:0];
-  assign trim_minus = (result < MASK_STEP) ? 6'd0 : (result - MASK_STEP);
+  assign trim_plus  = code_above(result, mask_step);
+  assign trim_minus = code_below(result, mask_step);
 
   // next address
   logic [3:0] next_index;
@@ -64,11 +105,15 @@ module secmask_controller (
       index          <= '0;
       votes          <= '0;
       result         <= MID_CODE;
+      step_plus      <= '0;
+      step_minus     <= '0;
       trim           <= MID_CODE;
       row            <= 4'b0001;
       col            <= 4'b0001;
       read           <= 1'b0;
       equalize       <= 1'b1;
+      reference      <= 1'b0;
+      ref_sign       <= 1'b0;
       centre         <= 1'b0;
       comp_en        <= 1'b0;
       decision_plus  <= 1'b0;
@@ -78,6 +123,11 @@ module secmask_controller (
       cal_done       <= 1'b0;
       done           <= 1'b0;
     end else begin
+      if (searching) begin
+        step  <= trial_end ? 4'd0 : step + 4'd1;
+        votes <= trial_end ? 3'd0 : tally;
+      end
+
       case (phase)
         SETTLE: begin
           step <= step + 4'd1;
@@ -90,25 +140,60 @@ module secmask_controller (
 
         // trial index, five decisions at step 0 to 4
         SEARCH: begin
-          if (step == 4'd4) begin
-            step  <= '0;
-            votes <= '0;
+          if (trial_end) begin
             if (index == 4'd5) begin
-              phase    <= READ;
-              index    <= '0;
-              result   <= decided;
-              trim     <= decided;
-              comp_en  <= 1'b0;
-              centre   <= 1'b1;
-              cal_done <= 1'b1;
+              phase     <= REF_PLUS;
+              index     <= '0;
+              result    <= decided;
+              step_plus <= 4'd8;
+              trim      <= code_above(decided, 5'd8);
+              equalize  <= 1'b0;
+              reference <= 1'b1;
+              ref_sign  <= 1'b1;
+              centre    <= 1'b1;
             end else begin
               index  <= index + 4'd1;
               result <= decided | (trial_bit >> 1);
               trim   <= decided | (trial_bit >> 1);
             end
-          end else begin
-            step  <= step + 4'd1;
-            votes <= tally;
+          end
+        end
+
+        // INP raised by the reference; a 1 keeps the trial bit
+        REF_PLUS: begin
+          if (trial_end) begin
+            if (index == 4'd3) begin
+              phase      <= REF_MINUS;
+              index      <= '0;
+              step_plus  <= plus_decided;
+              step_minus <= 4'd8;
+              trim       <= code_below(result, 5'd8);
+              ref_sign   <= 1'b0;
+            end else begin
+              index     <= index + 4'd1;
+              step_plus <= plus_decided | (reference_bit >> 1);
+              trim      <= code_above(result, {1'b0, plus_decided | (reference_bit >> 1)});
+            end
+          end
+        end
+
+        // INN raised; a 1 means the code has passed the reference, so a 0 keeps the bit
+        REF_MINUS: begin
+          if (trial_end) begin
+            if (index == 4'd3) begin
+              phase      <= READ;
+              index      <= '0;
+              step_minus <= minus_decided;
+              trim       <= result;
+              reference  <= 1'b0;
+              equalize   <= 1'b1;
+              comp_en    <= 1'b0;
+              cal_done   <= 1'b1;
+            end else begin
+              index      <= index + 4'd1;
+              step_minus <= minus_decided | (reference_bit >> 1);
+              trim       <= code_below(result, {1'b0, minus_decided | (reference_bit >> 1)});
+            end
           end
         end
 
@@ -165,7 +250,18 @@ module secmask_controller (
     end
   end
 
-  assign trim_code = result;
-  assign cal_error = cal_done && ((result < 6'd6) || (result > 6'd57));
+  assign trim_code       = result;
+  assign mask_step_plus  = step_plus;
+  assign mask_step_minus = step_minus;
+
+  // offset out of the usable range, a step out of its range, or a read code held at an end
+  logic code_out;
+  logic step_out;
+  logic code_cut;
+
+  assign code_out  = (result < 6'd6) || (result > 6'd57);
+  assign step_out  = (step_plus < 4'd3) || (step_plus == 4'd15) || (step_minus < 4'd3) || (step_minus == 4'd15);
+  assign code_cut  = ({1'b0, result} + {2'b00, mask_step} > 7'd63) || (result < {1'b0, mask_step});
+  assign cal_error = cal_done && (code_out || step_out || code_cut);
 
 endmodule

@@ -2,11 +2,11 @@
 
 module secmask_controller_tb;
 
-  localparam real STEP_MV = 1.15;
-  localparam int  MASK_CODES = 6;
   localparam int  SEARCH_START = 16;
-  localparam int  READ_START = 46;
-  localparam int  DONE_CLOCK = 206;
+  localparam int  REFERENCE_START = 46;
+  localparam int  MINUS_START = 66;
+  localparam int  READ_START = 86;
+  localparam int  DONE_CLOCK = 246;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -15,6 +15,8 @@ module secmask_controller_tb;
   logic [3:0]  col;
   logic        read;
   logic        equalize;
+  logic        reference;
+  logic        ref_sign;
   logic [5:0]  trim;
   logic        centre;
   logic        comp_en;
@@ -24,6 +26,8 @@ module secmask_controller_tb;
   logic        done;
   logic        cal_error;
   logic [5:0]  trim_code;
+  logic [3:0]  mask_step_plus;
+  logic [3:0]  mask_step_minus;
 
   secmask_controller dut (.*);
 
@@ -34,9 +38,14 @@ module secmask_controller_tb;
   int  clock = 0;
   logic checking = 1'b0;
   real offset_mv = 0.0;
+  real step_mv = 1.15;
+  real reference_mv = 7.0;
   real pair_mv [16];
   logic [4:0] flips = '0;
   int  expected_code;
+  int  expected_plus;
+  int  expected_minus;
+  int  expected_step;
   string case_name = "";
 
   task automatic check(input logic ok, input string what);
@@ -48,7 +57,7 @@ module secmask_controller_tb;
 
   // behavioural comparator
   function automatic real threshold_mv(input int code, input logic centre_in);
-    return offset_mv + STEP_MV * (code - 31.5 + (centre_in ? 0.5 : 0.0));
+    return offset_mv + step_mv * (code - 31.5 + (centre_in ? 0.5 : 0.0));
   endfunction
 
   function automatic int clamp_code(input int code);
@@ -62,8 +71,10 @@ module secmask_controller_tb;
   endfunction
 
   function automatic real input_mv();
-    if (read && !equalize && onehot_index(row) >= 0 && onehot_index(col) >= 0)
+    if (read && !equalize && !reference && onehot_index(row) >= 0 && onehot_index(col) >= 0)
       return pair_mv[4 * onehot_index(row) + onehot_index(col)];
+    if (reference && !read && !equalize)
+      return ref_sign ? reference_mv : -reference_mv;
     return 0.0;
   endfunction
 
@@ -72,7 +83,7 @@ module secmask_controller_tb;
     if (comp_en === 1'b1) begin
       logic outcome;
       outcome = input_mv() > threshold_mv(trim, centre);
-      if (clock >= SEARCH_START && clock < READ_START && flips[(clock - SEARCH_START) % 5])
+      if (clock >= SEARCH_START && clock < REFERENCE_START && flips[(clock - SEARCH_START) % 5])
         outcome = ~outcome;
       decision <= #5 outcome;
     end
@@ -85,7 +96,7 @@ module secmask_controller_tb;
   end
 
   // reference search on the same comparator
-  function automatic int reference_search();
+  function automatic int offset_search();
     int code = 0;
     for (int t = 0; t < 6; t++) begin
       int trial = code | (32 >> t);
@@ -100,13 +111,37 @@ module secmask_controller_tb;
     return code;
   endfunction
 
+  // masking-step searches against the reference, with the centring unit in
+  function automatic int step_search(input int code, input logic plus);
+    int found = 0;
+    for (int t = 0; t < 4; t++) begin
+      int trial = found | (8 >> t);
+      logic outcome;
+      if (plus) begin
+        outcome = reference_mv > threshold_mv(clamp_code(code + trial), 1'b1);
+        found = outcome ? trial : found;
+      end else begin
+        outcome = -reference_mv > threshold_mv(clamp_code(code - trial), 1'b1);
+        found = outcome ? found : trial;
+      end
+    end
+    return found;
+  endfunction
+
+  task automatic expect_search();
+    expected_code  = offset_search();
+    expected_plus  = step_search(expected_code, 1'b1);
+    expected_minus = step_search(expected_code, 1'b0);
+    expected_step  = (expected_plus + expected_minus + 2) >> 1;
+  endtask
+
   // unknown outputs
   // Icarus 13 can report a known concatenation wider than 32 bits as unknown,
   // so the outputs are gathered into one vector before the test.
-  logic [61:0] every_output;
+  logic [71:0] every_output;
 
-  assign every_output = {row, col, read, equalize, trim, centre, comp_en, key, stable,
-                         cal_done, done, cal_error, trim_code};
+  assign every_output = {row, col, read, equalize, reference, ref_sign, trim, centre, comp_en, key, stable,
+                         cal_done, done, cal_error, trim_code, mask_step_plus, mask_step_minus};
 
   always @(clk or rst_n) begin
     #1;
@@ -120,13 +155,13 @@ module secmask_controller_tb;
     #25;
     if (checking && rst_n) begin
       check($onehot(row) && $onehot(col), "row or col not one-hot");
-      check(!(read && equalize), "read and equalize both asserted");
+      check(!(read && equalize) && !(reference && (read || equalize)), "two modes asserted");
 
       if (clock < SEARCH_START) begin
         check(equalize && !read && row == 4'b0001 && col == 4'b0001, "settle mode or address");
         check(trim == 6'd32 && !centre && !comp_en, "settle trim, centre or comp_en");
         check(!cal_done && !done, "flag early in settle");
-      end else if (clock < READ_START) begin
+      end else if (clock < REFERENCE_START) begin
         int t;
         t = (clock - SEARCH_START) / 5;
         check(equalize && !read && row == 4'b0001 && col == 4'b0001, "search mode or address");
@@ -135,21 +170,37 @@ module secmask_controller_tb;
         if ((clock - SEARCH_START) % 5 == 0) trial_code = trim;
         else check(trim == trial_code, "trial code changed within a trial");
         check(!cal_done && !done, "flag early in search");
+      end else if (clock < READ_START) begin
+        int t, offset;
+        logic plus;
+        plus = clock < MINUS_START;
+        t = ((clock - REFERENCE_START) % 20) / 5;
+        offset = plus ? (trim - expected_code) : (expected_code - trim);
+        check(reference && !equalize && !read && ref_sign == plus, "reference mode or sign");
+        check(comp_en && centre, "reference comp_en or centre");
+        check(row == 4'b0001 && col == 4'b0001, "reference address");
+        if (trim != 6'd63 && trim != 6'd0)
+          check(offset >= 0 && offset < 16 && offset[3 - t] && ((offset & ((1 << (3 - t)) - 1)) == 0),
+                $sformatf("reference trial code %0d", trim));
+        if ((clock - REFERENCE_START) % 5 == 0) trial_code = trim;
+        else check(trim == trial_code, "trial code changed within a reference trial");
+        check(!cal_done && !done, "flag early in reference phase");
       end else if (clock < DONE_CLOCK) begin
         int b, k, code_at;
         b = (clock - READ_START) / 10;
         k = (clock - READ_START) % 10;
         check(row == (4'b0001 << (b / 4)) && col == (4'b0001 << (b % 4)), "read address");
         check((k == 0) ? (equalize && !read) : (read && !equalize), "read mode");
+        check(!reference, "reference mode during reads");
         check(comp_en == (k == 3 || k == 6 || k == 9), "read comp_en");
         check(centre, "centre during reads");
         check(cal_done && !done, "flags during reads");
-        if (k >= 3 && k <= 5) code_at = clamp_code(expected_code + MASK_CODES);
-        else if (k >= 6 && k <= 8) code_at = clamp_code(expected_code - MASK_CODES);
+        if (k >= 3 && k <= 5) code_at = clamp_code(expected_code + expected_step);
+        else if (k >= 6 && k <= 8) code_at = clamp_code(expected_code - expected_step);
         else code_at = expected_code;
         check(trim == code_at, $sformatf("read trim %0d, expected %0d", trim, code_at));
       end else begin
-        check(!read && !equalize && !comp_en, "done mode");
+        check(!read && !equalize && !reference && !comp_en, "done mode");
         check(cal_done && done, "done flags");
       end
     end
@@ -158,11 +209,15 @@ module secmask_controller_tb;
   // expected reads
   task automatic check_results();
     check(trim_code == expected_code, $sformatf("trim_code %0d, expected %0d", trim_code, expected_code));
-    check(cal_error == (expected_code < 6 || expected_code > 57), "cal_error");
+    check(mask_step_plus == expected_plus, $sformatf("mask_step_plus %0d, expected %0d", mask_step_plus, expected_plus));
+    check(mask_step_minus == expected_minus, $sformatf("mask_step_minus %0d, expected %0d", mask_step_minus, expected_minus));
+    check(cal_error == (expected_code < 6 || expected_code > 57
+                        || expected_plus < 3 || expected_plus == 15 || expected_minus < 3 || expected_minus == 15
+                        || expected_code + expected_step > 63 || expected_code - expected_step < 0), "cal_error");
     for (int b = 0; b < 16; b++) begin
       logic high, low, middle;
-      high   = pair_mv[b] > threshold_mv(clamp_code(expected_code + MASK_CODES), 1'b1);
-      low    = pair_mv[b] > threshold_mv(clamp_code(expected_code - MASK_CODES), 1'b1);
+      high   = pair_mv[b] > threshold_mv(clamp_code(expected_code + expected_step), 1'b1);
+      low    = pair_mv[b] > threshold_mv(clamp_code(expected_code - expected_step), 1'b1);
       middle = pair_mv[b] > threshold_mv(expected_code, 1'b1);
       check(key[b] == middle, $sformatf("key bit %0d", b));
       check(stable[b] == (high == middle && low == middle), $sformatf("stable bit %0d", b));
@@ -177,9 +232,10 @@ module secmask_controller_tb;
   task automatic apply_reset();
     #20 rst_n = 1'b0;
     #1;
-    check(row == 4'b0001 && col == 4'b0001 && equalize && !read && trim == 6'd32 && !centre && !comp_en,
+    check(row == 4'b0001 && col == 4'b0001 && equalize && !read && !reference && trim == 6'd32 && !centre && !comp_en,
           "outputs not at settle during reset");
     check(key == '0 && stable == '0 && !cal_done && !done && !cal_error, "results not cleared by reset");
+    check(mask_step_plus == '0 && mask_step_minus == '0, "masking steps not cleared by reset");
     #230;
   endtask
 
@@ -195,17 +251,17 @@ module secmask_controller_tb;
     case_name = name;
     offset_mv = offset;
     flips = flip_mask;
-    expected_code = reference_search();
+    expect_search();
     apply_reset();
     release_reset();
     wait_clock(READ_START - 1);
-    #75 check(!cal_done, "cal_done before clock 46");
+    #75 check(!cal_done, "cal_done before clock 86");
     wait_clock(READ_START);
-    #75 check(cal_done, "cal_done missing at clock 46");
+    #75 check(cal_done, "cal_done missing at clock 86");
     wait_clock(DONE_CLOCK + 4);
     #50 check_results();
     if ($countones(flip_mask) < 3 && trim_code > 0 && trim_code < 63)
-      check(threshold_mv(trim_code, 1'b1) >= -STEP_MV / 2 && threshold_mv(trim_code, 1'b1) < STEP_MV / 2,
+      check(threshold_mv(trim_code, 1'b1) >= -step_mv / 2 && threshold_mv(trim_code, 1'b1) < step_mv / 2,
             "read threshold more than half a step from zero");
   endtask
 
@@ -235,29 +291,76 @@ module secmask_controller_tb;
 
     // clamping and cal_error
     foreach (edge_codes[i]) begin
-      run_case($sformatf("calibrated code %0d", edge_codes[i]), STEP_MV * (31 - edge_codes[i]), 5'b00000);
+      run_case($sformatf("calibrated code %0d", edge_codes[i]), step_mv * (31 - edge_codes[i]), 5'b00000);
       check(expected_code == edge_codes[i], $sformatf("offset misses code %0d", edge_codes[i]));
     end
+
+    // masking steps against hand values: code, k+ and k- for a known step
+    run_case("step 1.15 mV", 0.0, 5'b00000);
+    check(expected_code == 31 && expected_plus == 6 && expected_minus == 6 && expected_step == 7,
+          "hand values at a 1.15 mV step");
+    step_mv = 0.72;
+    run_case("step 0.72 mV, offset +4 mV", 4.0, 5'b00000);
+    check(expected_code == 25 && expected_plus == 10 && expected_minus == 9 && expected_step == 10,
+          "hand values at a 0.72 mV step");
+    step_mv = 2.2;
+    run_case("step at 3", 0.0, 5'b00000);
+    check(expected_plus == 3 && expected_minus == 3, "steps of 3 at 2.2 mV");
+    step_mv = 2.4;
+    run_case("step below 3", 0.0, 5'b00000);
+    check(expected_plus == 2 && cal_error, "step below 3 sets cal_error");
+    step_mv = 0.47;
+    run_case("step at 14", 0.0, 5'b00000);
+    check(expected_plus == 14 && expected_minus == 14 && !cal_error, "steps of 14 at 0.47 mV");
+    step_mv = 0.44;
+    run_case("step at 15", 0.0, 5'b00000);
+    check(expected_plus == 15 && cal_error, "step at 15 sets cal_error");
+    step_mv = 1.15;
+
+    // read codes held at the ends of the trim range
+    run_case("calibrated code 3", 1.15 * 28, 5'b00000);
+    check(expected_code == 3 && expected_minus == 15 && cal_error, "code 3 with k- at 15 and a cut read code");
+    run_case("calibrated code 60", -1.15 * 29, 5'b00000);
+    check(expected_code == 60 && expected_plus == 15 && cal_error, "code 60 with k+ at 15 and a cut read code");
+    run_case("calibrated code 8", 1.15 * 23, 5'b00000);
+    check(expected_code == 8 && expected_step == 7 && !cal_error, "code 8 with k = 7 inside the range");
+    run_case("calibrated code 56", -1.15 * 25, 5'b00000);
+    check(expected_code == 56 && expected_step == 7 && !cal_error, "code 56 with k = 7 inside the range");
 
     // reset in the search
     case_name = "reset in search";
     offset_mv = -7.0;
     flips = '0;
-    expected_code = reference_search();
+    expect_search();
     apply_reset();
     release_reset();
     wait_clock(30);
     apply_reset();
     release_reset();
     wait_clock(READ_START);
-    #75 check(cal_done, "cal_done missing at clock 46 after reset in search");
+    #75 check(cal_done, "cal_done missing at clock 86 after reset in search");
+    wait_clock(DONE_CLOCK + 4);
+    #50 check_results();
+
+    // reset in the reference phase
+    case_name = "reset in reference phase";
+    offset_mv = 5.0;
+    flips = '0;
+    expect_search();
+    apply_reset();
+    release_reset();
+    wait_clock(70);
+    apply_reset();
+    release_reset();
+    wait_clock(READ_START - 1);
+    #75 check(!cal_done, "cal_done early after reset in reference phase");
     wait_clock(DONE_CLOCK + 4);
     #50 check_results();
 
     // reset in the reads
     case_name = "reset in reads";
     offset_mv = 13.0;
-    expected_code = reference_search();
+    expect_search();
     apply_reset();
     release_reset();
     wait_clock(123);
