@@ -70,16 +70,17 @@ Xright3_3 right3_4 row_gate3 right3_3 VX sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.
 Xright_switch3 right3_4 COL3 OUTR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * cross-coupled loads, r = 1/3
-* narrow units keep the output capacitance, and so the settling time, low. Longer units would
-* match better but put the common mode near 60 mV at fast.
-Xleft_diode0 OUTL OUTL VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xleft_diode1 OUTL OUTL VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xleft_diode2 OUTL OUTL VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xleft_cross OUTL OUTR VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xright_diode0 OUTR OUTR VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xright_diode1 OUTR OUTR VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xright_diode2 OUTR OUTR VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xright_cross OUTR OUTL VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* each unit is 0.6 um2 of gate, so the eight shared units leave about 7 mV sigma of die-level
+* offset. Long and narrow keeps their capacitance low, and the 1.5 um length still holds the
+* output common mode above 50 mV at fast.
+Xleft_diode0 OUTL OUTL VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xleft_diode1 OUTL OUTL VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xleft_diode2 OUTL OUTL VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xleft_cross OUTL OUTR VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xright_diode0 OUTR OUTR VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xright_diode1 OUTR OUTR VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xright_diode2 OUTR OUTR VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xright_cross OUTR OUTL VSS VSS sg13_lv_nmos w=0.4u l=1.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * wire estimates
 Crow0 row_gate0 VSS 4f

@@ -1,12 +1,15 @@
 .subckt secmask_regulator VG VBLEED VX VDDA VSS
 
-* follower, weak inversion at about 0.47 uA
-* the width keeps its gate-source voltage near 0.26 V at slow, so VG stays within the mirror's
-* compliance while VX still clears the selected-cell drain by 0.1 V
-Xfollower VDDA VG VX VSS sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* follower, weak inversion at about 0.55 uA
+* the width keeps its gate-source voltage near 0.2 V at slow, so VG stays within the mirror's
+* compliance while VX clears the selected-cell drain by more than 0.1 V on every die
+Xfollower VDDA VG VX VSS sg13_lv_nmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
-* bleeder, keeps VX defined with no cell selected
-Xbleeder VX VBLEED VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bleeder, a series pair at 62 nA
+* the select sink in the bias already draws 0.375 uA from VX through the replica, so this one
+* is kept small to hold the follower current near 0.55 uA
+Xbleeder_upper VX VBLEED bleed_middle VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbleeder_lower bleed_middle VBLEED VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * holds VX against column switching
 Xhold VX VSS cap_cmim w=12u l=12u
