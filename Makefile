@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator clean
+.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings clean
 
 all: rtl
 
@@ -29,22 +29,31 @@ test-rtl: $(BUILD)/rtl/secmask_controller_tb.vvp
 
 key: rtl
 	signoff sim $(CONFIG) key --corner tt --samples 2 -j 2
-	@grep -h -E '^(trim_code|cal_error|cal_clocks|bit[0-9]+_(difference_mv|key|stable)|correct_fraction|analog_power_uw) ' \
+	@grep -h -E '^(trim_code|mask_step_(plus|minus)|cal_error|cal_clocks|vx_error_mv|bit[0-9]+_(difference_mv|key|stable)|correct_fraction|analog_power_uw) ' \
 	    $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/run.log $(BUILD)/signoff/secmask.sim.key/spec/key/tt_sample_1/post.log
 
 test: check signoff
 
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p $(BUILD); set -o pipefail; status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log || status=1; \
 	done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 railed-bit: rtl
-	signoff sim $(CONFIG) railed_bit --corner tt
+	for corner in tt slow fast; do signoff sim $(CONFIG) railed_bit --corner $$corner --out $(BUILD)/railed_bit/$$corner || exit 1; done
+
+crossings: rtl
+	PYTHON=$(PYTHON) scripts/crossings.sh
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt
+
+.PHONY: layout
+layout: $(BUILD)/layout/secmask_comparator.gds $(BUILD)/layout/secmask_switches.gds
+
+$(BUILD)/layout/secmask_comparator.gds $(BUILD)/layout/secmask_switches.gds &: layout/secmask_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/secmask_core.py -rd out=$(BUILD)/layout
 
 clean:
 	rm -rf $(BUILD)

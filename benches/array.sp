@@ -2,7 +2,7 @@
 
 .include $ROOT/circuits/secmask_top.sp
 
-.param row0_on=1 row3_on=0
+.param row0_on=1 row3_on=0 column0_on=1
 .param thermal_voltage={8.617e-5*(temper + 273.15)}
 
 * supplies and reference
@@ -19,18 +19,18 @@ Ithermal 0 thermal 1u
 Rthermal thermal 0 {1meg*thermal_voltage}
 
 * address and mode sources
-* address 0 in read mode from the operating point, address 15 from 600 ns and address 0 again
-* from 1300 ns, each with one clock of equalize before read mode
-Vrow0 row0_source 0 pwl(0 {row0_on*vddd} 600n {row0_on*vddd} 601n 0 1300n 0 1301n {vddd})
+* address 0 in read mode from the operating point, address 15 from 200 ns and address 0 again
+* from 700 ns, each with one clock of equalize before read mode
+Vrow0 row0_source 0 pwl(0 {row0_on*vddd} 200n {row0_on*vddd} 201n 0 700n 0 701n {vddd})
 Vrow1 row1_source 0 0
 Vrow2 row2_source 0 0
-Vrow3 row3_source 0 pwl(0 {row3_on*vddd} 600n {row3_on*vddd} 601n {vddd} 1300n {vddd} 1301n 0)
-Vcolumn0 column0_source 0 pwl(0 {vddd} 600n {vddd} 601n 0 1300n 0 1301n {vddd})
+Vrow3 row3_source 0 pwl(0 {row3_on*vddd} 200n {row3_on*vddd} 201n {vddd} 700n {vddd} 701n 0)
+Vcolumn0 column0_source 0 pwl(0 {column0_on*vddd} 200n {column0_on*vddd} 201n 0 700n 0 701n {vddd})
 Vcolumn1 column1_source 0 0
 Vcolumn2 column2_source 0 0
-Vcolumn3 column3_source 0 pwl(0 0 600n 0 601n {vddd} 1300n {vddd} 1301n 0)
-Vread read_source 0 pwl(0 {vddd} 600n {vddd} 601n 0 700n 0 701n {vddd} 1300n {vddd} 1301n 0 1400n 0 1401n {vddd})
-Vequalize equalize_source 0 pwl(0 0 600n 0 601n {vddd} 700n {vddd} 701n 0 1300n 0 1301n {vddd} 1400n {vddd} 1401n 0)
+Vcolumn3 column3_source 0 pwl(0 0 200n 0 201n {vddd} 700n {vddd} 701n 0)
+Vread read_source 0 pwl(0 {vddd} 200n {vddd} 201n 0 300n 0 301n {vddd} 700n {vddd} 701n 0 800n 0 801n {vddd})
+Vequalize equalize_source 0 pwl(0 0 200n 0 201n {vddd} 300n {vddd} 301n 0 700n 0 701n {vddd} 800n {vddd} 801n 0)
 Rrow0 row0_source row0_in 1k
 Rrow1 row1_source row1_in 1k
 Rrow2 row2_source row2_in 1k
@@ -68,14 +68,16 @@ Xdrive_trim3 trim3 low_in vddd 0 sg13g2_buf_1
 Xdrive_trim4 trim4 low_in vddd 0 sg13g2_buf_1
 Xdrive_trim5 trim5 high_in vddd 0 sg13g2_buf_1
 Xdrive_centre centre low_in vddd 0 sg13g2_buf_1
+Xdrive_reference ref low_in vddd 0 sg13g2_buf_1
+Xdrive_sign sign low_in vddd 0 sg13g2_buf_1
 
 * macro
 Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
-+ trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
++ ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
 * test currents into the array outputs, zero unless altered
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro
-Iinject_left 0 xtop.outl 0
+Iinject_left 0 xtop.outl dc 0 ac 1
 Iinject_right 0 xtop.outr 0
 Ikick_left 0 xtop.outl pulse(0 2n 10n 1n 1n 30n 4u)
 Ikick_right xtop.outr 0 pulse(0 2n 10n 1n 1n 30n 4u)
@@ -84,8 +86,16 @@ Ikick_right xtop.outr 0 pulse(0 2n 10n 1n 1n 30n 4u)
 save v(xtop.outl) v(xtop.outr) v(xtop.vx) v(xtop.vg) v(xtop.vsel) v(thermal) v(vdda) v(analog_source) v(reference_supply)
 save v(xtop.xarray.left0_1) v(xtop.xarray.left0_3) v(xtop.xarray.left0_4) i(Vanalog) i(Vreference_supply)
 
+* a failed operating point leaves its vectors out, so each one is checked
+let solved = 0
+
 * address 0, read mode
 op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for address 0"
+  quit 1
+end
 let difference_mv = 1000*(v(xtop.outl) - v(xtop.outr))
 let outcm_mv = 500*(v(xtop.outl) + v(xtop.outr))
 let vx_mv = 1000*v(xtop.vx)
@@ -98,15 +108,27 @@ let vg_margin_mv = vg_limit_mv - vg_mv
 let cell_current_na = 0.5e9*(@n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids] + @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids])
 let replica_sum = @n.xtop.xbias.xreplica0.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica1.nsg13_lv_pmos[ids]
 let replica_sum = replica_sum + @n.xtop.xbias.xreplica2.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica3.nsg13_lv_pmos[ids]
-let replica_sum = replica_sum + @n.xtop.xbias.xreplica4.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica5.nsg13_lv_pmos[ids]
-let replica_sum = replica_sum + @n.xtop.xbias.xreplica6.nsg13_lv_pmos[ids] + @n.xtop.xbias.xreplica7.nsg13_lv_pmos[ids]
-let replica_cell_na = 1e9*replica_sum/8
+let replica_sum = replica_sum + @n.xtop.xbias.xreplica4.nsg13_lv_pmos[ids]
+let replica_cell_na = 1e9*replica_sum/5
 let replica_ratio = cell_current_na/replica_cell_na
 let follower_na = 1e9*@n.xtop.xregulator.xfollower.nsg13_lv_nmos[ids]
 let regulator_power_uw = 1e-3*v(vdda)*follower_na
-let power_uw = -1e6*(v(analog_source)*i(Vanalog) + v(reference_supply)*i(Vreference_supply))
+
+* power of bias, regulator and array from their own branch currents, because in an operating
+* point the idle comparator's output latch can sit half way and draw several microamps
+let bias_na = 1e9*(@n.xtop.xbias.xsource_diode.nsg13_lv_pmos[ids] + @n.xtop.xbias.xsource_gate.nsg13_lv_pmos[ids] + @n.xtop.xbias.xsource_bleed_upper.nsg13_lv_pmos[ids])
+let bias_power_uw = 1e-3*v(vdda)*bias_na - 1e6*v(reference_supply)*i(Vreference_supply)
+let power_uw = bias_power_uw + regulator_power_uw
+let supply_power_uw = -1e6*(v(analog_source)*i(Vanalog) + v(reference_supply)*i(Vreference_supply))
+
+* the cell nearer to inversion of the pair, negative in weak inversion
+let overdrive_left = 1000*@n.xtop.xarray.xleft0_0.nsg13_lv_pmos[vgt]
+let overdrive_right = 1000*@n.xtop.xarray.xright0_0.nsg13_lv_pmos[vgt]
+let cell_overdrive_mv = 0.5*(overdrive_left + overdrive_right + abs(overdrive_left - overdrive_right))
+let cell_amps = 1e-9*cell_current_na
 set difference_dc = "$&difference_mv"
 set outcm_dc = "$&outcm_mv"
+set cell_amps = "$&cell_amps"
 echo "difference_mv = $&difference_mv"
 echo "outcm_mv = $&outcm_mv"
 echo "vx_mv = $&vx_mv"
@@ -118,29 +140,77 @@ echo "headroom_row0_mv = $&headroom_row0_mv"
 echo "cell_current_na = $&cell_current_na"
 echo "replica_cell_na = $&replica_cell_na"
 echo "replica_ratio = $&replica_ratio"
+echo "cell_overdrive_mv = $&cell_overdrive_mv"
 echo "follower_na = $&follower_na"
 echo "regulator_power_uw = $&regulator_power_uw"
+echo "bias_power_uw = $&bias_power_uw"
 echo "power_uw = $&power_uw"
+echo "supply_power_uw = $&supply_power_uw"
 
 * gain: differential over common-mode output resistance, from 0.5 nA injected at each output
 alter Iinject_left 0.5n
 alter Iinject_right -0.5n
+let solved = 0
 op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for the gain step"
+  quit 1
+end
 let differential = (v(xtop.outl) - v(xtop.outr))*1000 - $difference_dc
 set differential_mv = "$&differential"
 alter Iinject_right 0.5n
+let solved = 0
 op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for the gain step"
+  quit 1
+end
 let common = 1000*(v(xtop.outl) + v(xtop.outr)) - 2*$outcm_dc
 let gain = $differential_mv/common
 echo "gain = $&gain"
 alter Iinject_left 0
 alter Iinject_right 0
 
+* capacitance on OUTL, switch block and comparator included, from its admittance at 100 MHz
+ac lin 1 100meg 100meg
+let output_cap_ff = 1e15*imag(1/v(xtop.outl))/(2*pi*1e8)
+if output_cap_ff le 0
+  echo "error: no capacitance on OUTL"
+  quit 1
+end
+echo "output_cap_ff = $&output_cap_ff"
+
+* die-level offset: every column open and the cell current into each output
+alterparam column0_on=0
+reset
+alter Iinject_left $cell_amps
+alter Iinject_right $cell_amps
+let solved = 0
+op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for the die-level offset"
+  quit 1
+end
+let die_offset_mv = 1000*(v(xtop.outl) - v(xtop.outr))
+echo "die_offset_mv = $&die_offset_mv"
+alter Iinject_left 0
+alter Iinject_right 0
+
 * row 3 selected
+alterparam column0_on=1
 alterparam row0_on=0
 alterparam row3_on=1
 reset
+let solved = 0
 op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for row 3"
+  quit 1
+end
 let vsd_row3_mv = 1000*(v(xtop.xarray.left0_3) - v(xtop.xarray.left0_4))
 let headroom_row3_mv = 1000*(v(xtop.vx) - v(xtop.xarray.left0_4)) - 100
 let cell_current_row3_na = 0.5e9*(@n.xtop.xarray.xleft0_3.nsg13_lv_pmos[ids] + @n.xtop.xarray.xright0_3.nsg13_lv_pmos[ids])
@@ -152,25 +222,23 @@ echo "cell_current_row3_na = $&cell_current_row3_na"
 alterparam row0_on=1
 alterparam row3_on=0
 reset
-tran 1n 2260n
+tran 2n 1360n
 let difference = 1000*(v(xtop.outl) - v(xtop.outr))
 let before_kick = -1e9
 let kick_early = -1e9
 let kick_late = -1e9
 let difference_250 = -1e9
 let difference_550 = -1e9
-let difference_850 = -1e9
 meas tran before_kick find difference at=9n
 meas tran kick_early find difference at=62n
 meas tran kick_late find difference at=142n
-meas tran difference_250 find difference at=1650n
-meas tran difference_550 find difference at=1950n
-meas tran difference_850 find difference at=2250n
+meas tran difference_250 find difference at=1050n
+meas tran difference_550 find difference at=1350n
 if before_kick lt -1e8 | kick_early lt -1e8 | kick_late lt -1e8
   echo "error: a kick measure failed"
   quit 1
 end
-if difference_250 lt -1e8 | difference_550 lt -1e8 | difference_850 lt -1e8
+if difference_250 lt -1e8 | difference_550 lt -1e8
   echo "error: a settling measure failed"
   quit 1
 end
@@ -186,18 +254,14 @@ let tau_ns = 80/ln(early/late)
 let kick_mv = early
 let start_error_mv = before_kick - $difference_dc
 let difference_250_mv = difference_250
-let difference_850_mv = difference_850
 let settle_error_250_mv = difference_250 - $difference_dc
 let settle_error_550_mv = difference_550 - $difference_dc
-let settle_error_850_mv = difference_850 - $difference_dc
 echo "kick_mv = $&kick_mv"
 echo "start_error_mv = $&start_error_mv"
 echo "tau_ns = $&tau_ns"
 echo "difference_250_mv = $&difference_250_mv"
-echo "difference_850_mv = $&difference_850_mv"
 echo "settle_error_250_mv = $&settle_error_250_mv"
 echo "settle_error_550_mv = $&settle_error_550_mv"
-echo "settle_error_850_mv = $&settle_error_850_mv"
 .endc
 
 .end

@@ -37,10 +37,12 @@ Xdrive_trim3 trim3 low_in vddd 0 sg13g2_buf_1
 Xdrive_trim4 trim4 low_in vddd 0 sg13g2_buf_1
 Xdrive_trim5 trim5 high_in vddd 0 sg13g2_buf_1
 Xdrive_centre centre low_in vddd 0 sg13g2_buf_1
+Xdrive_reference ref low_in vddd 0 sg13g2_buf_1
+Xdrive_sign sign low_in vddd 0 sg13g2_buf_1
 
 * macro
 Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
-+ trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
++ ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
 * reference input of the noise analysis, zero current
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro

@@ -1,94 +1,160 @@
-secmask calibration bench: search with the controller, then read thresholds by bisection
+secmask calibration bench: offset search and masking steps with the controller, then read thresholds by bisection
 
+.include $ROOT/circuits/secmask_top.sp
 .include $ROOT/benches/secmask_logic.inc
 .model secmask_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/secmask_cosim.vvp"] delay=100p
 
-* array output as seen by the switch block, from the array bench at tt
-* the array's own output is nearer 2 MOhm. A quarter of that still holds the input kick through
-* the 1.3 ns decision, and lets the input settle to the probe within the 255 ns before it.
-.param common_mode=0.2
-.param source_resistance=500k
-.param array_capacitance=15f
+* selected-cell current of the array bench at tt
+.param cell_current=57n
 
-* supplies
-Vanalog analog_source 0 {vdd}
+* supplies and reference, both supplies ramped from 0 in 1 us as in the key bench
+* The ramp also starts the run from a trivial operating point, which at slow with wcs
+* resistors did not converge on some dies with the supplies on from the start.
+Vanalog analog_source 0 pwl(0 0 1u {vdd})
 Ranalog analog_source vdda 1
-Vlogic logic_source 0 {vddd}
+Vlogic logic_source 0 pwl(0 0 1u {vddd})
 Rlogic logic_source vddd 1
+Ireference vdda ibias 1u
 
 * clock and reset
-* clock edge n at 200 ns + n x 100 ns after the reset release at 230 ns
+* clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
 Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
 Rclock clock_source clock_in 100
 Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
-Vreset reset_source 0 pwl(0 0 230n 0 231n {vddd})
+Vreset reset_source 0 pwl(0 0 1030n 0 1031n {vddd})
 Rreset reset_source rst_n 1k
 
-* array thevenin model; the control script moves the two half sources
-Vcommon common 0 {common_mode}
-Vhalf_left left_source common 0
-Vhalf_right common right_source 0
-Rleft left_source outl {source_resistance}
-Rright right_source outr {source_resistance}
-Cleft outl 0 {array_capacitance}
-Cright outr 0 {array_capacitance}
-
 * controller
-Xlogic clk rst_n dec row0 row1 row2 row3 col0 col1 col2 col3 read eq
+* its column outputs end on a load, because the columns of the array stay open here
+Xlogic clk rst_n dec row0 row1 row2 row3 logic_col0 logic_col1 logic_col2 logic_col3 read eq ref sign
 + trim0 trim1 trim2 trim3 trim4 trim5 centre en cal_done done cal_error
-+ code0 code1 code2 code3 code4 code5 key0 key1 key2 key3 key4 key5
-+ key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 stable0 stable1
-+ stable2 stable3 stable4 stable5 stable6 stable7 stable8 stable9 stable10 stable11
-+ stable12 stable13 stable14 stable15 vddd 0 secmask_logic
++ code0 code1 code2 code3 code4 code5 plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
++ key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
++ stable0 stable1 stable2 stable3 stable4 stable5 stable6 stable7
++ stable8 stable9 stable10 stable11 stable12 stable13 stable14 stable15 vddd 0 secmask_logic
+Cload_col0 logic_col0 0 5f
+Cload_col1 logic_col1 0 5f
+Cload_col2 logic_col2 0 5f
+Cload_col3 logic_col3 0 5f
 
-* switch block and comparator with the top's wire estimates
-Xswitches outl outr inp inn read eq vdda 0 secmask_switches
-Xcomparator inp inn clk en trim0 trim1 trim2 trim3 trim4 trim5 centre dec vdda 0 secmask_comparator
-Cwire_outl outl 0 4f
-Cwire_outr outr 0 4f
-Cwire_inp inp 0 2f
-Cwire_inn inn 0 2f
+* macro with bias, regulator, loads, switch block and comparator
+* Mismatch is drawn per device in netlist order. Every device up to and including the macro
+* stands in the same order as in the key bench, so a sample here is the same die as there.
+Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
++ ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
+
+* columns open
+Vlow low_source 0 0
+Rlow low_source low_in 1k
+Xdrive_column0 col0 low_in vddd 0 sg13g2_buf_1
+Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
+Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
+Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
+
+* bench cell currents into the array's own loads, with the difference that the control script sets
+* a top-level element on a net named xtop.outl joins the flattened net inside the macro
+Icell_left 0 xtop.outl {cell_current}
+Icell_right 0 xtop.outr {cell_current}
+Idelta_left 0 xtop.outl 0
+Idelta_right xtop.outr 0 0
 
 .control
-save vddd cal_done dec inp inn code0 code1 code2 code3 code4 code5
+save vddd cal_done dec xtop.inp xtop.inn code0 code1 code2 code3 code4 code5
++ plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
 
-* the controller reads its bits after cal_done at clock 46, each with decisions at c + 6,
-* c - 6 and c. The run pauses after every decision, takes its level from dec, narrows that
-* code's interval and sets the differential input for the next decision. d_cosim does not
-* survive a reset, so the whole measurement is one transient.
-* Each interval is narrowed at the input actually seen 1 ns before the decision.
 let period = 100n
-let reference = 200n + 46 * period
-* vector(n) counts up from 0, so the intervals start from a zeroed copy
-let lower = 0 * vector(3) - 0.05
-let upper = 0 * vector(3) + 0.05
-let steps = 3 * vector(3) + 2
-
+let reference = 1u + 86 * period
 let stop_time = reference + 10n
 stop when time > $&stop_time
-tran 2n 21.2u
+tran 2n 18u
 
+* search and reference phase
 let last = length(time) - 1
 if v(cal_done)[last] lt 0.6
-  echo "error: cal_done is not asserted at clock 46"
+  echo "error: cal_done is not asserted at clock 86"
   quit 1
 end
 let trim_code = 0
+let mask_step_plus = 0
+let mask_step_minus = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
   let trim_code = trim_code + weight * (v(code$bit)[last] gt 0.6)
   let weight = 2 * weight
 end
+let weight = 1
+foreach bit 0 1 2 3
+  let mask_step_plus = mask_step_plus + weight * (v(plus$bit)[last] gt 0.6)
+  let mask_step_minus = mask_step_minus + weight * (v(minus$bit)[last] gt 0.6)
+  let weight = 2 * weight
+end
 echo "trim_code = $&trim_code"
+echo "mask_step_plus = $&mask_step_plus"
+echo "mask_step_minus = $&mask_step_minus"
+
+* threshold shift drawn for one FIA input device, the same in the key and calibration benches for one die
+let comparator_draw_mv = 1000 * @n.xtop.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]
+echo "comparator_draw_mv = $&comparator_draw_mv"
+
+* input common mode just before an evaluation: equalize mode in the search, reference mode in both searches
+let common = (v(xtop.inp) + v(xtop.inn)) / 2
+let probe_times = 1u + period * vector(3) * 20 + 40 * period + 49n
+let probe_index = 0 * vector(3)
+let index = 0
+while index lt 3
+  let before = time lt probe_times[index]
+  let probe_index[index] = mean(before) * length(before) - 1
+  let index = index + 1
+end
+let equalize_cm_mv = 1000 * common[probe_index[0]]
+let reference_plus_shift_mv = 1000 * common[probe_index[1]] - equalize_cm_mv
+let reference_minus_shift_mv = 1000 * common[probe_index[2]] - equalize_cm_mv
+let difference = v(xtop.inp) - v(xtop.inn)
+let vref_plus_mv = 1000 * difference[probe_index[1]]
+let vref_minus_mv = -1000 * difference[probe_index[2]]
+echo "vref_mv = $&vref_plus_mv"
+echo "vref_mv = $&vref_minus_mv"
+echo "equalize_cm_mv = $&equalize_cm_mv"
+echo "reference_cm_shift_mv = $&reference_plus_shift_mv"
+echo "reference_cm_shift_mv = $&reference_minus_shift_mv"
+
+* The controller reads its bits after cal_done, each with decisions at c + k, c - k and c.
+* The first eight bits give eight bisection steps for each of the three thresholds.
+* The run pauses after every decision, takes its level from dec, narrows that code's
+* interval at the input actually seen 1 ns before the decision and sets the bench current
+* difference for the next one. d_cosim does not survive a reset, so this is one transient.
+* The current for a wanted input comes from a straight-line fit of every input seen so far
+* against the current that was set.
+let lower = 0 * vector(3)
+let upper = 0 * vector(3)
+let lower[0] = 0
+let upper[0] = 0.018
+let lower[1] = -0.018
+let upper[1] = 0
+let lower[2] = -0.006
+let upper[2] = 0.006
+let steps = 3 * vector(3) + 2
+let count = 0
+let sum_current = 0
+let sum_seen = 0
+let sum_current_squared = 0
+let sum_product = 0
+let slope = 1e6
+let intercept = 0
+let largest_current = 0.8 * @icell_left[dc]
 
 let bit_index = 0
-while bit_index lt 12
+while bit_index lt 8
   let code_index = 0
   while code_index lt 3
     let probe = (lower[code_index] + upper[code_index]) / 2
-    let half = probe / 2
-    alter vhalf_left dc=$&half
-    alter vhalf_right dc=$&half
+    let delta = (probe - intercept) / slope
+    if abs(delta) gt largest_current
+      let delta = largest_current * (2 * (delta gt 0) - 1)
+    end
+    let half = delta / 2
+    alter idelta_left dc=$&half
+    alter idelta_right dc=$&half
     let evaluate_time = reference + period * (1 + 10 * bit_index + steps[code_index]) + 49n
     let stop_time = evaluate_time + 46n
     delete all
@@ -102,24 +168,40 @@ while bit_index lt 12
     end
     let before = time lt evaluate_time
     let index = mean(before) * length(before) - 1
-    let seen = v(inp)[index] - v(inn)[index]
+    let seen = v(xtop.inp)[index] - v(xtop.inn)[index]
     if level gt 0.5
       let upper[code_index] = min(upper[code_index], seen)
     else
       let lower[code_index] = max(lower[code_index], seen)
     end
+
+    let count = count + 1
+    let sum_current = sum_current + delta
+    let sum_seen = sum_seen + seen
+    let sum_current_squared = sum_current_squared + delta * delta
+    let sum_product = sum_product + delta * seen
+    let spread = count * sum_current_squared - sum_current * sum_current
+    if count gt 1 and spread gt 1e-20 * count * count
+      let fitted = (count * sum_product - sum_current * sum_seen) / spread
+      if fitted gt 2e5 and fitted lt 2e7
+        let slope = fitted
+      end
+    end
+    let intercept = (sum_seen - slope * sum_current) / count
     let code_index = code_index + 1
   end
   let bit_index = bit_index + 1
 end
 
-* thresholds at c + 6, c - 6 and c; an interval left at a bound means the search ran out of range
+* thresholds at c + k, c - k and c; an interval left at a bound means the search ran out of range
 let threshold = 500 * (lower + upper)
 let threshold_plus_mv = threshold[0]
 let threshold_minus_mv = threshold[1]
 let residual_mv = threshold[2]
 let width = 1000 * (upper - lower)
 let widest_mv = vecmax(width)
+let load_offset_mv = 1000 * intercept
+echo "load_offset_mv = $&load_offset_mv"
 echo "interval_mv = $&widest_mv"
 if widest_mv gt 0.5 or vecmin(width) lt 0
   echo "error: a threshold interval did not narrow to 0.5 mV"
@@ -127,15 +209,23 @@ if widest_mv gt 0.5 or vecmin(width) lt 0
 end
 echo "threshold_plus_mv = $&threshold_plus_mv"
 echo "threshold_minus_mv = $&threshold_minus_mv"
-if abs(threshold_plus_mv) gt 49 or abs(threshold_minus_mv) gt 49 or abs(residual_mv) gt 49
-  echo "error: a threshold lies outside +-50 mV"
-  quit 1
-end
 let mask_plus_mv = threshold_plus_mv - residual_mv
 let mask_minus_mv = residual_mv - threshold_minus_mv
 echo "residual_mv = $&residual_mv"
 echo "mask_mv = $&mask_plus_mv"
 echo "mask_mv = $&mask_minus_mv"
+
+* mean input-referred trim step over c - k to c + k, and the comparator's own offset from mid-code
+let read_step = floor((mask_step_plus + mask_step_minus + 2) / 2)
+if read_step lt 1
+  echo "error: read step of $&read_step codes"
+  quit 1
+end
+let trim_step_mv = (threshold_plus_mv - threshold_minus_mv) / (2 * read_step)
+let comparator_offset_mv = trim_step_mv * (31.5 - trim_code)
+echo "read_step = $&read_step"
+echo "trim_step_mv = $&trim_step_mv"
+echo "comparator_offset_mv = $&comparator_offset_mv"
 rusage totaltime
 .endc
 

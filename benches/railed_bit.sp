@@ -3,7 +3,8 @@
 .include ../circuits/secmask_top.sp
 
 * drive currents into the array outputs, positive raises OUTL and lowers OUTR
-.param start_drive=-18n bit_drive=1n
+* 45 nA against the 57 nA cell current puts the pair far past the load's current ratio of 3
+.param start_drive=-45n bit_drive=1n
 
 * supplies and reference
 Vanalog_supply analog_supply 0 {vdd}
@@ -43,6 +44,7 @@ Vtrim3 trim3_source 0 pwl(0 0 700n 0 700.1n {vddd})
 Vtrim4 trim4_source 0 pwl(0 0 700n 0 700.1n {vddd})
 Vtrim5 trim5_source 0 pwl(0 {vddd} 700n {vddd} 700.1n 0)
 Vcentre centre_source 0 {vddd}
+Vreference reference_source 0 0
 
 Rrow0 row0_source row0_in 1k
 Rrow1 row1_source row1_in 1k
@@ -62,6 +64,7 @@ Rtrim3 trim3_source trim3_in 1k
 Rtrim4 trim4_source trim4_in 1k
 Rtrim5 trim5_source trim5_in 1k
 Rcentre centre_source centre_in 1k
+Rreference reference_source reference_in 1k
 
 * drivers
 Xdrive_row0 ROW0 row0_in vddd 0 sg13g2_buf_1
@@ -82,10 +85,12 @@ Xdrive_trim3 TRIM3 trim3_in vddd 0 sg13g2_buf_1
 Xdrive_trim4 TRIM4 trim4_in vddd 0 sg13g2_buf_1
 Xdrive_trim5 TRIM5 trim5_in vddd 0 sg13g2_buf_1
 Xdrive_centre CENTRE centre_in vddd 0 sg13g2_buf_1
+Xdrive_reference REF reference_in vddd 0 sg13g2_buf_1
+Xdrive_sign SIGN reference_in vddd 0 sg13g2_buf_1
 
 * device under test
 Xtop vdda vddd 0 ibias CLK ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 READ EQ
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CENTRE EN DEC secmask_top
++ REF SIGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CENTRE EN DEC secmask_top
 Cload_dec DEC 0 2f
 
 * the twin cells are equal without mismatch, so both bits are made by currents into the array outputs
@@ -127,7 +132,7 @@ let bit_mv = 1000*(v(xtop.outl) - v(xtop.outr))
 echo "bit_mv = $&bit_mv"
 
 * railed previous bit, then the 11 mV bit from clock 0
-alterparam start_drive=-18n
+alterparam start_drive=-45n
 alterparam bit_drive=$&drive
 reset
 op

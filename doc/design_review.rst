@@ -16,22 +16,22 @@ The architecture was reviewed against the specification and the locked limits be
      - critical
      - A pair whose current ratio exceeds 1/r = 3 rails the weaker output of the cross-coupled load near VSS. The next bit recovers at about 20 nA into 17 to 26 fF, so a following +12 mV bit is read at about -40 mV and comes out wrong and unstable on about 11 % of dies.
      - Equalize mode ties OUTL, OUTR, INP and INN for clock 0 of every bit, and the key bit is the last of the three decisions.
-     - ``benches/railed_bit.sp`` (``make railed-bit``) on the whole top, with bench currents that rail OUTL to 24 mV and then give an 11 mV opposite bit. At tt the three decisions are 1, 1, 1. The slow and fast corners are not run yet. The key rows over samples also cover it.
+     - ``benches/railed_bit.sp`` (``make railed-bit``, at tt, slow and fast) on the whole top, with bench currents of 45 nA that rail OUTL to about 16 mV (a previous bit of -188 mV at tt) and then give an 11 mV opposite bit. From previous bits of -188, -277 and -89 mV at tt, slow and fast, the first decision on the +11 mV bit is correct (1) at all three corners, as are the second and third. The key rows over samples also cover it.
    * - 2
      - critical
      - Calibrating with the inputs tied to OUTL of address 0 runs the search near 0.05 V on a die whose address-0 pair is railed, where the FIA NMOS half is cut off, so the nulled offset is not the read offset.
      - Equalize mode also ties OUTL to OUTR, so the search runs at the balanced common mode.
-     - The key bench over samples. Calibration runs at the lowest and highest common mode of the array DC sweep are open.
+     - The key bench over samples. The comparator bench (``signoff sim signoff/secmask.toml comparator --corner tt --at common_mode=0.12`` and ``=0.35``, no mismatch) gives a residual of -0.005 and -0.013 mV at the two ends, but at 0.35 V its trim step is 2.26 to 3.17 mV, outside the 1.0 to 1.45 mV budget. The array's own common mode spans 76 to 257 mV over the crossings (``doc/crossings.md``). A calibration of the whole macro at the ends of that range is open.
    * - 3
      - critical
      - A capacitor trim on the FIA outputs does not move the threshold, because the floating reservoir carries no common-mode current. The search would end at code 0 or 63.
      - The trim sits in the latch stage, where a common-mode current flows.
-     - ``benches/comparator.sp`` (``make comparator``, tt only so far) prints the decisions at codes 0 and 63 with shorted inputs (1 and 0) and the thresholds at codes 0, 32 and 63 (-36.0, 1.0 and 36.1 mV at tt). ``benches/calibration.sp`` measures the thresholds at c + 6 and c - 6 at every corner, and the mask_threshold row fails if their order is swapped.
+     - ``benches/comparator.sp`` (``signoff sim signoff/secmask.toml comparator --corner C`` at tt, slow and fast, no mismatch) gives decisions of 1 at code 0 and 0 at code 63 with shorted inputs at every corner, after the input change, and thresholds at codes 0, 32 and 63 of -38.3, 0.57 and 38.3 mV at tt, -31.3, 0.47 and 31.3 mV at slow and -55.0, 0.76 and 55.0 mV at fast. ``benches/calibration.sp`` measures the thresholds at c + k and c - k at every corner, and the mask_threshold row fails if their order is swapped.
    * - 4
      - major
      - With a one-sided search error the stable window is six code steps, and at a 1.8 mV step it reaches 10.8 mV of the 11 mV rule. A capacitor-ratio trim also grows to 2.2 mV per step at the ends of the range.
-     - A centring unit worth half a step is moved in after the search. The step is 1.15 mV at tt and held to 1.0 to 1.45 mV over the codes in use, and the masking step is 6 codes.
-     - residual_offset and mask_threshold over 6 samples at every corner. In the sign-off run the masking step is within 5 to 9 mV at tt and fast and falls to 3.5 mV at slow, which is open in ``signoff/pending``. The trim-curve table in the datasheet is open.
+     - A centring unit worth half a step is moved in after the search. The step is about 1.2 mV at tt, and the masking step k is measured on each die against V_REF.
+     - residual_offset and mask_threshold over 6 samples at every corner, with the step now measured on each die against V_REF (faults 13 and 14). The comparator bench gives a step of 1.13 to 1.29 mV over codes 6 to 57 at tt, 0.95 to 1.03 mV at slow and 1.53 to 1.94 mV at fast (no mismatch), so the 1.0 to 1.45 mV budget holds at tt only. The trim-curve table in the datasheet is open.
    * - 5
      - major
      - No output marked the end of the search, so calibration_clocks would be timed on done at 206 clocks.
@@ -46,17 +46,17 @@ The architecture was reviewed against the specification and the locked limits be
      - major
      - Long lv NMOS loads sit at 0.06 to 0.22 V, and even minimum loads span 0.17 to 0.41 V over corners, below the planned comparator range. The cells below the selected one lower the array sigma to about 30 mV.
      - The comparator input range is taken from the array DC sweep (0.05 to 0.45 V), and the sigma target is 30 mV at tt.
-     - The array_sigma row, and ``benches/array.sp`` printing the common mode and gain. Runs at the ends of the common-mode range are open.
+     - The array_sigma row, and ``benches/array.sp`` printing the common mode and gain, at slow and fast and at the crossings by ``make crossings`` (common mode 76 to 257 mV, gain 1.64 to 1.96). A calibration at the ends of the common-mode range is open (fault 2).
    * - 8
      - minor
      - With VX at 0.60 V at ss, the selected cell has 38 mV across it and works in triode, because the unselected cells below it hold its drain near their threshold.
      - VX is at least the selected-cell drain plus 0.1 V at every corner, with a wide follower.
-     - ``benches/array.sp`` prints the selected-cell source-drain voltage for rows 0 and 3. It has been run by hand at slow and fast with no mismatch (row 0 at 131 and 166 mV, row 3 at 396 and 384 mV), and is not yet a row.
+     - ``benches/array.sp`` prints the selected-cell source-drain voltage for rows 0 and 3 and vg_margin_mv. ``make crossings`` runs it at slow over four dies (row 0 at 128 to 164 mV, row 3 at 453 to 565 mV, VG margin 28.8 to 54.7 mV) and at the other crossings (``doc/crossings.md``). It is not a row.
    * - 9
      - minor
      - Array noise at the comparator input is about 2 mV rms, and transient runs are noiseless, so no row shows it.
      - The noise budget is 2 mV rms, estimated from ``.noise``, and it enters the error record of the model.
-     - ``benches/array_noise.sp`` (an estimate from ``.noise``). The model's error record is open.
+     - ``benches/array_noise.sp`` (``signoff sim signoff/secmask.toml array_noise --corner tt --samples 0``): 1.84 mV rms at the comparator input, an estimate from ``.noise``. The model's error record is open.
    * - 10
      - minor
      - cal_error had two definitions, so the controller and a bench could disagree at two codes.
@@ -66,9 +66,49 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - The planted-fault runs were left out of the CI time, and a fault on key_corners alone takes about 18 minutes.
      - Circuit faults aim at mask_threshold or array_sigma.
-     - The CI log's total time. Open: no fault is planted yet.
+     - The CI log's total time. The spec stage of the last sign-off run took 64 minutes on 8 cores, over the 30 minute aim, with no fault planted yet (``signoff/pending``).
    * - 12
      - minor
      - The sign conventions were not written down, and one flipped sign sends the search to code 0 or 63.
      - The conventions are stated once (decision 1 means INP - INN above the threshold, the threshold rises with the code).
      - The shorted-input decisions in ``benches/comparator.sp`` and the order of the thresholds at c + 6 and c - 6 in ``benches/calibration.sp``.
+
+Review of the changes after the first whole-circuit runs
+--------------------------------------------------------
+
+The reference phase, the reference mode, the settling and die-level offset budgets were reviewed in the same way after the first whole-circuit runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - critical
+     - A reference current returned only through the tied array node lifts that node by about 100 mV, so the masking step is measured at a common mode the reads never see, and the raised input sits behind the resistor while the other sits on the tied node.
+     - About 100 nA mirrored from IBIAS flows through about 70 kOhm of rppd and returns through a matched sink at the far end. The inputs sense the ends through switches that carry no reference current, and both see the same source impedance.
+     - ``benches/calibration.sp`` prints the input common mode in both reference searches against equalize mode (reference_cm_shift_mv) at every corner of the mask_threshold row.
+   * - 14
+     - critical
+     - Each reference search truncates by up to one step, and the residual enters k+ and k- with opposite signs, so one search alone can give a 4.1 mV masking threshold at fast with no cal_error.
+     - The reads use one step for both signs, k = (k+ + k- + 2) >> 1.
+     - The mask_threshold row over 6 samples at every corner, with mask_step_plus and mask_step_minus printed beside it by ``benches/calibration.sp``, and ``make crossings``. The controller testbench checks k against hand values (c = 25, k+ = 10, k- = 9, k = 10 at a 0.72 mV step and a 4 mV offset).
+   * - 15
+     - major
+     - A k- search that keeps a trial bit on a majority of 1, like the k+ search, runs to 15 or to 0 on every die.
+     - The k- search keeps a trial bit on a majority of 0.
+     - ``tb/secmask_controller_tb.sv`` with a model die of known step (hand values at steps of 1.15, 0.72, 2.2, 2.4, 0.47 and 0.44 mV). A copy of the controller whose k- search keeps on a majority of 1 gave 2238 failures there.
+   * - 16
+     - major
+     - At slow, k reaches about 12, so c + k or c - k leaves the trim range on dies with a large offset, and a 6-bit sum that wraps reads at the wrong end.
+     - c + k and c - k saturate at 63 and 0, and a cut sets cal_error. The comparator offset is held to 5.5 mV sigma, measured as the spread of the calibrated code in the whole macro.
+     - The controller testbench at calibrated codes 3, 8, 56 and 60. The calibrated code is printed in every key and calibration run.
+   * - 17
+     - major
+     - At 25 nA the 75 ns settling budget leaves about 1 fF for the comparator input once the loads are sized for the die-level offset.
+     - Cell current of 50 to 60 nA with the loads scaled to hold the common mode, at most 25 fF on each output, and comparator inputs held by the switch block while the comparator evaluates, so the kick is the same in every mode and needs no large input capacitor.
+     - ``benches/array.sp`` prints tau_ns, settle_error_250_mv and die_offset_mv over the 40 samples of the array_sigma row at tt, and at slow and fast by ``make crossings``.

@@ -1,61 +1,82 @@
 # secmask-sg13
 
-secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boot block. Two 4×4 arrays of minimum sg13_lv PMOS in subthreshold give one analog difference per bit. A source-follower regulator holds the shared array node, a switch block shorts or connects the comparator inputs, and an FIA comparator with a regenerative latch reads each difference. Its 6-bit trim is first nulled by a successive-approximation search with shorted inputs, and each bit is then read at the calibrated code and at plus and minus a masking step of 6 codes, so that a bit near the threshold is flagged unstable. One SystemVerilog controller runs the search and the reads.
+secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boot block. Two 4×4 arrays of minimum sg13_lv PMOS in subthreshold give one analog difference per bit. A source-follower regulator holds the shared array node, a switch block shorts or connects the comparator inputs, and an FIA comparator with a regenerative latch reads each difference. Its 6-bit trim is first nulled by a successive-approximation search with shorted inputs. Each die then measures its masking step k in trim codes against an on-chip reference V_REF of about 7 mV, and each bit is read at the calibrated code and at plus and minus k, so that a bit near the threshold is flagged unstable. One SystemVerilog controller runs the search, the reference phase and the reads.
 
 ```
  IBIAS ─► bias ──VG──► regulator ──VX──┬──────────────┐
            │                           │              │
            └──VSEL──► row drivers ──► array L ─OUTL─┐ array R ─OUTR─┐
                                                     ▼               ▼
- CLK ─► controller ── row, col, mode ──────────► switch block (read / equalize / off)
+ CLK ─► controller ── row, col, mode ──────────► switch block (read / equalize / reference / off)
  RST_N     │   ▲                                    │ INP     │ INN
            │   └────────── decision ◄───────────── comparator (FIA + latch + trim)
            └── trim[5:0], centre, comp_en ─────────►
- key[15:0], stable[15:0], cal_done, done, cal_error ◄── controller
+ key[15:0], stable[15:0], cal_done, done, cal_error, trim_code, mask steps ◄── controller
 ```
 
 ## Results
 
-Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of this revision (its spec/table.md and run logs). Every figure is from the schematic (no layout is extracted yet), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench (switch block, comparator and controller).
+Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of commit fcaf2d0 (its spec/table.md and run logs; later commits change the layout script, the railed-bit bench and documents only). Every figure is from the schematic (the drawn core is not extracted into these rows yet), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench, which draws the same dies as the key bench.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -0.70 to +0.83 mV in 17 runs, open: the slow sample 6 run stops with a timestep error | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | missed at slow (3.5 to 5.1 mV), met at tt (5.1 to 6.4 mV) and fast (7.1 to 8.5 mV) | tt, slow, fast, 6 samples each | schematic |
-| array_sigma | at least 20 mV | 42.4 mV, met | tt, sigma of 40 samples | schematic |
+| residual_offset | ±2 mV | -0.82 to +0.57 mV, met | tt, slow, fast, 6 samples each | schematic |
+| mask_threshold | 5 to 9 mV each sign | 5.93 to 8.58 mV, met (tt 6.79 to 7.96, slow 7.27 to 8.58, fast 5.93 to 6.99) | tt, slow, fast, 6 samples each | schematic |
+| array_sigma | at least 20 mV | 46.1 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| calibration_clocks | at most 128 | 46 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| analog_power | at most 20 uW | 3.33 to 3.55 uW, met | tt, 4 samples | schematic |
+| calibration_clocks | at most 128 | 86 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
+| analog_power | at most 20 uW | 3.61 to 3.73 uW, met | tt, 4 samples | schematic |
 
-The model, the logic bench, the controller flow, the layout and the planted faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each.
+No run of that sign-off stopped with an ngspice error. Beside the rows, the same runs give the following (schematic):
+
+| Figure | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| V_REF (vref_mv) | 6.94 to 7.53 mV | 7.31 to 7.99 mV | 6.10 to 6.57 mV | 6.2 to 7.8 mV |
+| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 7 | 7 to 8 | 3 to 5 | 3 to 14 |
+| mean trim step over c ± k (trim_step_mv) | 1.08 to 1.22 mV | 0.91 to 1.02 mV | 1.35 to 1.50 mV | 1.0 to 1.45 mV |
+| calibrated code (trim_code) | 25 to 52 | 25 to 51 | 25 to 49 | 6 to 57 |
+| comparator offset (comparator_offset_mv) | -25.0 to +7.4 mV | -20.0 to +6.4 mV | -26.2 to +8.8 mV | 5.5 mV sigma |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.5 to 2.9 mV | 0.6 to 1.8 mV | 6.1 to 7.0 mV | within 10 mV |
+| input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
+| VX at clock 16 against its final value (vx_error_mv, key bench) | -4.0 to +2.8 mV | -17.8 to -7.5 mV | -2.4 to +3.5 mV | within 5 mV |
+
+The array bench's own figures at tt (40 samples, same run) and at the crossings are in `doc/crossings.md`, which `make crossings` wrote on a clone of commit fcaf2d0. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch. The railed-bit bench (`make railed-bit`) reads the +11 mV bit correctly after a railed previous bit at tt, slow and fast.
+
+The model, the logic bench, the controller flow, the extracted core and the planted faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+
+## Layout
+
+`layout/secmask_core.py` draws the comparator with its trim and the switch block with the kit's PCells under `klayout -zz` (`make layout`). The FIA input pair is four 0.25 um fingers a device in the order A B B A B A A B between tied dummies, the 63 trim units and the centring unit form one 8 × 8 array inside a ring of dummy units, and the latch, integrating lines and switch paths are mirrored about the centre line. Both cells pass the kit's DRC deck in `signoff run signoff/secmask_core.toml`. They match their schematics once the estimated wire capacitors are left out; with those capacitors the LVS items stay open. The comparator is 28.3 × 93.3 um (2638 um²) and the switch block 25.8 × 56.1 um (1449 um²).
+
+![layout of the comparator and switch block](doc/layout.png)
 
 ## Blocks
 
-Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv devices and MIM capacitors, with junction areas on every device and estimated wire capacitance on the long nets. `circuits/secmask_top.sp` joins them.
+Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv devices, rppd resistors and MIM capacitors, with junction areas on every device and estimated wire capacitance on the long nets. `circuits/secmask_top.sp` joins them.
 
 | Block | File | Design at tt |
 |---|---|---|
-| Bias | `secmask_bias.sp` | NMOS diode of four 1/4 µm units at IBIAS (1 µA), one PMOS mirror leg each for VG and the bleeder, and a replica of eight parallel cells that sets VSEL for a selected cell of about 25 nA |
-| Regulator | `secmask_regulator.sp` | 40/2 µm lv NMOS follower in weak inversion at about 0.47 µA, bleeder of 0.125 µA, 220 fF MIM hold capacitor. VX is 581 mV and VG 762 mV |
-| Array | `secmask_array.sp` | Two 4×4 arrays of 0.15/0.13 µm PMOS cells, each its own instance, NMOS row pass devices and column switches, and per output three diode units and one cross-coupled unit of 0.5/0.3 µm (r = 1/3) |
-| Switch block | `secmask_switches.sp` | Matched CMOS transmission gates. The input paths close in read and equalize mode, and equalize mode also ties OUTL to OUTR and INP to INN |
-| Comparator | `secmask_comparator.sp` | FIA with 1/0.2 µm input devices on a 14 fF floating reservoir, a PMOS-input regenerative latch, 63 identical trim units and one centring unit (a switched 0.15/0.13 µm gate capacitor each) on the latch's integrating nodes, a NAND hold latch driving DEC, and 40 fF on each input against kickback |
+| Bias | `secmask_bias.sp` | NMOS diode of four 1/4 µm units at IBIAS (1 µA), PMOS mirror legs of 4/2 µm for VG and the bleeder, a VX copy from four stacks of three cells, and a replica of five parallel cells on a 0.375 µA sink that sets VSEL for a selected cell of 57 nA |
+| Regulator | `secmask_regulator.sp` | 240/2 µm lv NMOS follower in weak inversion, bleeder of about 62 nA, 220 fF MIM hold capacitor |
+| Array | `secmask_array.sp` | Two 4×4 arrays of 0.15/0.13 µm PMOS cells, each its own instance, NMOS row pass devices and column switches, and per output three diode units and one cross-coupled unit of 0.4/1.5 µm (r = 1/3) |
+| Switch block | `secmask_switches.sp` | NMOS switches for the read paths, the output and input ties and the reference sense, behind two hold switches that isolate INP and INN while the comparator evaluates (EN high, CLK low) in every mode. Reference mode passes about 100 nA, mirrored from IBIAS, through two 36 kΩ rppd halves whose midpoint sits on the tied array outputs, with a matched sink at the far end |
+| Comparator | `secmask_comparator.sp` | FIA with 1/0.2 µm input devices on a 14 fF floating reservoir and a neutralising pair against the feedback onto the held inputs, a PMOS-input regenerative latch, 63 identical trim units and one centring unit (a switched 0.15/0.13 µm gate capacitor each) on the latch's integrating nodes, drivers scaled with each trim bit, and a NAND hold latch driving DEC |
 
-The trim puts code c units on the left integrating node and 63 − c on the right, so the threshold rises by about 1.15 mV a code at tt (`make comparator`: -36.0 mV at code 0, 1.0 mV at code 32, 36.1 mV at code 63, steps of 1.17 mV near codes 6 and 57, centring unit 0.50 mV, decision in 1.3 ns at 0.1 mV, no mismatch, schematic, before the input capacitors were added). With the inputs tied, code 0 decides 1 and code 63 decides 0.
+The trim puts code c units on the left integrating node and 63 − c on the right, so the threshold rises with the code. With the inputs tied, code 0 decides 1 and code 63 decides 0. Because the inputs are held while the comparator evaluates, the charge that the input pair draws when its reservoir connects stays on the inputs alike in the search, the reference phase and the reads, and the search nulls it with the rest of the offset.
 
 ## Benches
 
 | Bench | Deck | Contents | Figures |
 |---|---|---|---|
-| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), common mode, gain, cell current, settling time constant, selected-cell source-drain voltage for rows 0 and 3 |
-| calibration | `benches/calibration.sp` | Switch block, comparator and the controller through d_cosim, with the array replaced by a Thevenin source of 500 kΩ a side. One transient runs the search and then bisects the read thresholds at c + 6, c − 6 and c over the first twelve bits of the read phase, each step judged at the input seen 1 ns before the decision | residual_mv, mask_mv for each sign |
-| key | `benches/key.sp` | The whole top with the controller through d_cosim, from reset to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, trim_code and the difference, key and stable flag of every bit |
-| comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, decision time, power |
+| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
+| calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim, with the columns open and bench currents of 57 nA into the array's own loads, so the comparator sees the loads' impedance and common mode. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the first eight bits of the read phase, each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, vref_mv, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
+| key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 16 against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
+| comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
 
-The key and calibration benches drive every analog pin through kit buffers (`sg13g2_buf_1` on VDDD) and take their clock through a buffer with real edges. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its input with `alter`.
+The key and calibration benches drive every analog pin through kit buffers (`sg13g2_buf_1` on VDDD) and take their clock through a buffer with real edges. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. Both benches print comparator_draw_mv, the threshold shift drawn for one FIA input device, so a die can be matched between them.
 
 ## Controller
 
@@ -64,17 +85,29 @@ The key and calibration benches drive every analog pin through kit buffers (`sg1
 | clk, rst_n | input | Bench clock (10 MHz) and active-low reset |
 | decision | input | Comparator output, sampled on the rising edge |
 | row[3:0], col[3:0] | output | One-hot address, bit b = 4·row + column |
-| read, equalize | output | Switch mode, both low for off |
+| read, equalize, reference | output | Switch mode, all low for off |
+| ref_sign | output | In reference mode, 1 raises INP and 0 raises INN by V_REF |
 | trim[5:0], centre, comp_en | output | Comparator trim code, centring unit and enable |
 | key[15:0], stable[15:0] | output | Key bits and flags |
-| cal_done, done, cal_error | output | Search finished, key valid, code below 6 or above 57 |
-| trim_code[5:0] | output | Calibrated code |
+| cal_done, done | output | Search and reference phase finished, key valid |
+| cal_error | output | Code below 6 or above 57, k+ or k− below 3 or at 15, or c ± k cut by an end of the trim range |
+| trim_code[5:0] | output | Calibrated code c |
+| mask_step_plus[3:0], mask_step_minus[3:0] | output | Reference search results k+ and k− |
 
-Clock 0 is the reset state; clocks 0 to 15 settle at code 32 in equalize mode, clocks 16 to 45 run six trials of five decisions each, and cal_done is asserted at clock 46.
+| Phase | Clocks | Action |
+|---|---|---|
+| Settle | 0 to 15 | Equalize mode at code 32, centring unit open |
+| Search | 16 to 45 | Six trials of five decisions from the most significant bit, a trial bit kept on a majority of 1 |
+| Reference, k+ | 46 to 65 | Reference mode with INP raised and the centring unit in, four trials over c + 8 down to c + 1, a bit kept on a majority of 1 |
+| Reference, k− | 66 to 85 | INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0 |
+| Read | 86 to 245 | Ten clocks a bit: equalize at clock 0, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63 |
+| Done | from 246 | Switches off, results held until reset |
+
+cal_done is asserted at clock 86 and done at clock 246. Reset at any point returns to the settle phase.
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog 13, Yosys, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | Action |
 |---|---|
@@ -82,6 +115,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `make test` | `make check`, then `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make key` | The whole macro at tt on the first two mismatch dies of the sign-off run, printing the trim code, the key bits, the flags and the power of the first die |
 | `make comparator` | Comparator thresholds and trim steps at tt |
-| `make railed-bit` | The railed-bit transient at tt |
+| `make railed-bit` | The railed-bit transient at tt, slow and fast |
+| `make crossings` | The array and calibration benches at the crossings of the specification's ranges, written to `doc/crossings.md` (scripts/crossings.sh) |
+| `make layout` | The comparator and switch block GDS from `layout/secmask_core.py` under `klayout -zz`, in `build/layout` |
 
-`signoff/secmask.limits.toml` is a copy of the locked limits and is never edited. Every row and part that is still open stands in `signoff/pending`, with its reason, and CI prints that list.
+`signoff/secmask.limits.toml` and `signoff/secmask_core.limits.toml` are copies of the locked limits and are never edited. `signoff/secmask_core.toml` judges the drawn core alone (DRC, LVS, extraction). Every row and part that is still open stands in `signoff/pending`, with its reason, and CI prints that list.

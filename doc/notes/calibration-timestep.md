@@ -2,8 +2,10 @@
 
 ## Cause
 
-In the first sign-off run the calibration bench at the fast corner, sample 3, stopped with "Timestep too small" at 2.4 us, during the search, while every other run of the same deck finished. After the bench source was changed to 500 kOhm, the same happened at the slow corner, sample 6, at 4.05 us, and fast sample 3 ran through. The comparator bench met the same stall when its step grew to about 90 ps over the quiet integration phase and then had to collapse at the onset of latch regeneration. The long benches (calibration and key) allow steps of 2 and 5 ns to keep their CPU time near 10 minutes a run, so they are exposed to it on some dies.
+In the sign-off runs the calibration bench stopped with "Timestep too small" on a few dies, each time on another die after any change to the circuit. On the present circuits the fast corner, sample 4, stopped at exactly 4.0 us (the rising clock edge 38, in the search) with a step of 2.5e-21 s. The likely cause, not shown node by node, is the nodes that have no conductance to ground while their switches are off: the comparator's held inputs, its floating reservoir and the pmos wells that ride on it. When an edge switches them again, Newton sees a nearly singular matrix, no step converges, and the step collapses. A rerun of that die by hand (its run.sp and cells.spice from the sign-off folder) stopped at the same time and step.
 
 ## Fix
 
-None yet. Holding the step to 20 ps, as the comparator bench does, would make a 21 us transient take hours. The runs that stall are listed under the residual_offset and mask_threshold rows in `signoff/pending`, and a step limit that is tied to the clock phase (a breakpoint at each falling edge) is the next thing to try.
+Every deck runs with `rshunt=1e12` in the [spice] options of `signoff/secmask.toml`, which puts 1 TOhm from every node to ground. The same rerun then passed 4.0 us, in the same CPU time (228 s against 227 s to 4.1 us). The leakage is 0.2 pA at the inputs' common mode, under 2 uV on the held input over one 50 ns evaluation. A maximum step of 0.5 ns also passed, at 21 % more CPU time.
+
+Two slow dies of the same sign-off run also failed their operating point at the start (ss, 0 C, wcs resistors). The calibration bench now ramps both supplies from 0 in 1 us, as the key bench does, so the run starts from a trivial operating point.

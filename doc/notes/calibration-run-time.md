@@ -1,0 +1,9 @@
+# Calibration and key run time
+
+## Cause
+
+A calibration run with the whole top took about 12 CPU minutes at tt, against a 3 minute aim. ngspice's own count (`rusage all`) put 643 of 713 s in device loading, 35 s in factoring and 9 s in solving, over 70,600 time points of which 16,900 were rejected. The PSP devices of the comparator (192 in the trim array alone) and the kit buffers set the load time, so a faster matrix solver can do little. KLU showed no clear gain on the key bench (about 9.4 CPU minutes a run on a loaded machine, against about 7.5 without it on a lighter load). Options set in the deck (itl4, trtol) left the counts unchanged.
+
+## Fix
+
+The bisection runs over eight bits instead of twelve, from intervals of 18 and 12 mV around the expected thresholds, which cuts the transient from 21.2 to 17.2 us. A run still takes about 10 CPU minutes and a key run about 14, so the sign-off run takes longer than its 30 minute aim. Fewer devices in the trim array (one binary-weighted group a bit) would cut the load time further.
