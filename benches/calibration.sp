@@ -18,9 +18,8 @@ Ireference vdda ibias 1u
 
 * clock and reset
 * clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
-Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
-Rclock clock_source clock_in 100
-Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
+Vclock clock_source 0 pulse(0 {vddd} 0 100p 100p 49.9n 100n)
+Rclock clock_source clk 1.5k
 Vreset reset_source 0 pwl(0 0 1030n 0 1031n {vddd})
 Rreset reset_source rst_n 1k
 
@@ -44,12 +43,10 @@ Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
 + ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
 * columns open
-Vlow low_source 0 0
-Rlow low_source low_in 1k
-Xdrive_column0 col0 low_in vddd 0 sg13g2_buf_1
-Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
-Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
-Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
+Rcolumn0 col0 0 1.5k
+Rcolumn1 col1 0 1.5k
+Rcolumn2 col2 0 1.5k
+Rcolumn3 col3 0 1.5k
 
 * bench cell currents into the array's own loads, with the difference that the control script sets
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro
@@ -66,7 +63,8 @@ let period = 100n
 let reference = 1u + 86 * period
 let stop_time = reference + 10n
 stop when time > $&stop_time
-tran 2n 18u
+* the input is interpolated at each decision, so the step between edges need not land on it
+tran 2n 18u 0 5n
 
 * search and reference phase
 let last = length(time) - 1
@@ -168,7 +166,9 @@ while bit_index lt 8
     end
     let before = time lt evaluate_time
     let index = mean(before) * length(before) - 1
-    let seen = v(xtop.inp)[index] - v(xtop.inn)[index]
+    let input = v(xtop.inp) - v(xtop.inn)
+    let fraction = (evaluate_time - time[index]) / (time[index + 1] - time[index])
+    let seen = input[index] + fraction * (input[index + 1] - input[index])
     if level gt 0.5
       let upper[code_index] = min(upper[code_index], seen)
     else
