@@ -244,11 +244,20 @@ if difference_250 lt -1e8 | difference_550 lt -1e8
 end
 
 * the kick decays as one pole, so two samples 80 ns apart give its time constant
-let early = kick_early - $difference_dc
-let late = kick_late - $difference_dc
-if early le 0 | late le 0 | late ge early
-  echo "error: the kick does not decay"
-  quit 1
+* A kick that is gone below 1 uV by the late sample gives only an upper bound, taken at 1 uV.
+let early = abs(kick_early - $difference_dc)
+let late = abs(kick_late - $difference_dc)
+let resolution = 0.001
+let same_sign = (kick_early - $difference_dc) * (kick_late - $difference_dc) gt 0
+if late le resolution
+  let late = resolution
+  let early = max(early, 2 * resolution)
+  echo "note: the kick is below 1 uV at 142 ns, so tau_ns is an upper bound"
+else
+  if same_sign eq 0 | late ge early
+    echo "error: the kick does not decay"
+    quit 1
+  end
 end
 let tau_ns = 80/ln(early/late)
 let kick_mv = early
