@@ -18,8 +18,9 @@ Ireference vdda ibias 1u
 
 * clock and reset
 * clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
-Vclock clock_source 0 pulse(0 {vddd} 0 100p 100p 49.9n 100n)
-Rclock clock_source clk 1.5k
+Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
+Rclock clock_source clock_in 100
+Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
 Vreset reset_source 0 pwl(0 0 1030n 0 1031n {vddd})
 Rreset reset_source rst_n 1k
 
@@ -43,10 +44,12 @@ Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
 + ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
 * columns open
-Rcolumn0 col0 0 1.5k
-Rcolumn1 col1 0 1.5k
-Rcolumn2 col2 0 1.5k
-Rcolumn3 col3 0 1.5k
+Vlow low_source 0 0
+Rlow low_source low_in 1k
+Xdrive_column0 col0 low_in vddd 0 sg13g2_buf_1
+Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
+Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
+Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
 
 * bench cell currents into the array's own loads, with the difference that the control script sets
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro

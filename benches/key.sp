@@ -14,8 +14,9 @@ Ireference vdda ibias 1u
 
 * clock and reset
 * clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
-Vclock clock_source 0 pulse(0 {vddd} 0 100p 100p 49.9n 100n)
-Rclock clock_source clk 1.5k
+Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
+Rclock clock_source clock_in 100
+Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
 Vreset reset_source 0 pwl(0 0 1030n 0 1031n {vddd})
 Rreset reset_source rst_n 1k
 

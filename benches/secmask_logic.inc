@@ -24,35 +24,33 @@ adut [d_clk d_rst_n d_dec]
 + d_stable7 d_stable6 d_stable5 d_stable4 d_stable3 d_stable2 d_stable1 d_stable0]
 + secmask_cosim
 
-* control outputs
-* Each output is the bridge's 100 ps edge behind 1.5 kOhm, between the pull-up and pull-down
-* resistance of a minimum kit buffer at tt. Twenty kit buffers took a fifth of a run's time.
+* control outputs through kit buffers on VDDD
 acontrol [d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3
 + d_read d_eq d_ref d_sign d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5
 + d_centre d_en]
 + [a_row0 a_row1 a_row2 a_row3 a_col0 a_col1 a_col2 a_col3
 + a_read a_eq a_ref a_sign a_trim0 a_trim1 a_trim2 a_trim3 a_trim4 a_trim5
 + a_centre a_en] secmask_logic_out
-Rdrive_row0 a_row0 ROW0 1.5k
-Rdrive_row1 a_row1 ROW1 1.5k
-Rdrive_row2 a_row2 ROW2 1.5k
-Rdrive_row3 a_row3 ROW3 1.5k
-Rdrive_col0 a_col0 COL0 1.5k
-Rdrive_col1 a_col1 COL1 1.5k
-Rdrive_col2 a_col2 COL2 1.5k
-Rdrive_col3 a_col3 COL3 1.5k
-Rdrive_read a_read READ 1.5k
-Rdrive_eq a_eq EQ 1.5k
-Rdrive_ref a_ref REF 1.5k
-Rdrive_sign a_sign SIGN 1.5k
-Rdrive_trim0 a_trim0 TRIM0 1.5k
-Rdrive_trim1 a_trim1 TRIM1 1.5k
-Rdrive_trim2 a_trim2 TRIM2 1.5k
-Rdrive_trim3 a_trim3 TRIM3 1.5k
-Rdrive_trim4 a_trim4 TRIM4 1.5k
-Rdrive_trim5 a_trim5 TRIM5 1.5k
-Rdrive_centre a_centre CENTRE 1.5k
-Rdrive_en a_en EN 1.5k
+xbuf_row0 ROW0 a_row0 VDDD VSS sg13g2_buf_1
+xbuf_row1 ROW1 a_row1 VDDD VSS sg13g2_buf_1
+xbuf_row2 ROW2 a_row2 VDDD VSS sg13g2_buf_1
+xbuf_row3 ROW3 a_row3 VDDD VSS sg13g2_buf_1
+xbuf_col0 COL0 a_col0 VDDD VSS sg13g2_buf_1
+xbuf_col1 COL1 a_col1 VDDD VSS sg13g2_buf_1
+xbuf_col2 COL2 a_col2 VDDD VSS sg13g2_buf_1
+xbuf_col3 COL3 a_col3 VDDD VSS sg13g2_buf_1
+xbuf_read READ a_read VDDD VSS sg13g2_buf_1
+xbuf_eq EQ a_eq VDDD VSS sg13g2_buf_1
+xbuf_ref REF a_ref VDDD VSS sg13g2_buf_1
+xbuf_sign SIGN a_sign VDDD VSS sg13g2_buf_1
+xbuf_trim0 TRIM0 a_trim0 VDDD VSS sg13g2_buf_1
+xbuf_trim1 TRIM1 a_trim1 VDDD VSS sg13g2_buf_1
+xbuf_trim2 TRIM2 a_trim2 VDDD VSS sg13g2_buf_1
+xbuf_trim3 TRIM3 a_trim3 VDDD VSS sg13g2_buf_1
+xbuf_trim4 TRIM4 a_trim4 VDDD VSS sg13g2_buf_1
+xbuf_trim5 TRIM5 a_trim5 VDDD VSS sg13g2_buf_1
+xbuf_centre CENTRE a_centre VDDD VSS sg13g2_buf_1
+xbuf_en EN a_en VDDD VSS sg13g2_buf_1
 
 * status outputs for observation
 astatus [d_cal_done d_done d_cal_error d_code0 d_code1 d_code2 d_code3 d_code4
