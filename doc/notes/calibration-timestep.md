@@ -2,10 +2,12 @@
 
 ## Cause
 
-In the sign-off runs the calibration bench stopped with "Timestep too small" on a few dies, each time on another die after any change to the circuit. On the present circuits the fast corner, sample 4, stopped at exactly 4.0 us (the rising clock edge 38, in the search) with a step of 2.5e-21 s. The likely cause, not shown node by node, is the nodes that have no conductance to ground while their switches are off: the comparator's held inputs, its floating reservoir and the pmos wells that ride on it. When an edge switches them again, Newton sees a nearly singular matrix, no step converges, and the step collapses. A rerun of that die by hand (its run.sp and cells.spice from the sign-off folder) stopped at the same time and step.
+In the sign-off runs the calibration bench stopped with "Timestep too small" on a few dies, each time on another die after any change to the circuit. Nearly every stop comes about 1 ns after a falling clock edge, while the latch regenerates after a quiet stretch in which every step ran at the step limit, and ngspice reports the cause as unrecorded. A rerun of one such die with up to 50 Newton iterations a step (`itl4=50`) stopped at the same time and step, so the step is not cut for want of Newton convergence but by the truncation-error test, which keeps asking for a smaller step. That points at nodes with almost no conductance to ground while their switches are off: the comparator's held inputs, its floating reservoir and the pmos wells that ride on it. After a long step their voltages carry a solver error that the next steps read as a large truncation error. ngspice also lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which tightens that test sevenfold.
+
+With `rshunt=1e12` (1 TOhm from every node to ground), reltol 1e-4 and a 2 ns step limit, no run of the previous full sign-off run stopped, but a calibration run took about 10 CPU minutes. Looser settings brought the stops back: reltol 1e-3 with a 5 ns step limit stopped 3 of 12 calibration runs, and reltol 1e-4 with trtol 7 (`set xtrtol=7`) and a 5 ns limit stopped 3 of 7 (`signoff sim signoff/secmask.toml calibration` at tt, slow and fast).
 
 ## Fix
 
-Every deck runs with `rshunt=1e12` in the [spice] options of `signoff/secmask.toml`, which puts 1 TOhm from every node to ground. The same rerun then passed 4.0 us, in the same CPU time (228 s against 227 s to 4.1 us). The leakage is 0.2 pA at the inputs' common mode, under 2 uV on the held input over one 50 ns evaluation. A maximum step of 0.5 ns also passed, at 21 % more CPU time.
+Every deck keeps reltol 1e-4 and `rshunt=1e12`, and the trtol of 1 that XSPICE sets. A stronger shunt of 1e10 (100 pS) let three stopped dies run past their stop, but a fourth run at reltol 1e-3 stopped with it at 10.55 us (slow, sample 2), so the looser tolerances were dropped rather than patched. Under reltol 1e-4 and trtol 1 no stop has been seen, with a 2 ns step limit (the previous full sign-off run) or a 5 ns one (a rerun of the die that stopped at 6.05 us with trtol 7). The calibration bench runs with a 5 ns step limit and interpolates the input at each decision, because a step between edges no longer lands on the sampling instant.
 
-Two slow dies of the same sign-off run also failed their operating point at the start (ss, 0 C, wcs resistors). The calibration bench now ramps both supplies from 0 in 1 us, as the key bench does, so the run starts from a trivial operating point.
+Two slow dies of an earlier sign-off run also failed their operating point at the start (ss, 0 C, wcs resistors). The calibration bench now ramps both supplies from 0 in 1 us, as the key bench does, so the run starts from a trivial operating point.

@@ -1,0 +1,23 @@
+# CI time
+
+The sign-off run must finish within 30 minutes on 8 cores with both configurations and the planted faults, which needs a calibration run within about 3 CPU minutes and a key run within about 6. At reltol 1e-4 and a 2 ns step limit a calibration run took about 10 CPU minutes (713 s of analysis, 643 s of it in device evaluation over 70,600 time points) and a key run about 14, so the spec stage of the previous full sign-off run took 64 minutes. Each attempt below was judged with `signoff sim signoff/secmask.toml calibration --corner C -j N` at tt, slow and fast (6 samples each), on the schematic.
+
+## Attempt 1: resistor drivers and looser tolerances
+
+The twenty kit buffers at the controller outputs and the calibration bench's clock and column buffers were replaced by the bridges' edges behind 1.5 kOhm, with reltol 1e-3 and a 5 ns step limit. A 3 us stretch took 36 s of analysis time against 85 s. Of 18 calibration runs, six stopped with "Timestep too small" and one ended with an interval that did not narrow (doc/notes/bench-resistor-drivers.md).
+
+## Attempt 2: kit buffers with reltol 1e-3
+
+With the buffers back, reltol 1e-3 and a 5 ns step limit, three of the first twelve runs stopped (tt sample 1 at 5.45 us, tt sample 2 at 9.95 us, slow sample 1 at 5.65 us). Three reruns of sign-off dies at reltol 1e-3 that did finish gave the same calibrated codes as reltol 1e-4 on two dies and one code more on the third, and residuals 0.23 to 0.96 mV away (hand reruns of the run folders with only the options changed).
+
+## Attempt 3: trtol 7 at reltol 1e-4
+
+`set xtrtol=7` undoes XSPICE's trtol of 1 and halves the time points (9,667 against 18,594 to 6.2 us on one fast die). Three of the first seven runs stopped (tt sample 3 at 7.75 us, fast sample 3 at 6.05 us, fast sample 4 at 4.70 us).
+
+## Attempt 4: reltol 1e-3 with a 100 pS shunt
+
+`rshunt=1e10` let three stopped dies run on, but in a full set slow sample 2 stopped at 10.55 us.
+
+## Result
+
+The runs keep reltol 1e-4, trtol 1 and `rshunt=1e12`. The calibration bench's 5 ns step limit with an interpolated input is the one saving kept, about a quarter of the time points. The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
