@@ -199,23 +199,6 @@ Xhold_reset_nb hold_reset_mid hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0
 Xoutput_p DEC hold_bar VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xoutput_n DEC hold_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire estimates
-Cwire_inp INP VSS 1f
-Cwire_inn INN VSS 1f
-Cwire_fia_left fia_left VSS 1f
-Cwire_fia_right fia_right VSS 1f
-Cwire_integrate_left integrate_left VSS 4f
-Cwire_integrate_right integrate_right VSS 4f
-Cwire_reservoir_top reservoir_top VSS 1f
-Cwire_reservoir_bottom reservoir_bottom VSS 1f
-Cwire_trim_left5 trim_left5 VSS 4f
-Cwire_trim_bar5 trim_bar5 VSS 4f
-Cwire_trim_left4 trim_left4 VSS 2f
-Cwire_trim_bar4 trim_bar4 VSS 2f
-Cwire_trim_left3 trim_left3 VSS 1f
-Cwire_trim_bar3 trim_bar3 VSS 1f
-Cwire_centre_left centre_left VSS 1f
-
 .ends secmask_comparator
 
 .subckt secmask_trim_unit LEFT RIGHT TO_LEFT TO_RIGHT VDDA VSS

@@ -116,11 +116,4 @@ Xdiode_2 feed_top feed_top diode_series VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.34
 Xsource_1 source_series feed_top VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsource_2 source_drain feed_top source_series VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-Cwire_track_left track_left VSS 1f
-Cwire_track_right track_right VSS 1f
-Cwire_reference_high reference_high VSS 2f
-Cwire_reference_low reference_low VSS 2f
-Cwire_track track VSS 1f
-
 .ends secmask_switches
