@@ -63,8 +63,10 @@ let period = 100n
 let reference = 1u + 86 * period
 let stop_time = reference + 10n
 stop when time > $&stop_time
-* the input is interpolated at each decision, so the step between edges need not land on it
-tran 2n 18u 0 5n
+* The input is interpolated at each decision, so the step between edges need not land on it.
+* The step limit stays at 2 ns, because at 5 ns a tt die stopped with a timestep collapse
+* just after the falling clock edge of a decision.
+tran 2n 18u 0 2n
 
 * search and reference phase
 let last = length(time) - 1
@@ -121,8 +123,11 @@ echo "reference_cm_shift_mv = $&reference_minus_shift_mv"
 * The run pauses after every decision, takes its level from dec, narrows that code's
 * interval at the input actually seen 1 ns before the decision and sets the bench current
 * difference for the next one. d_cosim does not survive a reset, so this is one transient.
-* The current for a wanted input comes from a straight-line fit of every input seen so far
-* against the current that was set.
+* The current for a wanted input comes from a straight-line fit of the inputs seen so far
+* against the current that was set. Each of the three decisions has a line of its own once it
+* has been seen, because the array settles further by the later decisions. With one shared
+* line, a die with a 20 mV load offset saw each c + k probe about 4 % short of its aim, and that
+* threshold narrowed from one side only.
 let lower = 0 * vector(3)
 let upper = 0 * vector(3)
 let lower[0] = 0
@@ -139,6 +144,13 @@ let sum_current_squared = 0
 let sum_product = 0
 let slope = 1e6
 let intercept = 0
+let own_count = 0 * vector(3)
+let own_current = 0 * vector(3)
+let own_seen = 0 * vector(3)
+let own_current_squared = 0 * vector(3)
+let own_product = 0 * vector(3)
+let own_slope = 0 * vector(3) + 1e6
+let own_intercept = 0 * vector(3)
 let largest_current = 0.8 * @icell_left[dc]
 
 let bit_index = 0
@@ -146,7 +158,11 @@ while bit_index lt 8
   let code_index = 0
   while code_index lt 3
     let probe = (lower[code_index] + upper[code_index]) / 2
-    let delta = (probe - intercept) / slope
+    if own_count[code_index] gt 0
+      let delta = (probe - own_intercept[code_index]) / own_slope[code_index]
+    else
+      let delta = (probe - intercept) / slope
+    end
     if abs(delta) gt largest_current
       let delta = largest_current * (2 * (delta gt 0) - 1)
     end
@@ -188,6 +204,22 @@ while bit_index lt 8
       end
     end
     let intercept = (sum_seen - slope * sum_current) / count
+
+    let own_count[code_index] = own_count[code_index] + 1
+    let own_current[code_index] = own_current[code_index] + delta
+    let own_seen[code_index] = own_seen[code_index] + seen
+    let own_current_squared[code_index] = own_current_squared[code_index] + delta * delta
+    let own_product[code_index] = own_product[code_index] + delta * seen
+    let points = own_count[code_index]
+    let own_slope[code_index] = slope
+    let spread = points * own_current_squared[code_index] - own_current[code_index] * own_current[code_index]
+    if points gt 1 and spread gt 1e-20 * points * points
+      let fitted = (points * own_product[code_index] - own_current[code_index] * own_seen[code_index]) / spread
+      if fitted gt 2e5 and fitted lt 2e7
+        let own_slope[code_index] = fitted
+      end
+    end
+    let own_intercept[code_index] = (own_seen[code_index] - own_slope[code_index] * own_current[code_index]) / points
     let code_index = code_index + 1
   end
   let bit_index = bit_index + 1
