@@ -1,6 +1,12 @@
 secmask calibration bench: offset search and masking steps with the controller, then read thresholds by bisection
 
 .include $ROOT/circuits/secmask_top.sp
+* the blocks, for configurations that do not list every one of them as a cell
+.include $ROOT/circuits/secmask_bias.sp
+.include $ROOT/circuits/secmask_regulator.sp
+.include $ROOT/circuits/secmask_array.sp
+.include $ROOT/circuits/secmask_switches.sp
+.include $ROOT/circuits/secmask_comparator.sp
 .include $ROOT/benches/secmask_logic.inc
 .model secmask_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/secmask_cosim.vvp"] delay=100p
 
@@ -91,10 +97,6 @@ end
 echo "trim_code = $&trim_code"
 echo "mask_step_plus = $&mask_step_plus"
 echo "mask_step_minus = $&mask_step_minus"
-
-* threshold shift drawn for one FIA input device, the same in the key and calibration benches for one die
-let comparator_draw_mv = 1000 * @n.xtop.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]
-echo "comparator_draw_mv = $&comparator_draw_mv"
 
 * input common mode just before an evaluation: equalize mode in the search, reference mode in both searches
 let common = (v(xtop.inp) + v(xtop.inn)) / 2
