@@ -20,4 +20,4 @@ With the buffers back, reltol 1e-3 and a 5 ns step limit, three of the first twe
 
 ## Result
 
-The runs keep reltol 1e-4, trtol 1 and `rshunt=1e12`. The calibration bench's 5 ns step limit with an interpolated input is the one saving kept, about a quarter of the time points. The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
+The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
