@@ -16,7 +16,7 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of commit fcaf2d0 (its spec/table.md and run logs; later commits change the layout script, the railed-bit bench and documents only). Every figure is from the schematic (the drawn core is not extracted into these rows yet), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench, which draws the same dies as the key bench.
+Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of commit fcaf2d0 (its spec/table.md and run logs; later commits change the layout script, the railed-bit bench and documents only). Every figure is from the schematic, from before the drawn core was simulated in these rows (its extracted figures are in the layout section), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench, which draws the same dies as the key bench.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
@@ -43,17 +43,47 @@ No run of that sign-off stopped with an ngspice error. Beside the rows, the same
 
 The array bench's own figures at tt (40 samples, same run) and at the crossings are in `doc/crossings.md`, which `make crossings` wrote on a clone of commit fcaf2d0. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch. The railed-bit bench (`make railed-bit`) reads the +11 mV bit correctly after a railed previous bit at tt, slow and fast.
 
-The model, the logic bench, the controller flow, the extracted core and the planted faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+The model, the logic bench, the controller flow and the planted circuit and logic faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ## Layout
 
-`layout/secmask_core.py` draws the comparator with its trim and the switch block with the kit's PCells under `klayout -zz` (`make layout`). The FIA input pair is four 0.25 um fingers a device in the order A B B A B A A B between tied dummies, the 63 trim units and the centring unit form one 8 × 8 array inside a ring of dummy units, and the latch, integrating lines and switch paths are mirrored about the centre line. Both cells pass the kit's DRC deck in `signoff run signoff/secmask_core.toml`. They match their schematics once the estimated wire capacitors are left out; with those capacitors the LVS items stay open. The comparator is 28.3 × 93.3 um (2638 um²) and the switch block 25.8 × 56.1 um (1449 um²).
+`layout/secmask_core.py` draws the comparator with its trim and the switch block with the kit's PCells under `klayout -zz` (`make layout`). The FIA input pair is four 0.25 um fingers a device in the order A B B A B A A B between tied dummies, the 63 trim units and the centring unit form one 8 × 8 array inside a ring of dummy units, and the latch, integrating lines and switch paths are mirrored about the centre line. Both cells pass the kit's DRC deck with no error and match their schematics in `signoff run signoff/secmask_core.toml --only drc,lvs,pex -j 2`. Their schematics carry no wire estimates, and both configurations simulate the two cells from the netlists that signoff extracts from the GDS (`signoff extract signoff/secmask_core.toml` writes them to `build/extracted/`).
+
+| Cell | Size | Area | Extracted wiring capacitance |
+|---|---|---|---|
+| secmask_comparator | 28.3 × 93.3 um | 2638 um² | 752 fF |
+| secmask_switches | 25.8 × 56.1 um | 1449 um² | 253 fF |
+
+The calibration bench on the extracted core gives the figures below, two samples a corner, from `signoff sim signoff/secmask_core.toml calibration --corner C --samples 2 -j 2` (extracted). The schematic column comes from `signoff sim signoff/secmask.toml calibration --corner tt --samples 2 -j 2` on the circuits of commit ea9d050, which still carry their wire estimates, with the calibration bench of commit 2852b39 (schematic). Values are given per sample, mask_mv as its two signs.
+
+| Figure | tt, schematic | tt, extracted | slow, extracted | fast, extracted | Limit or budget |
+|---|---|---|---|---|---|
+| trim_code | 27, 25 | 34, 33 | 34, 32 | 34, 32 | 6 to 57 |
+| mask_step_plus, mask_step_minus | 6 and 7, 6 and 5 | 6 and 6, 5 and 7 | 9 and 10, 9 and 10 | 2 and 4, 2 and 4 | 3 to 14 |
+| residual_mv | 0.16, 0.18 mV | 0.23, 0.91 mV | 0.29, −0.45 mV | 1.31, 1.00 mV | ±2 mV |
+| mask_mv | 6.93 and 7.59, 6.25 and 8.10 mV | 5.02 and 4.79, 4.89 and 4.86 mV | 6.95 and 7.14, 6.82 and 6.78 mV | 3.55 and 3.47, 3.61 and 3.24 mV | 5 to 9 mV |
+| trim_step_mv | 1.04, 1.20 mV | 0.70, 0.70 mV | 0.70, 0.68 mV | 0.88, 0.86 mV | 1.0 to 1.45 mV |
+| vref_mv | 7.19, 7.06 mV | 7.16, 7.12 mV | 7.54, 7.50 mV | 6.30, 6.29 mV | 6.2 to 7.8 mV |
+| comparator_offset_mv | 4.67, 7.77 mV | −1.75, −1.05 mV | −1.76, −0.34 mV | −2.19, −0.43 mV | 5.5 mV sigma |
+
+The residual offset holds on the extracted core at every corner on these dies, so core_residual_offset is met where it was run. The masking threshold is not: the mean trim step over c ± k in read mode falls to 0.68 to 0.88 mV, while the reference search still places k where V_REF crosses a step of about 1.2 mV at tt (7.1 mV in 5 to 7 codes) and about 2 mV at fast (6.3 mV in 2 to 4 codes). c ± k then sits 3.2 to 5.0 mV from the calibrated threshold at tt and fast. On the schematic both searches agree (7.1 mV in 5 to 7 codes of 1.04 to 1.20 mV). Why the two modes see different steps on the extracted core is not found yet. The bias, regulator and array stand before the switch block and comparator in the macro, so a sample number draws them alike on the schematic and the extracted core (the fitted load offsets agree within 0.5 mV). It does not draw the same comparator and switch block, because their extracted netlists hold other devices in another order, so the two tt columns are different comparators.
+
+The key bench on the extracted core (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2`, extracted) ran both dies to the end, but signoff voids both runs, because `benches/key.sp` still prints comparator_draw_mv from a device of the schematic comparator (`doc/notes/extracted-device-probe.md`). Read from the two logs, with `scripts/key_figures.py` run by hand, the dies give the figures below. The schematic column is the same command on the tree of the calibration baseline above, where sample 2 stopped with "Timestep too small" at 18.2511 us, so it has one die.
+
+| Figure | tt, schematic | tt, extracted | Limit |
+|---|---|---|---|
+| correct_fraction (qualified bits) | 1 (13) | 1 (13), 1 (13) | 1.0 |
+| cal_clocks | 86 | 86, 86 | at most 128 |
+| trim_code | 27 | 35, 32 | 6 to 57 |
+| mask_step_plus, mask_step_minus | 7 and 7 | 5 and 7, 6 and 6 | 3 to 14 |
+| analog_power_uw | 3.66 uW | 6.48, 6.59 uW | at most 20 uW |
+| vx_error_mv | −3.12 mV | −3.11, +1.81 mV | within 5 mV |
 
 ![layout of the comparator and switch block](doc/layout.png)
 
 ## Blocks
 
-Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv devices, rppd resistors and MIM capacitors, with junction areas on every device and estimated wire capacitance on the long nets. `circuits/secmask_top.sp` joins them.
+Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv devices, rppd resistors and MIM capacitors, with junction areas on every device. The blocks that are not drawn carry estimated wire capacitance on their long nets, and the comparator and switch block take theirs from extraction. `circuits/secmask_top.sp` joins them.
 
 | Block | File | Design at tt |
 |---|---|---|
@@ -76,7 +106,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
 
-The key and calibration benches drive every analog pin through kit buffers (`sg13g2_buf_1` on VDDD) and take their clock through a buffer with real edges. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. Both benches print comparator_draw_mv, the threshold shift drawn for one FIA input device, so a die can be matched between them.
+The key and calibration benches drive every analog pin from the controller's bridges behind 1.5 kΩ and take their clock from a pulse source behind 1.5 kΩ. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
 
 ## Controller
 
@@ -119,4 +149,4 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `make crossings` | The array and calibration benches at the crossings of the specification's ranges, written to `doc/crossings.md` (scripts/crossings.sh) |
 | `make layout` | The comparator and switch block GDS from `layout/secmask_core.py` under `klayout -zz`, in `build/layout` |
 
-`signoff/secmask.limits.toml` and `signoff/secmask_core.limits.toml` are copies of the locked limits and are never edited. `signoff/secmask_core.toml` judges the drawn core alone (DRC, LVS, extraction). Every row and part that is still open stands in `signoff/pending`, with its reason, and CI prints that list.
+`signoff/secmask.limits.toml` and `signoff/secmask_core.limits.toml` are copies of the locked limits and are never edited. `signoff/secmask_core.toml` judges the drawn core alone: DRC, LVS and extraction, the residual offset of the calibration bench on the extracted core, and a planted layout fault (`tests/faults/trim_unit_open_drain.patch`) that LVS of the comparator must catch. Every row and part that is still open stands in `signoff/pending`, with its reason, and CI prints that list.
