@@ -120,10 +120,6 @@ end
 let vx_error_mv = 1000 * (vx_search - vx_final)
 echo "vx_error_mv = $&vx_error_mv"
 
-* threshold shift drawn for one FIA input device, the same in the key and calibration benches for one die
-let comparator_draw_mv = 1000 * @n.xtop.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]
-echo "comparator_draw_mv = $&comparator_draw_mv"
-
 * per bit: array difference just before the decisions at c + 6 and c, then key and stable
 let bit_index = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
