@@ -126,6 +126,11 @@ let overdrive_left = 1000*@n.xtop.xarray.xleft0_0.nsg13_lv_pmos[vgt]
 let overdrive_right = 1000*@n.xtop.xarray.xright0_0.nsg13_lv_pmos[vgt]
 let cell_overdrive_mv = 0.5*(overdrive_left + overdrive_right + abs(overdrive_left - overdrive_right))
 let cell_amps = 1e-9*cell_current_na
+let cell_imbalance = @n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids] - @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids]
+let balance_left = 0.5*(abs(cell_imbalance) - cell_imbalance)
+let balance_right = 0.5*(abs(cell_imbalance) + cell_imbalance)
+set balance_left = "$&balance_left"
+set balance_right = "$&balance_right"
 set difference_dc = "$&difference_mv"
 set outcm_dc = "$&outcm_mv"
 set cell_amps = "$&cell_amps"
@@ -271,6 +276,41 @@ echo "tau_ns = $&tau_ns"
 echo "difference_250_mv = $&difference_250_mv"
 echo "settle_error_250_mv = $&settle_error_250_mv"
 echo "settle_error_550_mv = $&settle_error_550_mv"
+
+* pair at the read threshold
+* The same die and address with a bench current into the weaker output that balances the load
+* currents. tau_ns of a pair near the load's current ratio of 3 runs far above that of the pairs
+* that the masking decisions resolve, and this figure is the one those decisions see.
+alter Iinject_left $balance_left
+alter Iinject_right $balance_right
+let solved = 0
+op
+let solved = v(xtop.vx) gt 0.1
+if solved eq 0
+  echo "error: no operating point for the balanced pair"
+  quit 1
+end
+let balanced_dc = 1000*(v(xtop.outl) - v(xtop.outr))
+set balanced_dc = "$&balanced_dc"
+echo "balanced_difference_mv = $&balanced_dc"
+tran 2n 150n
+let difference = 1000*(v(xtop.outl) - v(xtop.outr))
+let kick_early = -1e9
+let kick_late = -1e9
+meas tran kick_early find difference at=62n
+meas tran kick_late find difference at=142n
+if kick_early lt -1e8 | kick_late lt -1e8
+  echo "error: a kick measure of the balanced pair failed"
+  quit 1
+end
+let early = kick_early - $balanced_dc
+let late = kick_late - $balanced_dc
+if early le 0 | late le 0 | late ge early
+  echo "error: the kick of the balanced pair does not decay"
+  quit 1
+end
+let tau_balanced_ns = 80/ln(early/late)
+echo "tau_balanced_ns = $&tau_balanced_ns"
 .endc
 
 .end

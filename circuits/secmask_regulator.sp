@@ -1,9 +1,11 @@
 .subckt secmask_regulator VG VBLEED VX VDDA VSS
 
 * follower, weak inversion at about 0.55 uA
-* the width keeps its gate-source voltage near 0.2 V at slow, so VG stays within the mirror's
-* compliance while VX clears the selected-cell drain by more than 0.1 V on every die
-Xfollower VDDA VG VX VSS sg13_lv_nmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+* The width keeps its gate-source voltage near 0.2 V at slow, so VG stays within the mirror's
+* compliance while VX clears the selected-cell drain by more than 0.1 V on every die. The 1 um
+* length halves the gate area of a 2 um device of the same gate-source voltage, because the 0.29 uA
+* mirror charges this gate after power-on and VX must settle by the end of the settle phase.
+Xfollower VDDA VG VX VSS sg13_lv_nmos w=280u l=1u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u
 
 * bleeder, a series pair at 62 nA
 * the select sink in the bias already draws 0.375 uA from VX through the replica, so this one

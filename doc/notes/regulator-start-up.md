@@ -1,0 +1,9 @@
+# VX settling after the supply ramp
+
+## Cause
+
+VX was 7.5 and 17.8 mV below its final value at clock 16 on the two slow dies of the key bench, against 5 mV. The regulator gate VG is charged after power-on by the 0.29 uA leg of the bias mirror alone, and the 240 by 2 um follower put about 0.5 pF of gate on it (mostly gate to bulk, since the source follows). At slow VG needs about 0.9 V, so it was still slewing when the search began. On the first die of a hand rerun of the key bench, VG was 0.74 V at 2.0 us and VX 12.5 mV short at clock 16.
+
+## Fix
+
+The follower is 280 by 1 um (28 fingers of 10 um). Its gate-source voltage stays within a few millivolts of the 240 by 2 um device, because the threshold of the 1 um device is about 25 mV higher, while the gate area falls from 480 to 280 um2. VG and the row-0 headroom keep their values and VX reaches its final value before 2.0 us on both dies. Only the size changed, so every device keeps its place in the netlist and each sample is the same die as before.
