@@ -41,6 +41,8 @@ No run of that sign-off stopped with an ngspice error. Beside the rows, the same
 | input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
 | VX at clock 16 against its final value (vx_error_mv, key bench) | -4.0 to +2.8 mV | -17.8 to -7.5 mV | -2.4 to +3.5 mV | within 5 mV |
 
+The regulator follower has since become 280/1 µm (it was 240/2 µm in that run), so that VX settles before the search (`doc/notes/regulator-start-up.md`). With it, `signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2` gives vx_error_mv of -1.46 and +3.44 mV at tt, -0.84 and +3.20 mV at slow and -2.35 and +3.63 mV at fast, and `signoff sim signoff/secmask.toml array --corner tt -j 2` gives array_sigma 46.2 mV, a die_offset_mv sigma of 6.5 mV and tau_balanced_ns of 13.5 to 50.1 ns over the 40 tt samples, and vg_margin_mv of 25.2 to 54.8 mV over eight slow dies (`--corner slow --samples 8`). These figures are from the schematic.
+
 The array bench's own figures at tt (40 samples, same run) and at the crossings are in `doc/crossings.md`, which `make crossings` wrote on a clone of commit fcaf2d0. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch. The railed-bit bench (`make railed-bit`) reads the +11 mV bit correctly after a railed previous bit at tt, slow and fast.
 
 The model, the logic bench, the controller flow, the extracted core and the planted faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
@@ -58,7 +60,7 @@ Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv
 | Block | File | Design at tt |
 |---|---|---|
 | Bias | `secmask_bias.sp` | NMOS diode of four 1/4 µm units at IBIAS (1 µA), PMOS mirror legs of 4/2 µm for VG and the bleeder, a VX copy from four stacks of three cells, and a replica of five parallel cells on a 0.375 µA sink that sets VSEL for a selected cell of 57 nA |
-| Regulator | `secmask_regulator.sp` | 240/2 µm lv NMOS follower in weak inversion, bleeder of about 62 nA, 220 fF MIM hold capacitor |
+| Regulator | `secmask_regulator.sp` | 280/1 µm lv NMOS follower in weak inversion, bleeder of about 62 nA, 220 fF MIM hold capacitor |
 | Array | `secmask_array.sp` | Two 4×4 arrays of 0.15/0.13 µm PMOS cells, each its own instance, NMOS row pass devices and column switches, and per output three diode units and one cross-coupled unit of 0.4/1.5 µm (r = 1/3) |
 | Switch block | `secmask_switches.sp` | NMOS switches for the read paths, the output and input ties and the reference sense, behind two hold switches that isolate INP and INN while the comparator evaluates (EN high, CLK low) in every mode. Reference mode passes about 100 nA, mirrored from IBIAS, through two 36 kΩ rppd halves whose midpoint sits on the tied array outputs, with a matched sink at the far end |
 | Comparator | `secmask_comparator.sp` | FIA with 1/0.2 µm input devices on a 14 fF floating reservoir and a neutralising pair against the feedback onto the held inputs, a PMOS-input regenerative latch, 63 identical trim units and one centring unit (a switched 0.15/0.13 µm gate capacitor each) on the latch's integrating nodes, drivers scaled with each trim bit, and a NAND hold latch driving DEC |
@@ -69,7 +71,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 
 | Bench | Deck | Contents | Figures |
 |---|---|---|---|
-| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
+| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
 | calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim, with the columns open and bench currents of 57 nA into the array's own loads, so the comparator sees the loads' impedance and common mode. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the first eight bits of the read phase, each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, vref_mv, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 16 against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |

@@ -6,4 +6,4 @@ With reltol at 1e-3, key runs stopped with "timestep too small" (timestep 6.25e-
 
 ## Fix
 
-The transient runs with a 2 ns step limit (`tran 5n 26u 0 2n`), under which each of these dies passed the failing edge. On one slow die, the limit took 89 s to 5.4 us against 145 s for reltol at 1e-4.
+The transient runs with a 2 ns step limit (`tran 5n 26u 0 2n`), under which each of these dies passed the failing edge. On one slow die, the limit took 89 s to 5.4 us against 145 s for reltol at 1e-4. It lengthens a key run at tt from about 11 to about 17 minutes (wall time, two runs side by side), which weighs on the CI time.

@@ -6,4 +6,14 @@ VX was 7.5 and 17.8 mV below its final value at clock 16 on the two slow dies of
 
 ## Fix
 
-The follower is 280 by 1 um (28 fingers of 10 um). Its gate-source voltage stays within a few millivolts of the 240 by 2 um device, because the threshold of the 1 um device is about 25 mV higher, while the gate area falls from 480 to 280 um2. VG and the row-0 headroom keep their values and VX reaches its final value before 2.0 us on both dies. Only the size changed, so every device keeps its place in the netlist and each sample is the same die as before.
+The follower is 280 by 1 um (28 fingers of 10 um). Its gate-source voltage stays within a few millivolts of the 240 by 2 um device, because the threshold of the 1 um device is about 25 mV higher, while the gate area falls from 480 to 280 um2. VG and the row-0 headroom keep their values, and in hand reruns of the two slow dies VX was within 0.01 mV of its value at 3.6 us from 2.0 us on. Only the size changed, so every device keeps its place in the netlist and each sample is the same die as before.
+
+The key bench (`signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2`, schematic) now gives these vx_error_mv figures.
+
+| Corner | Sample 1 | Sample 2 |
+|---|---|---|
+| tt | +3.44 mV | -1.46 mV |
+| slow | +3.20 mV | -0.84 mV |
+| fast | +3.63 mV | -2.35 mV |
+
+On the slow dies VX had settled from 2.0 us on, so what remains there is not start-up. The final value is taken in the done state at address 15, whose selected pair draws a different current through the follower than the address-0 pair of the settle phase.
