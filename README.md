@@ -41,7 +41,7 @@ No run of that sign-off stopped with an ngspice error. Beside the rows, the same
 | input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
 | VX at clock 16 against its final value (vx_error_mv, key bench) | -4.0 to +2.8 mV | -17.8 to -7.5 mV | -2.4 to +3.5 mV | within 5 mV |
 
-The regulator follower has since become 280/1 µm (it was 240/2 µm in that run), so that VX settles before the search (`doc/notes/regulator-start-up.md`). With it, `signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2` gives vx_error_mv of -1.46 and +3.44 mV at tt, -0.84 and +3.20 mV at slow and -2.35 and +3.63 mV at fast, and `signoff sim signoff/secmask.toml array --corner tt -j 2` gives array_sigma 46.2 mV, a die_offset_mv sigma of 6.5 mV and tau_balanced_ns of 13.5 to 50.1 ns over the 40 tt samples, and vg_margin_mv of 25.2 to 54.8 mV over eight slow dies (`--corner slow --samples 8`). These figures are from the schematic.
+The regulator follower has since become 280/1 µm (it was 240/2 µm in that run), so that VX settles before the search (`doc/notes/regulator-start-up.md`). With it, `signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2` gives vx_error_mv of -1.46 and +3.44 mV at tt, -0.84 and +3.20 mV at slow and -2.35 and +3.63 mV at fast (with a 2 ns step limit in the key transient), and `signoff sim signoff/secmask.toml array --corner tt -j 2` gives array_sigma 46.2 mV, a die_offset_mv sigma of 6.5 mV and tau_balanced_ns of 13.5 to 50.1 ns over the 40 tt samples, and vg_margin_mv of 25.2 to 54.8 mV over eight slow dies (`--corner slow --samples 8`). These figures are from the schematic.
 
 The array bench's own figures at tt (40 samples, same run) and at the crossings are in `doc/crossings.md`, which `make crossings` wrote on a clone of commit fcaf2d0. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch. The railed-bit bench (`make railed-bit`) reads the +11 mV bit correctly after a railed previous bit at tt, slow and fast.
 

@@ -70,6 +70,8 @@ Figures:
 | slow | 8 | 26.6 to 174 ns | 3: −216 mV 174 ns, −232 mV 113 ns, −41.9 mV 79.3 ns | 16.2 to 47.4 ns | 1.32 mV |
 | fast | 2 | 26.3 to 29.4 ns | none | 14.4 to 29.0 ns | 0.08 mV |
 
+The tt and slow runs were made at reltol 1e-3, which the configuration held at the time, and the fast run at reltol 1e-4.
+
 At slow, the −41.9 mV pair of sample 8 sits at a cell current of 27.9 nA, and it still reaches 96.9 % of its difference at 250 ns.
 
 Why it missed: the figure states what the budget protects, and that holds on every die run. tau_ns itself is unchanged, so the budget stays open at 171 ns at tt and 174 ns at slow.

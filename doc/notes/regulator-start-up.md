@@ -8,7 +8,7 @@ VX was 7.5 and 17.8 mV below its final value at clock 16 on the two slow dies of
 
 The follower is 280 by 1 um (28 fingers of 10 um). Its gate-source voltage stays within a few millivolts of the 240 by 2 um device, because the threshold of the 1 um device is about 25 mV higher, while the gate area falls from 480 to 280 um2. VG and the row-0 headroom keep their values, and in hand reruns of the two slow dies VX was within 0.01 mV of its value at 3.6 us from 2.0 us on. Only the size changed, so every device keeps its place in the netlist and each sample is the same die as before.
 
-The key bench (`signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2`, schematic) now gives these vx_error_mv figures.
+The key bench (`signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2`, schematic) now gives these vx_error_mv figures. They were made with a 2 ns step limit in the key transient, the slow ones at reltol 1e-3 and the others at reltol 1e-4 (doc/notes/calibration-timestep.md). The tt sample 2 figure came out the same without the limit at reltol 1e-3.
 
 | Corner | Sample 1 | Sample 2 |
 |---|---|---|
