@@ -66,7 +66,7 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - The planted-fault runs were left out of the CI time, and a fault on key_corners alone takes about 18 minutes.
      - Circuit faults aim at mask_threshold or array_sigma.
-     - The CI log's total time. The spec stage of the last sign-off run took 64 minutes on 8 cores, over the 30 minute aim, with no fault planted yet (``signoff/pending``).
+     - The CI log's total time. Two faults are planted: ``tests/faults/array_cells_wide.patch`` (array_sigma, 40 short array runs at tt) and ``tests/faults/trim_unit_open_drain.patch`` (LVS of the comparator). The calibration runs keep reltol 1e-4 after four faster settings voided runs (``doc/attempts/ci_time.md``), so the sign-off run stays over the 30 minute aim (``signoff/pending``).
    * - 12
      - minor
      - The sign conventions were not written down, and one flipped sign sends the search to code 0 or 63.

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (scripts/crossings.sh) from schematic runs of the array and calibration benches at the crossings of the specification's ranges: slow and fast over four dies, slow process and cold at the high supply, fast process and hot at the low supply, and typical transistors with the passives at both ends. Each section names the command that made it. Every figure is from the schematic.
+Written by `make crossings` (scripts/crossings.sh) from schematic runs of the array and calibration benches at the crossings of the specification's ranges: slow and fast over four dies, slow process and cold at the high supply, fast process and hot at the low supply, and typical transistors with the passives at both ends. Each section names the command that made it. Every figure is from the schematic, made before the drawn core was extracted into the rows, with the regulator follower at 240/2 um and the earlier calibration bench (one fitted line for all three decisions), so the crossings must be rerun on the present tree.
 
 ## array_slow
 
