@@ -7,3 +7,5 @@ A calibration run with the whole top took about 12 CPU minutes at tt, against a 
 ## Fix
 
 The bisection runs over eight bits instead of twelve, from intervals of 18 and 12 mV around the expected thresholds, which cuts the transient from 21.2 to 17.2 us. A run still takes about 10 CPU minutes and a key run about 14, so the sign-off run takes longer than its 30 minute aim. Fewer devices in the trim array (one binary-weighted group a bit) would cut the load time further.
+
+Four faster solver settings were tried later and each voided runs (doc/attempts/ci_time.md), so the run time stands. In the sign-off run of a clean clone of commit eba0282, eight calibration runs side by side took about 16 minutes each.
