@@ -16,36 +16,34 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Figures come from the sign-off run `signoff run signoff/secmask.toml` made by `.ci/run` on a clean clone of commit fcaf2d0 (its spec/table.md and run logs; later commits change the layout script, the railed-bit bench and documents only). Every figure is from the schematic, from before the drawn core was simulated in these rows (its extracted figures are in the layout section), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The offset and masking figures come from the calibration bench, which draws the same dies as the key bench.
+The offset, masking and array figures come from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit eba0282 (its run logs). That run was stopped after its calibration and array benches, because its key run at slow sample 2 stopped with "Timestep too small" at 22 us. The key bench then got the 2 ns step limit of the calibration bench (commit 1efaa75), and the key figures come from `signoff sim signoff/secmask.toml key --corner C -j 4` on that commit (the first four dies at tt and the first two at slow and fast). The full CI has not been run again since. Every figure is from the schematic, in which the comparator and switch block now carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -0.82 to +0.57 mV, met | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | 5.93 to 8.58 mV, met (tt 6.79 to 7.96, slow 7.27 to 8.58, fast 5.93 to 6.99) | tt, slow, fast, 6 samples each | schematic |
-| array_sigma | at least 20 mV | 46.1 mV, met | tt, sigma of 40 samples | schematic |
+| residual_offset | ±2 mV | -1.31 to +0.58 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.58, fast -1.31 to +0.27) | tt, slow, fast, 6 samples each | schematic |
+| mask_threshold | 5 to 9 mV each sign | 6.04 to 9.17 mV, missed at slow (tt 6.78 to 8.16, slow 7.33 to 9.17, fast 6.04 to 7.00) | tt, slow, fast, 6 samples each | schematic |
+| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
 | calibration_clocks | at most 128 | 86 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| analog_power | at most 20 uW | 3.61 to 3.73 uW, met | tt, 4 samples | schematic |
+| analog_power | at most 20 uW | 3.56 to 3.67 uW, met | tt, 4 samples | schematic |
 
-No run of that sign-off stopped with an ngspice error. Beside the rows, the same runs give the following (schematic):
+No calibration or array run of that sign-off stopped with an ngspice error. Beside the rows, the same runs give the following (schematic):
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| V_REF (vref_mv) | 6.94 to 7.53 mV | 7.31 to 7.99 mV | 6.10 to 6.57 mV | 6.2 to 7.8 mV |
-| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 7 | 7 to 8 | 3 to 5 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 1.08 to 1.22 mV | 0.91 to 1.02 mV | 1.35 to 1.50 mV | 1.0 to 1.45 mV |
-| calibrated code (trim_code) | 25 to 52 | 25 to 51 | 25 to 49 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | -25.0 to +7.4 mV | -20.0 to +6.4 mV | -26.2 to +8.8 mV | 5.5 mV sigma |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.5 to 2.9 mV | 0.6 to 1.8 mV | 6.1 to 7.0 mV | within 10 mV |
+| V_REF (vref_mv) | 6.94 to 7.53 mV | 7.31 to 7.99 mV | 6.10 to 6.58 mV | 6.2 to 7.8 mV |
+| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 7 | 6 to 8 | 3 to 4 | 3 to 14 |
+| mean trim step over c ± k (trim_step_mv) | 1.10 to 1.28 mV | 0.93 to 1.07 mV | 1.35 to 1.53 mV | 1.0 to 1.45 mV |
+| calibrated code (trim_code) | 25 to 53 | 24 to 54 | 26 to 50 | 6 to 57 |
+| comparator offset (comparator_offset_mv) | -27.6 to +7.5 mV | -24.1 to +7.5 mV | -28.3 to +7.6 mV | 5.5 mV sigma |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.6 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.1 mV | within 10 mV |
 | input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
-| VX at clock 16 against its final value (vx_error_mv, key bench) | -4.0 to +2.8 mV | -17.8 to -7.5 mV | -2.4 to +3.5 mV | within 5 mV |
+| VX at clock 16 against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
 
-The regulator follower has since become 280/1 µm (it was 240/2 µm in that run), so that VX settles before the search (`doc/notes/regulator-start-up.md`). With it, `signoff sim signoff/secmask.toml key --corner C --samples 2 -j 2` gives vx_error_mv of -1.46 and +3.44 mV at tt, -0.84 and +3.20 mV at slow and -2.35 and +3.63 mV at fast (with a 2 ns step limit in the key transient), and `signoff sim signoff/secmask.toml array --corner tt -j 2` gives array_sigma 46.2 mV, a die_offset_mv sigma of 6.5 mV and tau_balanced_ns of 13.5 to 50.1 ns over the 40 tt samples, and vg_margin_mv of 25.2 to 54.8 mV over eight slow dies (`--corner slow --samples 8`). These figures are from the schematic.
+The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at the crossings are in `doc/crossings.md`, made on an earlier tree. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
-The array bench's own figures at tt (40 samples, same run) and at the crossings are in `doc/crossings.md`, which `make crossings` wrote on a clone of commit fcaf2d0. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch. The railed-bit bench (`make railed-bit`) reads the +11 mV bit correctly after a railed previous bit at tt, slow and fast.
-
-The model, the logic bench, the controller flow and the planted circuit and logic faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+Two faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree) and a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch). The model, the logic bench, the controller flow and the logic and model faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ## Layout
 
