@@ -303,11 +303,19 @@ if kick_early lt -1e8 | kick_late lt -1e8
   echo "error: a kick measure of the balanced pair failed"
   quit 1
 end
-let early = kick_early - $balanced_dc
-let late = kick_late - $balanced_dc
-if early le 0 | late le 0 | late ge early
-  echo "error: the kick of the balanced pair does not decay"
-  quit 1
+let early = abs(kick_early - $balanced_dc)
+let late = abs(kick_late - $balanced_dc)
+let resolution = 0.001
+let same_sign = (kick_early - $balanced_dc) * (kick_late - $balanced_dc) gt 0
+if late le resolution
+  let late = resolution
+  let early = max(early, 2 * resolution)
+  echo "note: the kick of the balanced pair is below 1 uV at 142 ns, so tau_balanced_ns is an upper bound"
+else
+  if same_sign eq 0 | late ge early
+    echo "error: the kick of the balanced pair does not decay"
+    quit 1
+  end
 end
 let tau_balanced_ns = 80/ln(early/late)
 echo "tau_balanced_ns = $&tau_balanced_ns"

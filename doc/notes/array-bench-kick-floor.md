@@ -7,3 +7,5 @@ With the planted array fault (cells ten times too wide) one die of four stopped 
 ## Fix
 
 The bench takes the kick's magnitude at both samples. A kick below 1 uV at 142 ns gives tau_ns as an upper bound from 1 uV and prints a note. A kick that changes sign while still above 1 uV, or does not shrink, still stops the run.
+
+The balanced-pair kick that the bench measures afterwards kept the old test, so under the same fault every die stopped there ("the kick of the balanced pair does not decay"). It now takes the same floor. `signoff sim signoff/secmask.toml array --corner tt --samples 4` gives the same tau_balanced_ns as the sign-off run of eba0282 on the clean tree (36.78, 13.98, 21.99 and 15.74 ns) and 13.6 mV array_sigma on the patched tree.
