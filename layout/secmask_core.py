@@ -984,9 +984,9 @@ def switch_rows():
 
     logic_n = Row("logic_n", "nmos", [
         Tap("VSS"),
-        nmos("clock_invert_n", 0.15, "clock_bar", "CLK", "VSS"),
-        nmos("track_na", 0.3, "track", "clock_bar", "track_mid"),
-        nmos("track_nb", 0.3, "track_mid", "EN", "VSS"),
+        nmos("clock_invert_n", 0.6, "clock_bar", "CLK", "VSS"),
+        nmos("track_na", 1.2, "track", "clock_bar", "track_mid"),
+        nmos("track_nb", 1.2, "track_mid", "EN", "VSS"),
         nmos("pass_na", 0.15, "pass_bar", "READ", "VSS"),
         nmos("pass_nb", 0.15, "VSS", "EQ", "pass_bar"),
         nmos("pass_invert_n", 0.15, "pass", "pass_bar", "VSS"),
@@ -1010,9 +1010,9 @@ def switch_rows():
     ])
     logic_p = Row("logic_p", "pmos", [
         Tap("VDDA"),
-        pmos("clock_invert_p", 0.3, "clock_bar", "CLK", "VDDA"),
-        pmos("track_pa", 0.3, "track", "clock_bar", "VDDA"),
-        pmos("track_pb", 0.3, "VDDA", "EN", "track"),
+        pmos("clock_invert_p", 1.2, "clock_bar", "CLK", "VDDA"),
+        pmos("track_pa", 1.2, "track", "clock_bar", "VDDA"),
+        pmos("track_pb", 1.2, "VDDA", "EN", "track"),
         pmos("pass_pa", 0.6, "pass_mid", "READ", "VDDA"),
         pmos("pass_pb", 0.6, "pass_bar", "EQ", "pass_mid"),
         pmos("pass_invert_p", 0.3, "pass", "pass_bar", "VDDA"),
@@ -1051,7 +1051,9 @@ def build_switches(layout, kit):
     rows = switch_rows()
     for row in rows:
         row.lay_out(kit)
-    wiring = Wiring(SWITCH_PORTS, {"VSS", "VDDA"})
+    # the nets that switch while the hold still conducts get a spine on each side, so that they
+    # couple into both halves of the reference network alike
+    wiring = Wiring(SWITCH_PORTS, {"VSS", "VDDA", "track", "clock_bar"})
     for row in rows:
         wiring.add_row(row)
     wiring.plan()
