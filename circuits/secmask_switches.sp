@@ -68,8 +68,10 @@ Xsense_minus_right track_right minus reference_high VSS sg13_lv_nmos w=0.15u l=0
 * two equal halves with the midpoint on the tied array node, so each input sees the same
 * 36 kOhm and the common mode is the tied node's. The midpoint is tied in equalize mode too,
 * so the resistor already sits at the array level when reference mode starts.
-Xreference_upper reference_high reference_mid VSS rppd w=0.5u l=72u
-Xreference_lower reference_mid reference_low VSS rppd w=0.5u l=72u
+* 69 um a half puts V_REF near 6.9 mV at tt. The read at c + k lands up to a step above V_REF,
+* and wcs rppd at slow adds 10 %, so a longer resistor took the slow masking threshold past 9 mV.
+Xreference_upper reference_high reference_mid VSS rppd w=0.5u l=69u
+Xreference_lower reference_mid reference_low VSS rppd w=0.5u l=69u
 Xmidpoint_left reference_mid tie OUTL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xmidpoint_right reference_mid tie OUTR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

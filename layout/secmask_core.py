@@ -979,7 +979,7 @@ def switch_rows():
               nmos("tie_inputs", 0.15, "track_left", "EQ", "track_right")]
     paths = Row("paths", "nmos", half + centre + [item.mirrored() for item in reversed(half)])
 
-    upper = Resistor("reference_upper", 0.5, 72.0, ["reference_high", "reference_mid"])
+    upper = Resistor("reference_upper", 0.5, 69.0, ["reference_high", "reference_mid"])
     resistors = Row("resistors", "nmos", [upper, upper.mirrored()])
 
     logic_n = Row("logic_n", "nmos", [
