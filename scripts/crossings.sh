@@ -8,7 +8,7 @@ record=doc/crossings.md
 python=${PYTHON:-python3}
 jobs=${JOBS:-4}
 array_figures="tau_ns tau_balanced_ns settle_error_250_mv outcm_mv gain vg_margin_mv vsd_row0_mv vsd_row3_mv cell_current_na die_offset_mv"
-calibration_figures="trim_code mask_step_plus mask_step_minus residual_mv mask_mv reference_cm_shift_mv"
+calibration_figures="trim_code mask_step_plus mask_step_minus trim_step_mv vref_mv residual_mv mask_mv equalize_cm_mv reference_cm_shift_mv"
 failures=0
 
 run_case() {
