@@ -16,30 +16,30 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-The offset, masking and array figures come from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit eba0282 (its run logs). That run was stopped after its calibration and array benches, because its key run at slow sample 2 stopped with "Timestep too small" at 22 us. The key bench then got the 2 ns step limit of the calibration bench (commit 1efaa75), and the key figures come from `signoff sim signoff/secmask.toml key --corner C -j 4` on that commit (the first four dies at tt and the first two at slow and fast). The full CI has not been run again since. Every figure is from the schematic, in which the comparator and switch block now carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim.
+The residual and masking figures come from `signoff sim signoff/secmask.toml calibration --corner C -j 3` on commit 7815038, six dies at each corner, the same dies as the sign-off rows (reference halves of 69 um, mirrored `track` and `clock_bar` spines with a four-times track driver). The array figures come from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit eba0282 (its run logs). That run was stopped after its calibration and array benches, because its key run at slow sample 2 stopped with "Timestep too small" at 22 us. The key bench then got the 2 ns step limit of the calibration bench (commit 1efaa75), and the key figures come from `signoff sim signoff/secmask.toml key --corner C -j 4` on that commit (the first four dies at tt and the first two at slow and fast), before the reference and track changes. Every figure is from the schematic, in which the comparator and switch block carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -1.31 to +0.58 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.58, fast -1.31 to +0.27) | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | 6.04 to 9.17 mV, missed at slow (tt 6.78 to 8.16, slow 7.33 to 9.17, fast 6.04 to 7.00) | tt, slow, fast, 6 samples each | schematic |
-| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic |
+| residual_offset | ±2 mV | -1.26 to +0.62 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.62, fast -1.26 to +0.18) | tt, slow, fast, 6 samples each | schematic, 7815038 |
+| mask_threshold | 5 to 9 mV each sign | 6.09 to 8.17 mV, met (tt 6.55 to 8.11, slow 7.37 to 8.17, fast 6.09 to 6.95) | tt, slow, fast, 6 samples each | schematic, 7815038 |
+| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic, eba0282 |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
 | calibration_clocks | at most 128 | 86 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
 | analog_power | at most 20 uW | 3.56 to 3.67 uW, met | tt, 4 samples | schematic |
 
-No calibration or array run of that sign-off stopped with an ngspice error. Beside the rows, the same runs give the following (schematic):
+No calibration run of commit 7815038 and no array run of the eba0282 sign-off stopped with an ngspice error. Beside the rows, the calibration runs give the following (schematic):
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| V_REF (vref_mv) | 6.94 to 7.53 mV | 7.31 to 7.99 mV | 6.10 to 6.58 mV | 6.2 to 7.8 mV |
-| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 7 | 6 to 8 | 3 to 4 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 1.10 to 1.28 mV | 0.93 to 1.07 mV | 1.35 to 1.53 mV | 1.0 to 1.45 mV |
+| V_REF (vref_mv) | 6.65 to 7.22 mV | 7.01 to 7.66 mV | 5.85 to 6.30 mV | 6.2 to 7.8 mV |
+| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 6 | 6 to 8 | 3 to 4 | 3 to 14 |
+| mean trim step over c ± k (trim_step_mv) | 1.11 to 1.28 mV | 0.93 to 1.07 mV | 1.34 to 1.54 mV | 1.0 to 1.45 mV |
 | calibrated code (trim_code) | 25 to 53 | 24 to 54 | 26 to 50 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | -27.6 to +7.5 mV | -24.1 to +7.5 mV | -28.3 to +7.6 mV | 5.5 mV sigma |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.6 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.1 mV | within 10 mV |
-| input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
-| VX at clock 16 against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
+| comparator offset (comparator_offset_mv) | -27.4 to +7.5 mV | -24.1 to +7.6 mV | -28.5 to +7.6 mV | 5.5 mV sigma |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.6 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.0 mV | within 10 mV |
+| input common mode in equalize mode | 170 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
+| VX at clock 16 against its final value (vx_error_mv, key bench at 1efaa75) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
 
 The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at the crossings are in `doc/crossings.md`, made on an earlier tree. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
