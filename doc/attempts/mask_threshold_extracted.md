@@ -36,6 +36,17 @@ mask_mv met its limit at tt, but it sits 0.5 to 1.1 mV above V_REF because of th
 
 The two series nmos of the track NAND were drawn as one PCell on shared diffusion, so that the middle node carries no metal (layout only, in a copy of the worktree). Its coupling into either half fell to 2 aF. LVS matched, but DRC failed on secmask_switches (`signoff run signoff/secmask_core.toml --only drc,lvs,pex -j 2 --out /tmp/runs/mask/check_a3`, run in the copy). In the hand reruns the held difference was 8.60 mV from 7.37 mV at tt and 8.02 mV from 6.52 mV at fast, no closer to V_REF than attempt 2. The middle node is therefore not what lifts the held reference, and the change was not kept. No calibration run was made.
 
-## State
+## In the product
 
-Attempt 2 is not in the product. It was made while the sign-off run of the present tree was already running, and it has not been run at fast or slow, so the switch block keeps its minimum clock inverter and track gate and its single spines. mask_mv met at tt with it (7.97 to 8.38 mV on two dies). The held reference is still 1.0 to 1.5 mV above V_REF in the hand reruns, from a cause that has not been found.
+Attempt 2 was taken into the product (commit 6a0ea9a) together with reference halves of 69 um in place of 72 um (commit 7815038, doc/notes/masking-threshold-slow.md), which lowers V_REF by 4 % at every corner. Two dies a corner on the extracted comparator and switch block, at reltol 1e-4, with the layout keys of both cells added to a copy of signoff/secmask.toml (`signoff sim COPY calibration --corner C --samples 2 -j 1`):
+
+| Die | trim_step_mv | k+ | k- | vref_mv | mask_mv | residual_mv |
+|---|---|---|---|---|---|---|
+| tt 1 | 0.745 | 10 | 10 | 6.95 | 8.08, 8.31 | -0.70 |
+| tt 2 | 0.724 | 9 | 10 | 7.07 | 7.28, 7.21 | +0.14 |
+| slow 1 | 0.667 | 12 | 12 | 7.32 | 8.57, 8.77 | -0.83 |
+| slow 2 | 0.723 | 11 | 11 | 7.46 | 8.60, 8.76 | -0.70 |
+| fast 1 | 0.899 | 8 | 7 | 6.15 | 7.03, 7.35 | +0.18 |
+| fast 2 | 0.926 | 7 | 7 | 6.22 | 7.57, 7.24 | -0.28 |
+
+The masking threshold meets its limit on these six dies, with the least margin at slow (8.77 mV against 9 mV). No run stopped with an error, and each took about 15 minutes on the shared machine. The held reference still sits about 1 mV above V_REF on the extracted core, from a cause not found, and the rounding of k adds up to a step, so slow is the corner to watch. The sign-off rows of signoff/secmask.toml are still judged on the schematic (signoff/pending, layout_extraction).

@@ -13,4 +13,4 @@ On the extracted core the masking step k found in reference mode was about 0.6 o
 
 ## Fix
 
-Not in the product yet. A mirrored pair of spines for `track` and `clock_bar` in the switch block, as fire_bar has in the comparator, evens the couplings of each net into the two halves to within about 10 aF. The extra wire (about 37 fF on each net) then delays the hold past the reservoir connection, so the clock inverter and the track gate must become four times minimum. With both changes `track` crosses 50 % 388 ps after the clock at tt, 0.75 ns before `evaluate`, and the extracted mask_mv is 7.97 to 8.38 mV on two tt dies (`signoff sim signoff/secmask.toml calibration --corner tt --samples 2 -j 2`). The held reference is still about 1 to 1.5 mV above V_REF at tt and fast in hand reruns, and fast and slow have not been run, so the change waits for those runs (doc/attempts/mask_threshold_extracted.md).
+A mirrored pair of spines for `track` and `clock_bar` in the switch block, as fire_bar has in the comparator, evens the couplings of each net into the two halves to within about 10 aF. The extra wire (about 37 fF on each net) delays the hold past the reservoir connection, so the clock inverter and the track gate were made four times minimum. `track` then crosses 50 % 388 ps after the clock at tt, 0.75 ns before `evaluate`. On two extracted dies a corner the masking threshold is 7.21 to 8.31 mV at tt, 8.57 to 8.77 mV at slow and 7.03 to 7.57 mV at fast (doc/attempts/mask_threshold_extracted.md). The held reference is still about 1 mV above V_REF on the extracted core.
