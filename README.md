@@ -41,7 +41,7 @@ No calibration run of commit 7815038 and no array run of the eba0282 sign-off st
 | input common mode in equalize mode | 170 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
 | VX at clock 16 against its final value (vx_error_mv, key bench at 1efaa75) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
 
-The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at the crossings are in `doc/crossings.md`, made on an earlier tree. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
+The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at slow, fast and the crossings are in `doc/crossings.md`, made by `make crossings` on commit 416d807 (schematic), where every calibration run at the crossings meets the residual and masking limits. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
 Two faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree) and a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch). The model, the logic bench, the controller flow and the logic and model faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
