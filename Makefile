@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings clean
+.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings plots clean
 
 all: rtl
 
@@ -45,6 +45,12 @@ railed-bit: rtl
 
 crossings: rtl
 	PYTHON=$(PYTHON) scripts/crossings.sh
+
+# datasheet plots from the run folders of the last sign-off run; matplotlib is the system python's
+PLOT_PYTHON ?= /usr/bin/python3
+RUNS := $(BUILD)/signoff/secmask/spec
+plots:
+	$(PLOT_PYTHON) scripts/datasheet_plots.py --array $(RUNS)/array --key $(RUNS)/key --out doc
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt
