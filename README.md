@@ -52,20 +52,20 @@ Two faults are planted by signoff in copies of the project: array cells drawn te
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
 | secmask_comparator | 28.3 × 93.3 um | 2638 um² | 752 fF |
-| secmask_switches | 25.8 × 56.1 um | 1449 um² | 253 fF |
+| secmask_switches | 25.8 × 59.9 um | 1542 um² | 311 fF |
 
-The drawn cells are not yet simulated in the sign-off rows. On the extracted comparator and switch block a calibration run took 20 to 45 minutes on the shared machine, against about 10 CPU minutes on the schematic, so the rows of `signoff/secmask.toml` are judged on the schematic and the core configuration checks DRC, LVS and extraction only (`signoff/pending`). Runs of two dies a corner on the extracted core (`signoff sim signoff/secmask_core.toml calibration --corner C --samples 2 -j 2` with the calibration bench entry in place, at reltol 1e-3) gave the figures below.
+The sizes and wiring capacitance are those of commit 7815038 (`make layout`, and the sum of the capacitors in the netlists that signoff extracted for the runs below). The drawn cells are not yet simulated in the sign-off rows. An extracted calibration run takes about 15 minutes beside other runs, against about 10 CPU minutes on the schematic, and an extracted key run longer, so the rows of `signoff/secmask.toml` are judged on the schematic and the core configuration checks DRC, LVS and extraction only (`signoff/pending`). Runs of two dies a corner on the extracted core (`signoff sim COPY calibration --corner C --samples 2 -j 1`, where COPY is signoff/secmask.toml with the layout keys of both cells, on commit 7815038, reltol 1e-4) gave the figures below, with no run stopped by an error.
 
 | Figure | tt | slow | fast | Limit or budget |
 |---|---|---|---|---|
-| trim_code | 34, 33 | 34, 32 | 34, 32 | 6 to 57 |
-| mask_step_plus, mask_step_minus | 6 and 6, 5 and 7 | 9 and 10, 9 and 10 | 2 and 4, 2 and 4 | 3 to 14 |
-| residual_mv | 0.23, 0.91 mV | 0.29, −0.45 mV | 1.31, 1.00 mV | ±2 mV |
-| mask_mv | 4.79 to 5.02 mV | 6.78 to 7.14 mV | 3.24 to 3.61 mV | 5 to 9 mV |
-| trim_step_mv | 0.70, 0.70 mV | 0.70, 0.68 mV | 0.88, 0.86 mV | 1.0 to 1.45 mV |
-| vref_mv | 7.12 to 7.16 mV | 7.50 to 7.54 mV | 6.29 to 6.31 mV | 6.2 to 7.8 mV |
+| trim_code | 30, 40 | 30, 42 | 30, 37 | 6 to 57 |
+| mask_step_plus, mask_step_minus | 10 and 10, 9 and 10 | 12 and 12, 11 and 11 | 8 and 7, 7 and 7 | 3 to 14 |
+| residual_mv | −0.70, +0.14 mV | −0.83, −0.70 mV | +0.18, −0.28 mV | ±2 mV |
+| mask_mv | 7.21 to 8.31 mV | 8.57 to 8.77 mV | 7.03 to 7.57 mV | 5 to 9 mV |
+| trim_step_mv | 0.75, 0.72 mV | 0.67, 0.72 mV | 0.90, 0.93 mV | 1.0 to 1.45 mV |
+| vref_mv | 6.95, 7.07 mV | 7.32, 7.46 mV | 6.15, 6.22 mV | 6.2 to 7.8 mV |
 
-The residual offset holds there, but the masking threshold misses at tt and fast. The extracted wiring puts about 47 fF on each integrating node, which lowers the read-mode trim step to about 0.7 mV, and `clock_bar` and `track` are routed beside one half of the reference network only, so their edges at the hold take 3 to 4 mV off V_REF before the comparator samples it. The reference search then finds k for a reference of about 4.2 mV at tt and 2.6 mV at fast. Mirrored spines for both nets with a four-times track driver gave 7.97 to 8.38 mV on two tt dies and wait for runs at fast and slow (`doc/attempts/mask_threshold_extracted.md`, `doc/notes/reference-hold-kick.md`). The key bench on the extracted core gave correct_fraction 1 on two tt dies (13 qualified bits each), 86 calibration clocks and 6.5 to 6.6 uW of analog power (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2` with the layout keys in place, reltol 1e-3, read from the logs).
+Both rows hold on these dies. The extracted wiring puts about 47 fF on each integrating node, which lowers the read-mode trim step to about 0.7 mV at tt. `track` and `clock_bar` now run on mirrored spines, so their edges at the hold reach both halves of the reference network alike (`doc/notes/reference-hold-kick.md`), but the held reference still sits about 1 mV above V_REF, and slow has the least margin. The key bench on the extracted core, on an earlier layout, gave correct_fraction 1 on two tt dies (13 qualified bits each), 86 calibration clocks and 6.5 to 6.6 uW of analog power (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2` with the layout keys in place, reltol 1e-3, read from the logs).
 
 ![layout of the comparator and switch block](doc/layout.png)
 
@@ -78,7 +78,7 @@ Every block is one SPICE subcircuit in `circuits/`, built from the kit's sg13_lv
 | Bias | `secmask_bias.sp` | NMOS diode of four 1/4 µm units at IBIAS (1 µA), PMOS mirror legs of 4/2 µm for VG and the bleeder, a VX copy from four stacks of three cells, and a replica of five parallel cells on a 0.375 µA sink that sets VSEL for a selected cell of 57 nA |
 | Regulator | `secmask_regulator.sp` | 280/1 µm lv NMOS follower in weak inversion, bleeder of about 62 nA, 220 fF MIM hold capacitor |
 | Array | `secmask_array.sp` | Two 4×4 arrays of 0.15/0.13 µm PMOS cells, each its own instance, NMOS row pass devices and column switches, and per output three diode units and one cross-coupled unit of 0.4/1.5 µm (r = 1/3) |
-| Switch block | `secmask_switches.sp` | NMOS switches for the read paths, the output and input ties and the reference sense, behind two hold switches that isolate INP and INN while the comparator evaluates (EN high, CLK low) in every mode. Reference mode passes about 100 nA, mirrored from IBIAS, through two 36 kΩ rppd halves whose midpoint sits on the tied array outputs, with a matched sink at the far end |
+| Switch block | `secmask_switches.sp` | NMOS switches for the read paths, the output and input ties and the reference sense, behind two hold switches that isolate INP and INN while the comparator evaluates (EN high, CLK low) in every mode. Reference mode passes about 100 nA, mirrored from IBIAS, through two 36 kΩ rppd halves (69 µm each) whose midpoint sits on the tied array outputs, with a matched sink at the far end |
 | Comparator | `secmask_comparator.sp` | FIA with 1/0.2 µm input devices on a 14 fF floating reservoir and a neutralising pair against the feedback onto the held inputs, a PMOS-input regenerative latch, 63 identical trim units and one centring unit (a switched 0.15/0.13 µm gate capacitor each) on the latch's integrating nodes, drivers scaled with each trim bit, and a NAND hold latch driving DEC |
 
 The trim puts code c units on the left integrating node and 63 − c on the right, so the threshold rises with the code. With the inputs tied, code 0 decides 1 and code 63 decides 0. Because the inputs are held while the comparator evaluates, the charge that the input pair draws when its reservoir connects stays on the inputs alike in the search, the reference phase and the reads, and the search nulls it with the rest of the offset.
