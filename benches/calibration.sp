@@ -23,7 +23,8 @@ Rlogic logic_source vddd 1
 Ireference vdda ibias 1u
 
 * clock and reset
-* clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
+* clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us, so with the two
+* clocks of the reset synchroniser the search starts at clock 18 and cal_done rises at clock 88
 Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
 Rclock clock_source clock_in 100
 Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
@@ -69,7 +70,7 @@ save vddd cal_done dec xtop.inp xtop.inn code0 code1 code2 code3 code4 code5
 + plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
 
 let period = 100n
-let reference = 1u + 86 * period
+let reference = 1u + 88 * period
 let stop_time = reference + 10n
 stop when time > $&stop_time
 * The input is interpolated at each decision, so the step between edges need not land on it.
@@ -80,7 +81,7 @@ tran 2n 18u 0 2n
 * search and reference phase
 let last = length(time) - 1
 if v(cal_done)[last] lt 0.6
-  echo "error: cal_done is not asserted at clock 86"
+  echo "error: cal_done is not asserted at clock 88"
   quit 1
 end
 let trim_code = 0
@@ -103,7 +104,7 @@ echo "mask_step_minus = $&mask_step_minus"
 
 * input common mode just before an evaluation: equalize mode in the search, reference mode in both searches
 let common = (v(xtop.inp) + v(xtop.inn)) / 2
-let probe_times = 1u + period * vector(3) * 20 + 40 * period + 49n
+let probe_times = 1u + period * vector(3) * 20 + 42 * period + 49n
 let probe_index = 0 * vector(3)
 let index = 0
 while index lt 3

@@ -13,7 +13,8 @@ Rlogic logic_source vddd 1
 Ireference vdda ibias 1u
 
 * clock and reset
-* clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us
+* clock edge n at 1 us + n x 100 ns after the reset release at 1.03 us, so with the two
+* clocks of the reset synchroniser the search starts at clock 18 and done rises at clock 248
 Vclock clock_source 0 pulse(0 {vddd} 0 200p 200p 49.8n 100n)
 Rclock clock_source clock_in 100
 Xclock_driver clk clock_in vddd 0 sg13g2_buf_1
@@ -40,13 +41,13 @@ save cal_done done cal_error code0 code1 code2 code3 code4 code5
 + stable8 stable9 stable10 stable11 stable12 stable13 stable14 stable15
 + xtop.outl xtop.outr vdda i(vanalog)
 * the step limit of the calibration bench, because a 5 ns limit let a slow die stop at 22 us
-tran 5n 26u 0 2n
+tran 5n 26.2u 0 2n
 
 let difference = v(xtop.outl) - v(xtop.outr)
 
 let release_time = 1030n
 let period = 100n
-let end_time = 25.9u
+let end_time = 26.1u
 
 * calibration clocks, counted on cal_done from the reset release
 let cal_time = -1
@@ -108,8 +109,8 @@ foreach sign plus minus
   echo "mask_step_$sign = $&found_step"
 end
 
-* start-up of bias and regulator: VX when the search starts at clock 16, against its final value
-let search_time = 1u + 16 * period + 49n
+* start-up of bias and regulator: VX when the search starts at clock 18, against its final value
+let search_time = 1u + 18 * period + 49n
 let vx_search = -1
 let vx_final = -1
 meas tran vx_search find v(xtop.vx) at=$&search_time

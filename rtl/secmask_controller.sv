@@ -27,8 +27,23 @@ module secmask_controller (
 
   localparam logic [5:0] MID_CODE = 6'd32;
 
-  // Clock n starts at the n-th rising edge of clk after rst_n rises, and the
-  // reset state counts as clock 0. The settle phase is clocks 0 to 15.
+  // rst_n is asserted asynchronously and released through two flops. Clock n
+  // starts at the n-th rising edge of clk after rst_n rises, with the reset
+  // state as clock 0, so the settle phase is clocks 0 to 17 and the first two
+  // of them pass the release through the synchroniser.
+  logic release_first;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_first <= 1'b0;
+      reset_n       <= 1'b0;
+    end else begin
+      release_first <= 1'b1;
+      reset_n       <= release_first;
+    end
+  end
+
   phase_t     phase;
   logic [3:0] step;
   logic [3:0] index;
@@ -98,8 +113,8 @@ module secmask_controller (
 
   assign next_index = index + 4'd1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       phase          <= SETTLE;
       step           <= '0;
       index          <= '0;
