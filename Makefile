@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings clean
+.PHONY: all rtl test check test-scripts test-rtl flow key signoff railed-bit comparator crossings clean
 
 all: rtl
 
@@ -14,18 +14,19 @@ $(BUILD)/rtl/secmask_cosim.vvp: benches/secmask_cosim.sv rtl/secmask_controller.
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -s secmask_cosim -o $@ $^
 
-$(BUILD)/rtl/secmask_controller_tb.vvp: tb/secmask_controller_tb.sv rtl/secmask_controller.sv
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Wall -s secmask_controller_tb -o $@ $^
-
 check: test-scripts test-rtl
 
 test-scripts:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test-rtl: $(BUILD)/rtl/secmask_controller_tb.vvp
-	vvp -n $< | tee $(BUILD)/rtl/secmask_controller_tb.log
-	grep -q '^failures = 0$$' $(BUILD)/rtl/secmask_controller_tb.log
+test-rtl:
+	mkdir -p $(BUILD)/logic
+	set -o pipefail; $(PYTHON) scripts/logic_bench.py | tee $(BUILD)/logic/figures.log
+	grep -q '^failures = 0$$' $(BUILD)/logic/figures.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/figures.log
+
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 key: rtl
 	signoff sim $(CONFIG) key --corner tt --samples 2 -j 2

@@ -2,15 +2,15 @@
 
 module secmask_controller_tb;
 
-  localparam int  SEARCH_START = 16;
-  localparam int  REFERENCE_START = 46;
-  localparam int  MINUS_START = 66;
-  localparam int  READ_START = 86;
-  localparam int  DONE_CLOCK = 246;
+  localparam int  SEARCH_START = 18;
+  localparam int  REFERENCE_START = 48;
+  localparam int  MINUS_START = 68;
+  localparam int  READ_START = 88;
+  localparam int  DONE_CLOCK = 248;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
-  logic        decision = 1'b0;
+  logic        decision;
   logic [3:0]  row;
   logic [3:0]  col;
   logic        read;
@@ -31,7 +31,24 @@ module secmask_controller_tb;
 
   secmask_controller dut (.*);
 
-  always #50 clk = ~clk;
+  secmask_die die (
+    .clk       (clk),
+    .row       (row),
+    .col       (col),
+    .read      (read),
+    .equalize  (equalize),
+    .reference (reference),
+    .ref_sign  (ref_sign),
+    .trim      (trim),
+    .centre    (centre),
+    .comp_en   (comp_en),
+    .decision  (decision)
+  );
+
+  // The clock stops low, so a stop never cuts a high phase short.
+  logic clock_running = 1'b1;
+
+  always #50 clk = clock_running ? ~clk : 1'b0;
 
   // bench state
   int  failures = 0;
@@ -55,7 +72,16 @@ module secmask_controller_tb;
     end
   endtask
 
-  // behavioural comparator
+  // die settings, copied into the die before each run
+  task automatic set_die();
+    die.offset_mv = offset_mv;
+    die.step_mv = step_mv;
+    die.reference_mv = reference_mv;
+    foreach (pair_mv[b]) die.pair_mv[b] = pair_mv[b];
+    die.flips = flips;
+  endtask
+
+  // hand model of the same comparator
   function automatic real threshold_mv(input int code, input logic centre_in);
     return offset_mv + step_mv * (code - 31.5 + (centre_in ? 0.5 : 0.0));
   endfunction
@@ -64,36 +90,72 @@ module secmask_controller_tb;
     return (code < 0) ? 0 : ((code > 63) ? 63 : code);
   endfunction
 
-  function automatic int onehot_index(input logic [3:0] value);
-    for (int i = 0; i < 4; i++)
-      if (value == (4'b0001 << i)) return i;
-    return -1;
-  endfunction
+  // clock count and the decision the controller samples at the end of each clock
+  logic decision_at [0:DONE_CLOCK];
 
-  function automatic real input_mv();
-    if (read && !equalize && !reference && onehot_index(row) >= 0 && onehot_index(col) >= 0)
-      return pair_mv[4 * onehot_index(row) + onehot_index(col)];
-    if (reference && !read && !equalize)
-      return ref_sign ? reference_mv : -reference_mv;
-    return 0.0;
-  endfunction
-
-  // The decision settles 5 ns after the falling edge and is held until the next evaluation.
-  always @(negedge clk) begin
-    if (comp_en === 1'b1) begin
-      logic outcome;
-      outcome = input_mv() > threshold_mv(trim, centre);
-      if (clock >= SEARCH_START && clock < REFERENCE_START && flips[(clock - SEARCH_START) % 5])
-        outcome = ~outcome;
-      decision <= #5 outcome;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) clock <= 0;
+    else begin
+      if (clock <= DONE_CLOCK) decision_at[clock] <= decision;
+      clock <= clock + 1;
     end
   end
 
-  // clock count
-  always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) clock <= 0;
-    else clock <= clock + 1;
+  task automatic forget_decisions();
+    foreach (decision_at[i]) decision_at[i] = 1'bx;
+  endtask
+
+  // synchroniser: the internal reset follows rst_n low at once and rises on the second clock edge
+  time last_rise = 0;
+  int  edges_since_release = 0;
+
+  always @(posedge clk) begin
+    last_rise = $time;
+    if (rst_n === 1'b1) edges_since_release++;
   end
+
+  always @(posedge rst_n) edges_since_release = 0;
+
+  always @(posedge dut.reset_n) begin
+    if (checking) begin
+      check(clk === 1'b1 && $time == last_rise, "internal reset released off a clock edge");
+      check(edges_since_release == 2, $sformatf("internal reset released after %0d edges", edges_since_release));
+    end
+  end
+
+  // results from the decisions the controller was given
+  function automatic int votes_at(input int first);
+    int votes = 0;
+    for (int j = 0; j < 5; j++) votes += (decision_at[first + j] === 1'b1);
+    return votes;
+  endfunction
+
+  function automatic int seen_partial(input int trials);
+    int code = 0;
+    for (int t = 0; t < trials; t++)
+      if (votes_at(SEARCH_START + 5 * t) >= 3) code = code | (32 >> t);
+    return code;
+  endfunction
+
+  function automatic int seen_code();
+    return seen_partial(6);
+  endfunction
+
+  function automatic int seen_step(input logic plus);
+    int found = 0;
+    int first;
+    first = plus ? REFERENCE_START : MINUS_START;
+    for (int t = 0; t < 4; t++) begin
+      logic keep;
+      keep = votes_at(first + 5 * t) >= 3;
+      if (keep == plus) found = found | (8 >> t);
+    end
+    return found;
+  endfunction
+
+  function automatic int seen_read_step();
+    return (seen_step(1'b1) + seen_step(1'b0) + 2) >> 1;
+  endfunction
 
   // reference search on the same comparator
   function automatic int offset_search();
@@ -129,6 +191,7 @@ module secmask_controller_tb;
   endfunction
 
   task automatic expect_search();
+    set_die();
     expected_code  = offset_search();
     expected_plus  = step_search(expected_code, 1'b1);
     expected_minus = step_search(expected_code, 1'b0);
@@ -167,6 +230,7 @@ module secmask_controller_tb;
         check(equalize && !read && row == 4'b0001 && col == 4'b0001, "search mode or address");
         check(comp_en && !centre, "search comp_en or centre");
         check(trim[5 - t] && ((trim & ((6'd1 << (5 - t)) - 6'd1)) == 6'd0), "search trial code");
+        check(trim == (seen_partial(t) | (32 >> t)), $sformatf("search trial code %0d after the decisions seen", trim));
         if ((clock - SEARCH_START) % 5 == 0) trial_code = trim;
         else check(trim == trial_code, "trial code changed within a trial");
         check(!cal_done && !done, "flag early in search");
@@ -175,7 +239,7 @@ module secmask_controller_tb;
         logic plus;
         plus = clock < MINUS_START;
         t = ((clock - REFERENCE_START) % 20) / 5;
-        offset = plus ? (trim - expected_code) : (expected_code - trim);
+        offset = plus ? (trim - seen_code()) : (seen_code() - trim);
         check(reference && !equalize && !read && ref_sign == plus, "reference mode or sign");
         check(comp_en && centre, "reference comp_en or centre");
         check(row == 4'b0001 && col == 4'b0001, "reference address");
@@ -195,9 +259,9 @@ module secmask_controller_tb;
         check(comp_en == (k == 3 || k == 6 || k == 9), "read comp_en");
         check(centre, "centre during reads");
         check(cal_done && !done, "flags during reads");
-        if (k >= 3 && k <= 5) code_at = clamp_code(expected_code + expected_step);
-        else if (k >= 6 && k <= 8) code_at = clamp_code(expected_code - expected_step);
-        else code_at = expected_code;
+        if (k >= 3 && k <= 5) code_at = clamp_code(seen_code() + seen_read_step());
+        else if (k >= 6 && k <= 8) code_at = clamp_code(seen_code() - seen_read_step());
+        else code_at = seen_code();
         check(trim == code_at, $sformatf("read trim %0d, expected %0d", trim, code_at));
       end else begin
         check(!read && !equalize && !reference && !comp_en, "done mode");
@@ -206,14 +270,31 @@ module secmask_controller_tb;
     end
   end
 
-  // expected reads
+  // results against the decisions seen, and those against the hand model
   task automatic check_results();
-    check(trim_code == expected_code, $sformatf("trim_code %0d, expected %0d", trim_code, expected_code));
-    check(mask_step_plus == expected_plus, $sformatf("mask_step_plus %0d, expected %0d", mask_step_plus, expected_plus));
-    check(mask_step_minus == expected_minus, $sformatf("mask_step_minus %0d, expected %0d", mask_step_minus, expected_minus));
-    check(cal_error == (expected_code < 6 || expected_code > 57
-                        || expected_plus < 3 || expected_plus == 15 || expected_minus < 3 || expected_minus == 15
-                        || expected_code + expected_step > 63 || expected_code - expected_step < 0), "cal_error");
+    int code, plus, minus, step;
+    code  = seen_code();
+    plus  = seen_step(1'b1);
+    minus = seen_step(1'b0);
+    step  = seen_read_step();
+    check(trim_code == code, $sformatf("trim_code %0d, decisions give %0d", trim_code, code));
+    check(mask_step_plus == plus, $sformatf("mask_step_plus %0d, decisions give %0d", mask_step_plus, plus));
+    check(mask_step_minus == minus, $sformatf("mask_step_minus %0d, decisions give %0d", mask_step_minus, minus));
+    check(cal_error == (code < 6 || code > 57 || plus < 3 || plus == 15 || minus < 3 || minus == 15
+                        || code + step > 63 || code - step < 0), "cal_error");
+    for (int b = 0; b < 16; b++) begin
+      logic high, low, middle;
+      high   = decision_at[READ_START + 10 * b + 3];
+      low    = decision_at[READ_START + 10 * b + 6];
+      middle = decision_at[READ_START + 10 * b + 9];
+      check(!$isunknown(high) && !$isunknown(low) && !$isunknown(middle), $sformatf("no decisions seen for bit %0d", b));
+      check(key[b] === middle, $sformatf("key bit %0d against its decision", b));
+      check(stable[b] === (high == middle && low == middle), $sformatf("stable bit %0d against its decisions", b));
+    end
+
+    check(code == expected_code, $sformatf("search gave %0d, expected %0d", code, expected_code));
+    check(plus == expected_plus, $sformatf("k+ search gave %0d, expected %0d", plus, expected_plus));
+    check(minus == expected_minus, $sformatf("k- search gave %0d, expected %0d", minus, expected_minus));
     for (int b = 0; b < 16; b++) begin
       logic high, low, middle;
       high   = pair_mv[b] > threshold_mv(clamp_code(expected_code + expected_step), 1'b1);
@@ -224,18 +305,23 @@ module secmask_controller_tb;
     end
   endtask
 
-  task automatic release_reset();
+  task automatic release_reset(input int delay = 10);
     @(posedge clk);
-    #10 rst_n = 1'b1;
+    #delay rst_n = 1'b1;
+  endtask
+
+  task automatic check_reset_state(input string when);
+    check(row == 4'b0001 && col == 4'b0001 && equalize && !read && !reference && trim == 6'd32 && !centre && !comp_en,
+          {"outputs not at settle ", when});
+    check(key == '0 && stable == '0 && !cal_done && !done && !cal_error, {"results not cleared ", when});
+    check(mask_step_plus == '0 && mask_step_minus == '0, {"masking steps not cleared ", when});
+    check(dut.reset_n === 1'b0, {"internal reset not asserted ", when});
   endtask
 
   task automatic apply_reset();
     #20 rst_n = 1'b0;
-    #1;
-    check(row == 4'b0001 && col == 4'b0001 && equalize && !read && !reference && trim == 6'd32 && !centre && !comp_en,
-          "outputs not at settle during reset");
-    check(key == '0 && stable == '0 && !cal_done && !done && !cal_error, "results not cleared by reset");
-    check(mask_step_plus == '0 && mask_step_minus == '0, "masking steps not cleared by reset");
+    forget_decisions();
+    #1 check_reset_state("during reset");
     #230;
   endtask
 
@@ -246,6 +332,15 @@ module secmask_controller_tb;
     end
   endtask
 
+  task automatic finish_run();
+    wait_clock(READ_START - 1);
+    #75 check(!cal_done, "cal_done before clock 88");
+    wait_clock(READ_START);
+    #75 check(cal_done, "cal_done missing at clock 88");
+    wait_clock(DONE_CLOCK + 4);
+    #50 check_results();
+  endtask
+
   // one whole run from reset release to done
   task automatic run_case(input string name, input real offset, input logic [4:0] flip_mask);
     case_name = name;
@@ -254,18 +349,31 @@ module secmask_controller_tb;
     expect_search();
     apply_reset();
     release_reset();
-    wait_clock(READ_START - 1);
-    #75 check(!cal_done, "cal_done before clock 86");
-    wait_clock(READ_START);
-    #75 check(cal_done, "cal_done missing at clock 86");
-    wait_clock(DONE_CLOCK + 4);
-    #50 check_results();
+    finish_run();
     if ($countones(flip_mask) < 3 && trim_code > 0 && trim_code < 63)
       check(threshold_mv(trim_code, 1'b1) >= -step_mv / 2 && threshold_mv(trim_code, 1'b1) < step_mv / 2,
             "read threshold more than half a step from zero");
   endtask
 
+  // the search starts on clock 18 after the release, wherever in the cycle rst_n rises
+  task automatic release_case(input int delay);
+    case_name = $sformatf("release %0d ns after a clock edge", delay);
+    offset_mv = 2.0;
+    flips = '0;
+    expect_search();
+    apply_reset();
+    release_reset(delay);
+    wait_clock(1);
+    #75 check(dut.reset_n === 1'b0, "internal reset released on the first edge");
+    wait_clock(SEARCH_START - 1);
+    #75 check(!comp_en, "search before clock 18");
+    wait_clock(SEARCH_START);
+    #75 check(comp_en, "search missing at clock 18");
+    finish_run();
+  endtask
+
   int edge_codes [4] = '{5, 6, 57, 58};
+  int release_delays [4] = '{1, 10, 50, 99};
 
   initial begin
     // reset at start
@@ -334,11 +442,11 @@ module secmask_controller_tb;
     expect_search();
     apply_reset();
     release_reset();
-    wait_clock(30);
+    wait_clock(32);
     apply_reset();
     release_reset();
     wait_clock(READ_START);
-    #75 check(cal_done, "cal_done missing at clock 86 after reset in search");
+    #75 check(cal_done, "cal_done missing at clock 88 after reset in search");
     wait_clock(DONE_CLOCK + 4);
     #50 check_results();
 
@@ -349,7 +457,7 @@ module secmask_controller_tb;
     expect_search();
     apply_reset();
     release_reset();
-    wait_clock(70);
+    wait_clock(72);
     apply_reset();
     release_reset();
     wait_clock(READ_START - 1);
@@ -363,7 +471,7 @@ module secmask_controller_tb;
     expect_search();
     apply_reset();
     release_reset();
-    wait_clock(123);
+    wait_clock(125);
     apply_reset();
     release_reset();
     wait_clock(READ_START - 1);
@@ -378,9 +486,42 @@ module secmask_controller_tb;
     wait_clock(3);
     #75 check(!done && !cal_done && key == '0 && stable == '0, "results held over reset after done");
 
+    // release at several points of the cycle
+    foreach (release_delays[i]) release_case(release_delays[i]);
+
+    // a reset pulse shorter than a clock, between two edges of the reference phase
+    case_name = "short reset pulse";
+    offset_mv = -3.0;
+    expect_search();
+    apply_reset();
+    release_reset();
+    wait_clock(60);
+    #30 rst_n = 1'b0;
+    forget_decisions();
+    #1 check_reset_state("after a short pulse");
+    #20 rst_n = 1'b1;
+    finish_run();
+
+    // reset asserted and released with the clock stopped, here in the reads
+    case_name = "reset with the clock stopped";
+    offset_mv = 6.0;
+    expect_search();
+    apply_reset();
+    release_reset();
+    wait_clock(140);
+    @(negedge clk);
+    clock_running = 1'b0;
+    #300 rst_n = 1'b0;
+    forget_decisions();
+    #1 check_reset_state("with the clock stopped");
+    #300 rst_n = 1'b1;
+    #300 check_reset_state("after a release with the clock stopped");
+    check(clock == 0, "clock edges while the clock was stopped");
+    clock_running = 1'b1;
+    finish_run();
+
     checking = 1'b0;
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "controller testbench failed");
     $finish;
   end
 

@@ -1,0 +1,3 @@
+module logic_broken;
+  initial $display("failures = 0")
+endmodule

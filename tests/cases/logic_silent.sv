@@ -1,0 +1,3 @@
+module logic_silent;
+  initial $display("failures: none");
+endmodule

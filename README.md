@@ -25,7 +25,7 @@ The offset, masking and array figures come from the sign-off run `signoff run si
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| calibration_clocks | at most 128 | 86 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
+| calibration_clocks | at most 128 | 88 clocks in both samples, met (86 in every sample of the sign-off run, before the reset synchroniser) | tt, 2 samples (slow and fast not run since) | schematic |
 | analog_power | at most 20 uW | 3.56 to 3.67 uW, met | tt, 4 samples | schematic |
 
 No calibration or array run of that sign-off stopped with an ngspice error. Beside the rows, the same runs give the following (schematic):
@@ -39,11 +39,25 @@ No calibration or array run of that sign-off stopped with an ngspice error. Besi
 | comparator offset (comparator_offset_mv) | -27.6 to +7.5 mV | -24.1 to +7.5 mV | -28.3 to +7.6 mV | 5.5 mV sigma |
 | reference against equalize common mode (reference_cm_shift_mv) | 1.6 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.1 mV | within 10 mV |
 | input common mode in equalize mode | 171 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
-| VX at clock 16 against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
+| VX at the start of the search against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
 
 The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at the crossings are in `doc/crossings.md`, made on an earlier tree. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
-Two faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree) and a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch). The model, the logic bench, the controller flow and the logic and model faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+The reset synchroniser moved every phase two clocks later after that run. Two dies at tt were run again with it (`make rtl`, then `signoff sim signoff/secmask.toml calibration --corner tt --samples 2 -j 2` and the same for key, schematic). The calibration bench gave trim_code 34 and 34, k+ of 5 and 6, k− of 6 and 6, residual_mv of +0.13 and −0.11 mV and mask_mv of 6.73 to 7.79 mV. The key bench gave trim_code 34 on both dies, cal_clocks 88, correct_fraction 1 and 3.68 to 3.73 uW of analog power.
+
+The controller rows come from `signoff sim signoff/secmask.toml logic` (Icarus, RTL) and `signoff sim signoff/secmask.toml flow` (the stock OpenROAD flow, routed and extracted by the flow's own RC rules).
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| logic_bench | 0 failures | 0, met | RTL with the behavioural die |
+| logic_reset | 0 unknown outputs | 0, met | RTL |
+| flow_setup_slack | at least 0 ns | 9.63 ns, met (slow 9.63, fast 9.85) | routed, slow and fast Liberty with 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.124 ns, met (slow 0.369, fast 0.124) | routed, slow and fast Liberty with 5 % derate |
+| flow_violations | 0 | 0, met | detailed router |
+
+The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
+
+Three faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree), a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch) and a reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`, which logic_bench must catch; 7922 failures from `python3 scripts/logic_bench.py` on the patched tree). The model and the model fault are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ## Layout
 
@@ -89,10 +103,12 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 |---|---|---|---|
 | array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
 | calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim, with the columns open and bench currents of 57 nA into the array's own loads, so the comparator sees the loads' impedance and common mode. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the first eight bits of the read phase, each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, vref_mv, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
-| key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 16 against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
+| key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
+| logic | `scripts/logic_bench.py` (command) | The controller testbench and the reset test in Icarus | failures (logic_bench), unknown_outputs (logic_reset) |
+| flow | `scripts/flow_bench.py` (command) | The controller through the stock OpenROAD flow, timed at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, controller_area_um2 |
 
 The key and calibration benches drive every analog pin from the controller's bridges behind 1.5 kΩ and take their clock from a pulse source behind 1.5 kΩ. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
 
@@ -100,7 +116,7 @@ The key and calibration benches drive every analog pin from the controller's bri
 
 | Port | Direction | Description |
 |---|---|---|
-| clk, rst_n | input | Bench clock (10 MHz) and active-low reset |
+| clk, rst_n | input | Bench clock (10 MHz) and active-low reset, asserted asynchronously and released through two flops on clk |
 | decision | input | Comparator output, sampled on the rising edge |
 | row[3:0], col[3:0] | output | One-hot address, bit b = 4·row + column |
 | read, equalize, reference | output | Switch mode, all low for off |
@@ -114,22 +130,27 @@ The key and calibration benches drive every analog pin from the controller's bri
 
 | Phase | Clocks | Action |
 |---|---|---|
-| Settle | 0 to 15 | Equalize mode at code 32, centring unit open |
-| Search | 16 to 45 | Six trials of five decisions from the most significant bit, a trial bit kept on a majority of 1 |
-| Reference, k+ | 46 to 65 | Reference mode with INP raised and the centring unit in, four trials over c + 8 down to c + 1, a bit kept on a majority of 1 |
-| Reference, k− | 66 to 85 | INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0 |
-| Read | 86 to 245 | Ten clocks a bit: equalize at clock 0, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63 |
-| Done | from 246 | Switches off, results held until reset |
+| Settle | 0 to 17 | Equalize mode at code 32, centring unit open |
+| Search | 18 to 47 | Six trials of five decisions from the most significant bit, a trial bit kept on a majority of 1 |
+| Reference, k+ | 48 to 67 | Reference mode with INP raised and the centring unit in, four trials over c + 8 down to c + 1, a bit kept on a majority of 1 |
+| Reference, k− | 68 to 87 | INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0 |
+| Read | 88 to 247 | Ten clocks a bit: equalize at clock 0, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63 |
+| Done | from 248 | Switches off, results held until reset |
 
-cal_done is asserted at clock 86 and done at clock 246. Reset at any point returns to the settle phase.
+Clock n starts at the n-th rising edge of clk after rst_n rises. The first two clocks of the settle phase pass the release through the synchroniser. cal_done is asserted at clock 88 and done at clock 248. Reset at any point returns to the settle phase at once, without a clock edge.
+
+The testbench `tb/secmask_controller_tb.sv` drives the controller from `tb/secmask_die`, a behavioural die with the ports of `model/secmask_model.sv`, whose offset, trim step, reference, pair differences and flipped search votes it sets for each case. It checks every output on every clock against the phase table and against the decisions that the die gave, and checks the results against hand values (offsets, steps of 0.44 to 2.4 mV, calibrated codes 3, 5, 6, 8, 56, 57, 58 and 60, two and three flipped votes of five). Further cases reset the controller in every phase, release rst_n at 1, 10, 50 and 99 ns after an edge, apply a reset pulse of 20 ns between two edges and assert and release rst_n with the clock stopped. `tb/secmask_reset_tb.sv` starts with rst_n low from power-up, resets the controller in each phase at several points of the cycle, and counts the outputs that are unknown 1 ns after every clock and reset edge. `scripts/logic_bench.py` builds and runs both and prints failures and unknown_outputs.
+
+`scripts/flow_bench.py` runs the kit's stock OpenROAD flow in `$FLOW_HOME` on the controller with `flow/config.mk` and `flow/constraint.sdc`, into `build/flow`, up to its final report. It gives the flow tracks on the cells' grid (0.48 um in x, 0.42 um in y) and a routing layer adjustment of 0.3, which cut the run from about 10 to about 4 minutes on one core. It then times the routed block in OpenSTA with the slow and fast Liberty and the flow's SPEF, and prints the worst slack over both corners, the detailed router's last violation count and the cell and die areas. The SDC sets the 100 ns clock, derates cells and nets by 5 % early and late, takes the decision 50 to 70 ns after the rising edge (the comparator decides within 20 ns of the falling edge at slow), asks the outputs 40 ns before the next rising edge and bounds rst_n by 10 ns without a hold check.
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog 13, Yosys, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog 13, Yosys with read_slang, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | Action |
 |---|---|
-| `make check` | Unit tests of the measurement scripts and the controller testbench |
+| `make check` | Unit tests of the measurement scripts, then the controller testbench and reset test (`scripts/logic_bench.py`) |
+| `make flow` | The controller through the OpenROAD flow (`scripts/flow_bench.py`), about 4 minutes |
 | `make test` | `make check`, then `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make key` | The whole macro at tt on the first two mismatch dies of the sign-off run, printing the trim code, the key bits, the flags and the power of the first die |
 | `make comparator` | Comparator thresholds and trim steps at tt |

@@ -7,3 +7,5 @@ The controller testbench reported an unknown output on every clock of the read p
 ## Fix
 
 The outputs are assigned to one 62-bit vector (`every_output`) and `$isunknown` is applied to that vector. A copy of the controller with the key register left out of the reset still fails the check at the first clock.
+
+The same happened with three single-bit automatic variables in one concatenation (`$isunknown({high, low, middle})`), which flagged every read bit, so the testbench tests such bits one at a time.
