@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -10,6 +11,7 @@ import run_figures  # noqa: E402
 from run_figures import RunError  # noqa: E402
 
 BITS = 16
+THRESHOLD = re.compile(r"^threshold_code_?([0-9]+)_mv$")
 
 
 def array_differences(folder):
@@ -55,7 +57,7 @@ def key_maps(folder, corner="tt", count=2):
 
 
 def trim_curves(runs):
-    """Thresholds against code, one curve per run folder, from lines threshold_code_N_mv = V."""
+    """Thresholds against code, one curve per run folder, from lines threshold_code_N_mv = V (or threshold_codeN_mv)."""
     curves = []
     for label, run in runs:
         log = os.path.join(run, "run.log")
@@ -66,10 +68,9 @@ def trim_curves(runs):
         points = []
         for line in lines:
             match = run_figures.LINE.match(line)
-            if match and match.group(1).startswith("threshold_code_") and match.group(1).endswith("_mv"):
-                code = match.group(1)[len("threshold_code_"):-len("_mv")]
-                if not code.isdigit():
-                    raise RunError(f"{run}: unreadable code in {match.group(1)}")
+            name = match and THRESHOLD.match(match.group(1))
+            if name:
+                code = name.group(1)
                 try:
                     points.append((int(code), float(match.group(2))))
                 except ValueError:

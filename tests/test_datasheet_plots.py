@@ -76,7 +76,7 @@ class Keys(unittest.TestCase):
 class Trim(unittest.TestCase):
     def test_curve_sorted_by_code(self):
         with tempfile.TemporaryDirectory() as folder:
-            make_runs(folder, {"tt_sample_1": "threshold_code_63_mv = 40.5\nthreshold_code_0_mv = -35\nthreshold_code_32_mv = 1.2\n"})
+            make_runs(folder, {"tt_sample_1": "threshold_code_63_mv = 40.5\nthreshold_code0_mv = -35\nthreshold_code_32_mv = 1.2\nthreshold_code_x_mv = 3\n"})
             curves = datasheet_plots.trim_curves([("tt", os.path.join(folder, "tt_sample_1"))])
             self.assertEqual(curves, [("tt", [(0, -35.0), (32, 1.2), (63, 40.5)])])
 
