@@ -1,0 +1,351 @@
+secmask-sg13 key-generation PUF macro
+=====================================
+
+secmask-sg13 gives a 16-bit device key with a stability flag on every bit, for the secure-boot block of an IHP SG13G2 chip. Each bit is the difference between two minimum sg13_lv PMOS cells in subthreshold, one in each of two 4 × 4 arrays. An FIA comparator with a regenerative latch reads the difference. Its 6-bit trim is nulled at start-up by a successive-approximation search with the inputs tied, and each die then measures its own masking step k in trim codes against an on-chip reference V_REF of about 7 mV. Every bit is read at the calibrated code c and at c ± k, and a bit whose three decisions disagree is flagged unstable, so that the key is taken only from bits more than about 7 mV from the threshold.
+
+Every figure in this manual names the run that made it and says whether it comes from the schematic, from the extracted layout of the comparator and switch block, or from the model. Transient runs in ngspice are noiseless, so noise figures are estimates from ``.noise``.
+
+Block diagram
+-------------
+
+::
+
+    IBIAS ─► bias ──VG──► regulator ──VX──┬──────────────┐
+              │                           │              │
+              └──VSEL──► row drivers ──► array L ─OUTL─┐ array R ─OUTR─┐
+                                                       ▼               ▼
+    CLK ─► controller ── row, col, mode ──────────► switch block (read / equalize / reference / off)
+    RST_N     │   ▲                                    │ INP     │ INN
+              │   └────────── decision ◄───────────── comparator (FIA + latch + trim)
+              └── trim[5:0], centre, comp_en ─────────►
+    key[15:0], stable[15:0], cal_done, done, cal_error, trim_code, mask steps ◄── controller
+
+The bias block mirrors IBIAS into the regulator gate VG and into a replica that sets the select level VSEL. The source-follower regulator holds the shared array node VX. The switch block ties both array outputs and both comparator inputs together (equalize), passes the selected pair to the comparator (read), or raises one input by V_REF across a 69 µm + 69 µm rppd resistor carrying about 100 nA from IBIAS (reference). It holds the comparator inputs while the comparator evaluates, in every mode. The trim is 63 identical switched gate-capacitor units and one centring unit of half a step on the latch's integrating nodes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VDDD, VSS
+     - supply
+     - Analog and logic supplies, 1.08 to 1.32 V, and one ground
+   * - IBIAS
+     - input
+     - Reference current, 1 µA into an NMOS diode (about 0.55 V)
+   * - CLK
+     - input
+     - Clock, 10 MHz, 50 % duty
+   * - RST_N
+     - input
+     - Active-low reset, asserted asynchronously and released on CLK through two flip-flops
+   * - key[15:0]
+     - output
+     - Key bits, bit b from the pair at row b div 4 and column b mod 4; 1 means OUTL above OUTR
+   * - stable[15:0]
+     - output
+     - 1 where the three decisions of the bit agreed
+   * - cal_done
+     - output
+     - Offset search and reference phase finished, held until reset
+   * - done
+     - output
+     - Key and flags valid
+   * - cal_error
+     - output
+     - Calibrated code below 6 or above 57, k+ or k− below 3 or at 15, or c ± k cut by an end of the trim range
+   * - trim_code[5:0]
+     - output
+     - Calibrated code c
+   * - mask_step_plus[3:0], mask_step_minus[3:0]
+     - output
+     - Reference search results k+ and k−
+
+Operation
+---------
+
+The controller changes its outputs on the rising edge of CLK, while the comparator is in reset, and the comparator evaluates on the falling edge. The decision is sampled on the next rising edge. Clock 0 is the first rising edge at which the internal reset, released by the synchroniser, is high, two clocks after RST_N rises.
+
+.. list-table:: Sequence, counted from the release of RST_N
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Action
+   * - Synchroniser
+     - 0 to 1
+     - Internal reset still asserted
+   * - Settle
+     - 2 to 17
+     - Equalize mode at address 0 and code 32, centring unit open. Bias, regulator and the tied node settle
+   * - Search
+     - 18 to 47
+     - Six trials from the most significant bit, five decisions each, a trial bit kept on a majority of 1. The result is c
+   * - Reference, k+
+     - 48 to 67
+     - Reference mode with INP raised by V_REF and the centring unit in, four trials over c + 8 down to c + 1, a bit kept on a majority of 1
+   * - Reference, k−
+     - 68 to 87
+     - INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0. cal_done rises at clock 88
+   * - Read
+     - 88 to 247
+     - Ten clocks a bit. Equalize at clock 0 of the bit, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63. The key bit is the last decision
+   * - Done
+     - from 248
+     - Switches off and comparator idle, results held until reset
+
+Each reference search finds the last code below V_REF, so each truncates by up to one step. The reads use one step for both signs, which cancels the residual offset between them, and the threshold at c ± k lands between V_REF and V_REF plus one step. A reset at any point returns to the settle phase. One bit takes 1 µs.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 70 °C, at bcs). Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
+
+.. list-table:: Calibration, six dies a corner (``signoff sim signoff/secmask.toml calibration --corner C -j 3``, commit 7815038, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit or budget
+   * - Residual offset after calibration
+     - −1.08 to +0.50 mV
+     - −0.80 to +0.62 mV
+     - −1.26 to +0.18 mV
+     - ±2 mV
+   * - Masking threshold, each sign
+     - 6.55 to 8.11 mV
+     - 7.37 to 8.17 mV
+     - 6.09 to 6.95 mV
+     - 5 to 9 mV
+   * - V_REF
+     - 6.65 to 7.22 mV
+     - 7.01 to 7.66 mV
+     - 5.85 to 6.30 mV
+     - 6.2 to 7.8 mV (budget)
+   * - k+ and k−
+     - 5 to 6
+     - 6 to 8
+     - 3 to 4
+     - 3 to 14
+   * - Mean trim step over c ± k
+     - 1.11 to 1.28 mV
+     - 0.93 to 1.07 mV
+     - 1.34 to 1.54 mV
+     - 1.0 to 1.45 mV (budget)
+   * - Calibrated code
+     - 25 to 53
+     - 24 to 54
+     - 26 to 50
+     - 6 to 57
+   * - Input common mode in equalize mode
+     - 170 to 179 mV
+     - 252 to 261 mV
+     - 77 to 84 mV
+     - 50 to 450 mV
+   * - Reference common mode against equalize mode
+     - 1.6 to 2.8 mV
+     - 0.6 to 1.8 mV
+     - 6.2 to 7.0 mV
+     - within 10 mV
+
+V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF is therefore placed low enough that the masking threshold stays under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every die still keeps c ± k inside the trim range.
+
+.. list-table:: Crossings, two dies each (``make crossings``, commit 416d807, schematic; ``doc/crossings.md``)
+   :header-rows: 1
+
+   * - Corner
+     - Residual offset
+     - Masking threshold
+     - V_REF
+     - Input common mode
+   * - ss, 1.32 V, 0 °C
+     - −0.71, −0.31 mV
+     - 7.18 to 7.47 mV
+     - 7.12, 7.29 mV
+     - 254, 257 mV
+   * - ff, 1.08 V, 70 °C
+     - −0.01, −0.24 mV
+     - 5.82 to 6.21 mV
+     - 5.88, 5.94 mV
+     - 78, 80 mV
+   * - tt with passives at wcs
+     - −0.05, −0.30 mV
+     - 7.36 to 7.75 mV
+     - 7.36, 7.51 mV
+     - 173, 175 mV
+   * - tt with passives at bcs
+     - −0.89, +0.17 mV
+     - 6.10 to 7.18 mV
+     - 6.02, 6.15 mV
+     - 173, 175 mV
+
+.. list-table:: Extracted comparator and switch block, two dies a corner (``signoff sim COPY calibration --corner C --samples 2 -j 1``, COPY being signoff/secmask.toml with the layout keys of both cells, commit 7815038)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit or budget
+   * - Residual offset
+     - −0.70, +0.14 mV
+     - −0.83, −0.70 mV
+     - +0.18, −0.28 mV
+     - ±2 mV
+   * - Masking threshold, each sign
+     - 7.21 to 8.31 mV
+     - 8.57 to 8.77 mV
+     - 7.03 to 7.57 mV
+     - 5 to 9 mV
+   * - Trim step
+     - 0.72, 0.75 mV
+     - 0.67, 0.72 mV
+     - 0.90, 0.93 mV
+     - 1.0 to 1.45 mV (budget)
+   * - V_REF
+     - 6.95, 7.07 mV
+     - 7.32, 7.46 mV
+     - 6.15, 6.22 mV
+     - 6.2 to 7.8 mV (budget)
+
+On the extracted core about 47 fF of wiring sits on each integrating node, so the trim step is about two thirds of the schematic's and k is larger. The held reference sits about 1 mV above V_REF, and slow keeps the least margin to 9 mV.
+
+.. list-table:: Comparator and switch block without mismatch (``signoff sim signoff/secmask.toml comparator --corner C``, circuits of commit 7815038, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Threshold at code 0, 32 and 63
+     - −40.0, +0.58, +40.0 mV
+     - −33.0, +0.49, +33.0 mV
+     - −61.8, +0.80, +61.7 mV
+   * - Trim step at codes 6 to 56 (bench common mode)
+     - 1.15 to 1.38 mV
+     - 0.99 to 1.09 mV
+     - 1.61 to 2.28 mV
+   * - Centring step
+     - 0.56 mV
+     - 0.49 mV
+     - 0.80 mV
+   * - Decision time at 0.1 mV
+     - 1.46 ns
+     - 2.51 ns
+     - 1.06 ns
+   * - Input capacitance while tracking
+     - 6.2 fF
+     - 6.0 fF
+     - 6.2 fF
+
+The comparator bench holds the inputs at its own common mode, which at fast lies above the array's 77 to 84 mV, so its fast step is larger than the step that the calibration runs see in the macro. The trim step grows with n·Ut and with the distance from mid-code.
+
+Array and noise
+---------------
+
+.. list-table:: Array (``signoff run signoff/secmask.toml``, array bench, clean clone of commit eba0282, 40 dies at tt, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Budget
+   * - Pair difference at the comparator input, sigma (array_sigma)
+     - 46.2 mV
+     - at least 20 mV (limit), 25 mV (budget)
+   * - Die-level offset with equal bench currents, sigma
+     - 6.5 mV
+     - at most 10 mV
+   * - Differential time constant (tau_ns)
+     - 16.8 to 159 ns
+     - at most 75 ns
+   * - The same with balanced load currents (tau_balanced_ns)
+     - 12.4 to 46.0 ns
+     -
+   * - Output common mode
+     - 133 to 194 mV
+     - 50 to 450 mV
+   * - Differential gain of the loads
+     - 1.68 to 2.31
+     -
+   * - Capacitance on each output
+     - 21.0 to 23.0 fF
+     - at most 25 fF
+
+.. image:: array_difference.png
+   :alt: distribution of the pair difference over 40 dies
+
+The distribution is drawn by ``scripts/datasheet_plots.py`` (``make plots``) from the array runs of the same sign-off run.
+
+The time constant misses its budget only on address-0 pairs of 70 to 140 mV, which lie at the edge of the loads' linear range and are far from the threshold. Every pair within 50 mV settles with a time constant of at most 62.8 ns. The slow and fast array figures are in ``doc/crossings.md``.
+
+.. list-table:: Noise at the comparator input, an estimate from ``.noise`` (``signoff sim signoff/secmask.toml array_noise --corner C``, circuits of commit 7815038, schematic)
+   :header-rows: 1
+
+   * - tt
+     - slow
+     - fast
+     - Budget
+   * - 1.87 mV rms
+     - 1.90 mV rms
+     - 1.75 mV rms
+     - 2 mV rms
+
+Transient runs are noiseless, so the noise enters only the model's error records.
+
+Key, clocks and power
+---------------------
+
+The whole macro runs from supply ramps of 1 µs to done in the key bench, with the controller acting through d_cosim. A bit counts as correct when its pair difference is beyond 11 mV and it is reported stable with the sign of its difference.
+
+.. list-table:: Whole macro (``signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2``, after the reset synchroniser, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Correct fraction of the bits beyond 11 mV
+     - 1 on both dies
+     - 1
+   * - Clocks from reset release to cal_done
+     - 88
+     - at most 128
+   * - Analog supply power, one bit per µs
+     - 3.68 and 3.73 µW
+     - at most 20 µW
+
+.. image:: key_map.png
+   :alt: key bits, flags and differences of two dies
+
+The map shows the first two tt dies of the same key runs, drawn by ``scripts/datasheet_plots.py``. Each square is one bit at its row and column, with its key bit, a question mark where it is flagged unstable, and its pair difference in mV.
+
+Layout
+------
+
+The comparator with its trim and the switch block are drawn by ``layout/secmask_core.py`` under ``klayout -zz`` (``make layout``) and pass the kit's DRC deck and LVS (``signoff run signoff/secmask_core.toml --only drc,lvs,pex``). The controller goes through the kit's stock OpenROAD flow (``signoff sim signoff/secmask.toml flow``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - Comparator with trim
+     - 28.3 × 93.3 µm
+     - 2638 µm²
+   * - Switch block
+     - 25.8 × 59.9 µm
+     - 1542 µm²
+   * - Controller, placed and routed
+     - 204.6 × 204.6 µm die
+     - 12,683 µm² of cells
+
+.. image:: layout.png
+   :alt: layout of the comparator (left) and switch block (right)
+
+The controller meets its timing at the kit's slow and fast Liberty corners with a 5 % derate, with 9.63 ns of setup slack and 0.124 ns of hold slack, and routes with no violation.
