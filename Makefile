@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings clean
+.PHONY: all rtl test check test-scripts test-rtl key signoff railed-bit comparator crossings model reliability clean
 
 all: rtl
 
@@ -48,6 +48,12 @@ crossings: rtl
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt
+
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2
+
+reliability:
+	signoff sim $(CONFIG) reliability --corner tt
 
 .PHONY: layout
 layout: $(BUILD)/layout/secmask_comparator.gds $(BUILD)/layout/secmask_switches.gds

@@ -41,7 +41,7 @@ The architecture was reviewed against the specification and the locked limits be
      - major
      - Mismatch is drawn per instance in netlist order, so a block deck and a calibration deck with the same seed give different offsets, and the model code would differ by about 5 codes.
      - The model parameters of a sample come from analyses in the same ngspice run as that sample's transistor search.
-     - The model_trim_code row. Open: the model is not built.
+     - The model_trim_code row. ``scripts/model_bench.py`` measures the trim curve and V_REF and runs the transistor search of a die in one ngspice run, prints the drawn threshold shift of one FIA input device after the search and after the curve, and fails if they differ. The model's code was within one code of the transistors' on two dies at each of tt, slow and fast (see the README).
    * - 7
      - major
      - Long lv NMOS loads sit at 0.06 to 0.22 V, and even minimum loads span 0.17 to 0.41 V over corners, below the planned comparator range. The cells below the selected one lower the array sigma to about 30 mV.
@@ -56,7 +56,7 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - Array noise at the comparator input is about 2 mV rms, and transient runs are noiseless, so no row shows it.
      - The noise budget is 2 mV rms, estimated from ``.noise``, and it enters the error record of the model.
-     - ``benches/array_noise.sp`` (``signoff sim signoff/secmask.toml array_noise --corner tt --samples 0``): 1.84 mV rms at the comparator input, an estimate from ``.noise``. The model's error record is open.
+     - ``benches/array_noise.sp`` (``signoff sim signoff/secmask.toml array_noise --corner tt --samples 0``): 1.84 mV rms at the comparator input, an estimate from ``.noise``. The model adds it to every decision of the reliability bench (``scripts/reliability_bench.py``).
    * - 10
      - minor
      - cal_error had two definitions, so the controller and a bench could disagree at two codes.

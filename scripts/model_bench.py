@@ -1,0 +1,463 @@
+#!/usr/bin/env python3
+"""Model bench: trim curve, V_REF and the transistor search of one die in one ngspice run, then the model in Icarus."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+# array source seen by the switch block at each process corner
+# The common mode is the equalize-mode input of the calibration bench (171 to 179 mV at tt, 252 to
+# 261 at slow, 77 to 84 at fast). The resistance is tau_balanced_ns of the array bench over the
+# 21 to 23 fF of each output (12 to 46 ns at tt, 16 to 47 at slow, 14 to 29 at fast).
+SOURCES = {
+    "tt": {"common_mode": 0.175, "resistance": 1.2e6},
+    "ss": {"common_mode": 0.255, "resistance": 1.4e6},
+    "ff": {"common_mode": 0.080, "resistance": 1.0e6},
+}
+
+# codes of the trim curve, in the order they are measured
+GRID = [32, 40, 24, 48, 16, 56, 8, 63, 0]
+
+# device whose drawn threshold shift must be the same in the search and the curve
+DRAW_DEVICE = "@n.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]"
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_figures(lines):
+    """Every 'name = number' line, the last value of a name kept."""
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}")
+        if math.isnan(value) or math.isinf(value):
+            raise BenchError(f"{match.group(1)} is {match.group(2)}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{source} lacks {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def deck_figures():
+    return ([f"threshold_code{code}_mv" for code in GRID]
+            + ["centre_step_mv", "vref_plus_mv", "vref_minus_mv", "kick_mv",
+               "draw_search_mv", "draw_curve_mv", "transistor_trim_code",
+               "transistor_step_plus", "transistor_step_minus"])
+
+
+def model_parameters(figures, vdd, temp):
+    """Parameter file of the model for the die that the deck characterised."""
+    require(figures, deck_figures(), "the ngspice log")
+    lines = ["# trim curve, centring step, reference and kick from the same ngspice run as the search"]
+    for code in sorted(GRID):
+        lines.append(f"threshold_code{code}_mv {figures[f'threshold_code{code}_mv']:.6f}")
+    for name in ("centre_step_mv", "vref_plus_mv", "vref_minus_mv", "kick_mv"):
+        lines.append(f"{name} {figures[name]:.6f}")
+    lines.append(f"curve_vdd {vdd}")
+    lines.append(f"curve_temp {temp}")
+    lines.append("# the transient is noiseless")
+    lines.append("noise_mv 0")
+    return "\n".join(lines) + "\n"
+
+
+def compare(transistor, model):
+    """Figures of the comparison, from the two sets of search results."""
+    code_t, plus_t, minus_t = transistor
+    code_m, plus_m, minus_m = model
+    for value in (code_t, plus_t, minus_t, code_m, plus_m, minus_m):
+        if value != int(value) or value < 0:
+            raise BenchError(f"a search result is not a code: {value}")
+    return {
+        "trim_code_error": abs(code_m - code_t),
+        "model_trim_code": code_m,
+        "transistor_trim_code": code_t,
+        "mask_step_plus_difference": plus_m - plus_t,
+        "mask_step_minus_difference": minus_m - minus_t,
+        "model_mask_step_plus": plus_m,
+        "model_mask_step_minus": minus_m,
+        "transistor_mask_step_plus": plus_t,
+        "transistor_mask_step_minus": minus_t,
+    }
+
+
+def check_draw(figures):
+    search, curve = require(figures, ["draw_search_mv", "draw_curve_mv"], "the ngspice log")
+    if search != curve:
+        raise BenchError(f"the drawn threshold shift differs between the search ({search} mV) and the curve ({curve} mV)")
+    return search
+
+
+# control-language pieces
+
+def set_code(code_expression, centre_expression):
+    lines = [f"let code_now = {code_expression}"]
+    for bit in range(6):
+        lines.append(f"let level = logic_high * (floor(code_now / {2 ** bit}) - 2 * floor(code_now / {2 ** (bit + 1)}))")
+        lines.append(f"alter vtrim{bit} dc = $&level")
+    lines.append(f"let level = logic_high * ({centre_expression})")
+    lines.append("alter vcentre dc = $&level")
+    return lines
+
+
+def set_mode(read, equalize, reference, sign):
+    lines = []
+    for name, value in (("vread", read), ("vequalize", equalize), ("vreference", reference), ("vsign", sign)):
+        lines.append(f"let level = logic_high * {value}")
+        lines.append(f"alter {name} dc = $&level")
+    return lines
+
+
+def decide(where):
+    """One evaluation from the operating point; leaves decision, seen and after."""
+    return [
+        "tran 20p 5n",
+        "let level_decision = -1",
+        "let margin = -1",
+        "let seen = 1",
+        "let after = 1",
+        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
+        "let difference = v(inp) - v(inn)",
+        "meas tran level_decision find v(dec) at=4.9n",
+        "meas tran margin find spread at=4.9n",
+        "meas tran seen find difference at=0.5n",
+        "meas tran after find difference at=4.9n",
+        "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
+        f'  echo "error: no decision {where}"',
+        "  quit 1",
+        "end",
+        "let decision = level_decision gt half_supply",
+        "let decisions = decisions + 1",
+    ]
+
+
+def search_block():
+    """The controller's search: six trials in equalize mode, then k+ and k- in reference mode."""
+    lines = ["* offset search in equalize mode, a trial bit kept on a decision of 1"]
+    lines += set_mode(0, 1, 0, 0)
+    lines.append("let found = 0")
+    for bit in range(5, -1, -1):
+        lines.append(f"let trial = found + {2 ** bit}")
+        lines += set_code("trial", "0")
+        lines += decide("in the offset search")
+        lines.append("if decision eq 1")
+        lines.append("  let found = trial")
+        lines.append("end")
+    lines.append("let transistor_trim_code = found")
+
+    lines.append("* k+ with INP raised and the centring unit in, a trial bit kept on a 1")
+    lines += set_mode(0, 0, 1, 1)
+    lines.append("let found = 0")
+    for bit in (8, 4, 2, 1):
+        lines.append(f"let trial = found + {bit}")
+        lines += set_code("min(transistor_trim_code + trial, 63)", "1")
+        lines += decide("in the k+ search")
+        lines.append("if decision eq 1")
+        lines.append("  let found = trial")
+        lines.append("end")
+    lines.append("let transistor_step_plus = found")
+
+    lines.append("* k- with INN raised, a trial bit kept on a 0")
+    lines += set_mode(0, 0, 1, 0)
+    lines.append("let found = 0")
+    for bit in (8, 4, 2, 1):
+        lines.append(f"let trial = found + {bit}")
+        lines += set_code("max(transistor_trim_code - trial, 0)", "1")
+        lines += decide("in the k- search")
+        lines.append("if decision eq 0")
+        lines.append("  let found = trial")
+        lines.append("end")
+    lines.append("let transistor_step_minus = found")
+    return lines
+
+
+def bisect_block(name, code, centre, guess, span, halvings, kick=False):
+    """Read-mode threshold by bisection of the input seen before the hold opens.
+
+    A span in which every decision came out alike is followed by one of twice its width beside it,
+    with one more halving, at most four times, so that a curve far from its guess is still found.
+    """
+    lines = [f"* {name}"]
+    lines += set_code(str(code), str(centre))
+    lines += [
+        f"let guess = {guess}",
+        f"let span = {span}",
+        "let tries = 0",
+        "let edge = 1",
+        "while edge ne 0 and tries lt 5",
+        "  let low = guess - span",
+        "  let high = guess + span",
+        "  let count = 0",
+        "  let ones = 0",
+        f"  while count lt {halvings} + tries",
+        "    let probe = (low + high) / 2",
+        "    let half = probe / 2",
+        "    alter vhalf_left dc = $&half",
+        "    alter vhalf_right dc = $&half",
+    ]
+    lines += ["    " + line for line in decide(f"at code {code}")]
+    lines += [
+        "    let ones = ones + decision",
+        "    if decision eq 1",
+        "      let high = min(high, seen)",
+        "    else",
+        "      let low = max(low, seen)",
+        "    end",
+    ]
+    if kick:
+        lines += [
+            "    let kick_sum = kick_sum + (after - seen)",
+            "    let kick_count = kick_count + 1",
+        ]
+    lines += [
+        "    let count = count + 1",
+        "  end",
+        "  let edge = 0",
+        "  if ones eq 0",
+        "    let edge = 1",
+        "  end",
+        f"  if ones eq {halvings} + tries",
+        "    let edge = -1",
+        "  end",
+        "  let guess = guess + 3 * span * edge",
+        "  let span = span * (1 + abs(edge))",
+        "  let tries = tries + 1",
+        "end",
+        "if edge ne 0",
+        f'  echo "error: threshold of {name} outside its span"',
+        "  quit 1",
+        "end",
+        f"let {name} = 500 * (low + high)",
+        f'echo "{name} = $&{name}"',
+    ]
+    return lines
+
+
+def curve_block():
+    lines = ["* trim curve in read mode"]
+    lines += set_mode(1, 0, 0, 0)
+    lines += ["let kick_sum = 0", "let kick_count = 0"]
+    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True)
+    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.0096", "0.004", 7)
+    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.0096", "0.004", 7)
+    for code, near, far in ((48, 40, 32), (16, 24, 32), (56, 48, 40), (8, 16, 24)):
+        guess = f"(2 * threshold_code{near}_mv - threshold_code{far}_mv) / 1000"
+        lines += bisect_block(f"threshold_code{code}_mv", code, 0, guess, "0.0015", 6)
+    lines += bisect_block("threshold_code63_mv", 63, 0,
+                          "(threshold_code56_mv + 7 * (threshold_code56_mv - threshold_code48_mv) / 8) / 1000", "0.0015", 6)
+    lines += bisect_block("threshold_code0_mv", 0, 0,
+                          "(threshold_code8_mv - (threshold_code16_mv - threshold_code8_mv)) / 1000", "0.0015", 6)
+    lines += bisect_block("threshold_centre_mv", 32, 1,
+                          "(threshold_code32_mv + (threshold_code40_mv - threshold_code24_mv) / 32) / 1000", "0.0005", 5)
+    lines += [
+        "let centre_step_mv = threshold_centre_mv - threshold_code32_mv",
+        'echo "centre_step_mv = $&centre_step_mv"',
+        "* the input pair's kick left on the held inputs at code 32",
+        "let kick_mv = 1000 * kick_sum / kick_count",
+        'echo "kick_mv = $&kick_mv"',
+    ]
+    return lines
+
+
+def deck(header, netlist, common_mode, resistance):
+    # vectors that outlive an analysis are made before the first one, in the constant plot
+    kept = ["logic_high", "half_supply", "decisions", "decision", "level_decision", "margin", "seen", "after",
+            "level", "code_now", "found", "trial", "guess", "span", "tries", "edge", "ones", "low", "high", "count",
+            "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
+            "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
+            "transistor_step_minus", "draw_search_mv", "draw_curve_mv"]
+    kept += [f"threshold_code{code}_mv" for code in GRID]
+    control = ["set num_threads=1"] + [f"let {name} = 0" for name in kept] + [
+        "save v(dec) v(inp) v(inn) v(vddd) v(vdda) v(xcomparator.latch_left) v(xcomparator.latch_right)",
+        "op",
+        "let logic_high = v(vddd)",
+        "let half_supply = v(vdda) / 2",
+        "if logic_high lt 0.5 | half_supply lt 0.25",
+        '  echo "error: supplies missing from the operating point"',
+        "  quit 1",
+        "end",
+        "* V_REF between evaluations, each sign",
+    ]
+    control += set_mode(0, 0, 1, 1)
+    control += ["op", "let vref_plus_mv = 1000 * (v(inp) - v(inn))", 'echo "vref_plus_mv = $&vref_plus_mv"']
+    control += set_mode(0, 0, 1, 0)
+    control += ["op", "let vref_minus_mv = 1000 * (v(inn) - v(inp))", 'echo "vref_minus_mv = $&vref_minus_mv"']
+    control += search_block()
+    control += [
+        'echo "transistor_trim_code = $&transistor_trim_code"',
+        'echo "transistor_step_plus = $&transistor_step_plus"',
+        'echo "transistor_step_minus = $&transistor_step_minus"',
+        f"let draw_search_mv = 1000 * {DRAW_DEVICE}",
+        'echo "draw_search_mv = $&draw_search_mv"',
+        "* the draw is kept over reset",
+        "reset",
+    ]
+    control += curve_block()
+    control += [
+        f"let draw_curve_mv = 1000 * {DRAW_DEVICE}",
+        'echo "draw_curve_mv = $&draw_curve_mv"',
+        'echo "decisions = $&decisions"',
+    ]
+
+    return f"""secmask model bench: trim curve, reference and transistor search of one die
+.include {header}
+.include {netlist}
+
+.param common_mode={common_mode} source_resistance={resistance}
+
+* supplies
+Vanalog vdda 0 {{vdd}}
+Vlogic vddd 0 {{vddd}}
+
+* array source, about 8 fF of each 21 to 23 fF output sits in the switch block and comparator
+Vcommon common 0 {{common_mode}}
+Vhalf_left source_left common 0
+Vhalf_right common source_right 0
+Rsource_left source_left outl {{source_resistance}}
+Rsource_right source_right outr {{source_resistance}}
+Csource_left outl 0 15f
+Csource_right outr 0 15f
+
+* clock, low from 0.5 ns, through a kit buffer
+Vclock clock_source 0 pulse({{vddd}} 0 0.5n 100p 100p 49.9n 100n)
+Rclock clock_source clock_in 100
+Xdrive_clock clk clock_in vddd 0 sg13g2_buf_1
+
+* controls through kit buffers, set by the control script
+Vread read_in 0 0
+Vequalize equalize_in 0 0
+Vreference reference_in 0 0
+Vsign sign_in 0 0
+Venable enable_in 0 {{vddd}}
+Vtrim0 trim0_in 0 0
+Vtrim1 trim1_in 0 0
+Vtrim2 trim2_in 0 0
+Vtrim3 trim3_in 0 0
+Vtrim4 trim4_in 0 0
+Vtrim5 trim5_in 0 {{vddd}}
+Vcentre centre_in 0 0
+Xdrive_read read read_in vddd 0 sg13g2_buf_1
+Xdrive_equalize eq equalize_in vddd 0 sg13g2_buf_1
+Xdrive_reference ref reference_in vddd 0 sg13g2_buf_1
+Xdrive_sign sign sign_in vddd 0 sg13g2_buf_1
+Xdrive_enable en enable_in vddd 0 sg13g2_buf_1
+Xdrive_trim0 trim0 trim0_in vddd 0 sg13g2_buf_1
+Xdrive_trim1 trim1 trim1_in vddd 0 sg13g2_buf_1
+Xdrive_trim2 trim2 trim2_in vddd 0 sg13g2_buf_1
+Xdrive_trim3 trim3 trim3_in vddd 0 sg13g2_buf_1
+Xdrive_trim4 trim4 trim4_in vddd 0 sg13g2_buf_1
+Xdrive_trim5 trim5 trim5_in vddd 0 sg13g2_buf_1
+Xdrive_centre centre centre_in vddd 0 sg13g2_buf_1
+
+* bench reference, 1 uA into four diode units like those of the bias block
+Ireference vdda ibias 1u
+Xreference_diode0 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode1 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode2 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode3 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* devices under test, with the top's wire estimates
+Xswitches outl outr inp inn read eq ref sign clk en ibias vdda 0 secmask_switches
+Xcomparator inp inn clk en trim0 trim1 trim2 trim3 trim4 trim5 centre dec vdda 0 secmask_comparator
+Cwire_outl outl 0 4f
+Cwire_outr outr 0 4f
+Cwire_inp inp 0 2f
+Cwire_inn inn 0 2f
+Cload_dec dec 0 2f
+
+.control
+{chr(10).join(control)}
+.endc
+
+.end
+"""
+
+
+def run(command, log_path, cwd, environment=None):
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log_path}")
+    return text
+
+
+def main():
+    try:
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        folder = os.environ["SIGNOFF_DIR"]
+        process = os.environ["SIGNOFF_PROCESS"]
+        if process not in SOURCES:
+            raise BenchError(f"no array source for process {process}")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+
+        # one ngspice run: curve, reference and search on one draw
+        deck_path = os.path.join(folder, "model.sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              SOURCES[process]["common_mode"], SOURCES[process]["resistance"]))
+        environment = dict(os.environ)
+        environment["PDK"] = "ihp-sg13g2"
+        if not environment.get("SPICE_USERINIT_DIR"):
+            init = os.path.join(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+            shutil.copy(init, os.path.join(folder, ".spiceinit"))
+        text = run(["ngspice", "-b", deck_path], os.path.join(folder, "ngspice.log"), folder, environment)
+        if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError("ngspice reported an error, see ngspice.log")
+        figures = read_figures(text.splitlines())
+        draw = check_draw(figures)
+        transistor = require(figures, ["transistor_trim_code", "transistor_step_plus", "transistor_step_minus"], "the ngspice log")
+
+        # model with the controller
+        parameters_path = os.path.join(folder, "model.params")
+        with open(parameters_path, "w") as handle:
+            handle.write(model_parameters(figures, vdd, temp))
+        program = os.path.join(folder, "model_run.vvp")
+        run(["iverilog", "-g2012", "-Wall", "-s", "secmask_model_run", "-o", program,
+             os.path.join(ROOT, "tb", "secmask_model_run.sv"), os.path.join(ROOT, "model", "secmask_model.sv"),
+             os.path.join(ROOT, "rtl", "secmask_controller.sv")], os.path.join(folder, "iverilog.log"), folder)
+        text = run(["vvp", "-n", program, f"+model_params={parameters_path}", f"+model_vdd={vdd}", f"+model_temp={temp}"],
+                   os.path.join(folder, "model.log"), folder)
+        model_figures = read_figures(text.splitlines())
+        model = require(model_figures, ["trim_code", "mask_step_plus", "mask_step_minus"], "the model log")
+
+        results = compare(transistor, model)
+    except (BenchError, OSError, KeyError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:g}")
+    for code in sorted(GRID):
+        print(f"threshold_code{code}_mv = {figures[f'threshold_code{code}_mv']:.4f}")
+    for name in ("centre_step_mv", "vref_plus_mv", "vref_minus_mv", "kick_mv"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"comparator_draw_mv = {draw:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+import os
+import stat
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "model_bench.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case_lines():
+    with open(os.path.join(CASES, "model_ngspice.log")) as handle:
+        return handle.read().splitlines()
+
+
+class Figures(unittest.TestCase):
+    def test_case_log(self):
+        figures = model_bench.read_figures(case_lines())
+        self.assertEqual(figures["transistor_trim_code"], 26)
+        self.assertAlmostEqual(figures["threshold_code40_mv"], 15.8235)
+        self.assertEqual(model_bench.check_draw(figures), -2.11165)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_figures(["kick_mv = 1.2.3"])
+
+    def test_nan_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_figures(["kick_mv = nan"])
+
+    def test_other_draw_fails(self):
+        figures = model_bench.read_figures(case_lines() + ["draw_curve_mv = -2.2"])
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.check_draw(figures)
+
+    def test_missing_threshold_fails(self):
+        lines = [line for line in case_lines() if not line.startswith("threshold_code56_mv")]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.model_parameters(model_bench.read_figures(lines), 1.2, 27)
+
+    def test_parameters_hold_the_curve_and_no_noise(self):
+        text = model_bench.model_parameters(model_bench.read_figures(case_lines()), 1.08, 0)
+        self.assertIn("threshold_code56_mv 34.890800", text)
+        self.assertIn("vref_minus_mv 6.732020", text)
+        self.assertIn("noise_mv 0", text)
+        self.assertIn("curve_temp 0", text)
+
+
+class Compare(unittest.TestCase):
+    def test_known_answer(self):
+        figures = model_bench.compare((30, 6, 7), (31, 5, 7))
+        self.assertEqual(figures["trim_code_error"], 1)
+        self.assertEqual(figures["mask_step_plus_difference"], -1)
+        self.assertEqual(figures["mask_step_minus_difference"], 0)
+
+    def test_both_orders(self):
+        forward = model_bench.compare((30, 6, 7), (33, 8, 5))
+        backward = model_bench.compare((33, 8, 5), (30, 6, 7))
+        self.assertEqual(forward["trim_code_error"], 3)
+        self.assertEqual(backward["trim_code_error"], 3)
+        self.assertEqual(forward["mask_step_plus_difference"], 2)
+        self.assertEqual(backward["mask_step_plus_difference"], -2)
+
+    def test_fraction_is_not_a_code(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.compare((30.5, 6, 7), (31, 5, 7))
+
+
+class Deck(unittest.TestCase):
+    def setUp(self):
+        self.text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6)
+        self.search = "\n".join(model_bench.search_block())
+
+    def test_search_as_the_controller(self):
+        self.assertEqual(self.search.count("tran 20p 5n"), 14)
+        trials = [line.split("+ ")[1] for line in self.search.splitlines() if line.startswith("let trial = found +")]
+        self.assertEqual(trials, ["32", "16", "8", "4", "2", "1", "8", "4", "2", "1", "8", "4", "2", "1"])
+
+    def test_reference_signs(self):
+        plus, minus = self.search.split("* k- with INN raised")
+        self.assertIn("if decision eq 1", plus.split("* k+ with INP raised")[1])
+        self.assertIn("if decision eq 0", minus)
+        self.assertNotIn("if decision eq 1", minus)
+        self.assertIn("min(transistor_trim_code + trial, 63)", plus)
+        self.assertIn("max(transistor_trim_code - trial, 0)", minus)
+
+    def test_one_run_with_both_draws(self):
+        self.assertEqual(self.text.count(model_bench.DRAW_DEVICE), 2)
+        self.assertEqual(self.text.count("\nreset\n"), 1)
+        self.assertLess(self.text.index("draw_search_mv = 1000"), self.text.index("\nreset\n"))
+        self.assertGreater(self.text.index("draw_curve_mv = 1000"), self.text.index("\nreset\n"))
+
+    def test_every_grid_code_measured(self):
+        for code in model_bench.GRID:
+            self.assertIn(f'echo "threshold_code{code}_mv = $&threshold_code{code}_mv"', self.text)
+
+
+class Script(unittest.TestCase):
+    def run_script(self, log_name, status=0, environment_extra=None):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        fake = os.path.join(folder.name, "bin")
+        os.mkdir(fake)
+        ngspice = os.path.join(fake, "ngspice")
+        with open(ngspice, "w") as handle:
+            handle.write(f"#!/bin/sh\ncat {os.path.join(CASES, log_name)}\nexit {status}\n")
+        os.chmod(ngspice, stat.S_IRWXU)
+        environment = dict(os.environ)
+        environment.update({
+            "PATH": fake + os.pathsep + os.environ["PATH"], "SIGNOFF_DIR": folder.name,
+            "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": folder.name,
+        })
+        environment.update(environment_extra or {})
+        return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+
+    def test_model_matches_the_case_die(self):
+        result = self.run_script("model_ngspice.log")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("trim_code_error = 0", result.stdout)
+        self.assertIn("model_trim_code = 26", result.stdout)
+        self.assertIn("mask_step_plus_difference = 0", result.stdout)
+
+    def test_ngspice_failure_fails(self):
+        self.assertEqual(self.run_script("model_ngspice.log", status=1).returncode, 1)
+
+    def test_truncated_log_fails(self):
+        self.assertEqual(self.run_script("model_truncated.log").returncode, 1)
+
+    def test_unknown_process_fails(self):
+        self.assertEqual(self.run_script("model_ngspice.log", environment_extra={"SIGNOFF_PROCESS": "nokit"}).returncode, 1)

@@ -1,0 +1,9 @@
+# Model bench span check at fast
+
+## Cause
+
+The first model run at fast (`signoff sim signoff/secmask.toml model --corner fast --samples 2 -j 2`) stopped on sample 1 with "threshold of threshold_code56_mv outside its span". The bisection narrows on the input seen before the hold opens, which at 40 mV sat about 0.2 mV below the bench setting. The span had moved up once, found the threshold at 39.7 to 39.9 mV, and then judged it below the span because the lower bound, a seen value, lay under the span's lower edge. The span moved back down and the third try ended where the first had.
+
+## Fix
+
+A span is moved only when every decision in it came out alike, counted on the decisions and not on the seen inputs. Both fast dies then gave their curve (trim_code_error 0 on both).
