@@ -43,7 +43,7 @@ No calibration or array run of that sign-off stopped with an ngspice error. Besi
 
 The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at the crossings are in `doc/crossings.md`, made on an earlier tree. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
-Two faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree) and a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch). The model, the logic bench, the controller flow and the logic and model faults are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+Faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree) and a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch). A third, the select lines of the bit-4 trim group crossed at their driver (`tests/faults/trim_select_crossed.patch`), must fail model_trim_code (see Model). The logic bench, the controller flow and the logic fault are not built yet and stand in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ## Layout
 
@@ -93,6 +93,8 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
+| model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step and kick |
+| reliability | `scripts/reliability_bench.py` (command) | The model with the controller over 1000 dies, supplies and temperatures, in Icarus | ber, masked_fraction, ones_fraction, inter_die_hd, the same at a 14 mV window, and ber at each supply and temperature |
 
 The key and calibration benches drive every analog pin from the controller's bridges behind 1.5 kΩ and take their clock from a pulse source behind 1.5 kΩ. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
 
@@ -123,16 +125,113 @@ The key and calibration benches drive every analog pin from the controller's bri
 
 cal_done is asserted at clock 86 and done at clock 246. Reset at any point returns to the settle phase.
 
+## Model
+
+`model/secmask_model.sv` is a real-number model of the analog top as the controller sees it. Its ports are the controller's own, so the controller RTL runs against it unchanged. The comparator evaluates on the falling edge of clk while comp_en is high, and the decision holds until the next evaluation. `tb/secmask_model_run.sv` runs one die from reset to done and prints the trim code, the masking steps and every key bit, and `tb/secmask_reliability.sv` runs many dies over supply and temperature. Both find the phases from cal_done and done, not from clock counts.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | Bench clock, decisions on its falling edge |
+| row[3:0], col[3:0] | input | One-hot address of the bit read |
+| read, equalize, reference, ref_sign | input | Switch mode and reference sign |
+| trim[5:0], centre | input | Trim code and centring unit |
+| comp_en | input | Comparator enable |
+| decision | output | 1 when the input is above the threshold, 1.51 ns after the edge |
+
+| Plusarg | Action |
+|---|---|
+| +model_params=FILE | Reads one "name value" pair a line at time 0; without it the nominal die below is used. A file that gives any threshold_codeN_mv replaces the whole default curve |
+| +model_seed=N | Seeds the draws of the die (pair differences, die-level offset and drifts) and, on a stream of its own, the noise |
+| +model_vdd=V, +model_temp=T | Operating point, 1.20 V and 27 °C by default |
+
+A testbench can also call the tasks `draw_die`, `set_parameter`, `build_curve` and `set_operating_point` and read `pair_mv` and `threshold_mv`, as the reliability testbench does.
+
+The model works as follows, with V and T the operating point.
+
+- Bit b has a cell pair difference Δb drawn with cell_sigma_mv. Its output difference is gain · Δb · (1 + difference_vdd_coefficient · (V − 1.20) + difference_temp_coefficient · (T − 27)), plus its own drawn drift per volt and per kelvin, plus the die-level offset of the shared loads and its drifts. Beyond ±linear_range_mv the weaker output rails and the difference is ±rail_mv.
+- Equalize and reference mode tie the array outputs. Otherwise the difference approaches that of the addressed pair as a first-order step with tau_ns, or tau_railed_ns for a railed pair.
+- The threshold at code c is a straight-line interpolation of the table threshold_codeN_mv, scaled about code 31.5 by (T + 273.15)/(curve_temp + 273.15) · (1 + step_vdd_coefficient · (V − curve_vdd)), plus the centring step when centre is high and comparator_offset_mv.
+- Reference mode presents ±V_REF (vref_plus_mv, vref_minus_mv) with 170 ppm/K.
+- Every decision adds Gaussian noise of noise_mv, scaled with the square root of absolute temperature. After a read-mode decision the input pair's kick (kick_mv) is shared with the array outputs in the ratio of the input to the total capacitance.
+
+| Parameter | Nominal die | Source |
+|---|---|---|
+| gain, cell_sigma_mv | 2.0, 23.1 mV | array_sigma of 46.2 mV at tt (array bench, 40 samples), gain 1.68 to 2.31 |
+| linear_range_mv, rail_mv | 80 mV, 175 mV | current ratio 1/r = 3 of the load; pairs of 70 to 140 mV at the edge of the linear range and a common mode of 133 to 194 mV (array bench) |
+| die_offset_sigma_mv | 6.5 mV | die_offset_mv sigma over 40 samples at tt (array bench) |
+| tau_ns, tau_railed_ns | 29 ns, 120 ns | tau_balanced_ns 12.4 to 46.0 ns and tau_ns of 92 to 171 ns for pairs at the edge of the linear range (array bench) |
+| difference_vdd_coefficient, difference_temp_coefficient | −2.5 %/V, +0.026 %/K | array bench at tt, 4 dies, at 1.08, 1.20 and 1.32 V and at 0, 27 and 70 °C |
+| drift_sigma_mv_per_v, drift_sigma_mv_per_k | 0.05 mV/V, 1 µV/K | the same runs, the scatter about the coefficients |
+| die_drift_sigma_mv_per_v, die_drift_sigma_mv_per_k | 5 µV/V, 2 µV/K | die_offset_mv in the same runs |
+| threshold_codeN_mv, centre_step_mv | 1.15 mV a code through zero at code 31.5, 0.575 mV | architecture target; the model bench writes each die's measured table |
+| step_vdd_coefficient | 0.3 /V | the masking step in codes against supply at ss and ff in the first whole-circuit runs |
+| vref_plus_mv, vref_minus_mv | 7.0 mV | V_REF target (6.94 to 7.53 mV at tt in the calibration bench) |
+| kick_mv, input_cap_ff, output_cap_ff | 0, 8.2 fF, 22 fF | input load of the switch block and comparator from OUTL, output capacitance of the array bench |
+| noise_mv | 1.84 mV | the array_noise bench at tt, an estimate from `.noise` |
+| decision_time_ns | 1.51 ns | comparator bench at tt, 0.1 mV |
+
+### Model against the transistors
+
+The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the array and calibration benches). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device after the search and after the curve and fails if they differ. Every decision is one evaluation from the operating point. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes about 80 decisions and 2.2 CPU minutes at tt.
+
+The figures below are from `signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2` at tt, slow and fast (model against the schematic). The tt and slow dies took no extra decision in the span search (80 decisions each), so the later widening of that search, which acts only when a span misses, leaves them unchanged; the fast runs are from the present script.
+
+| Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | V_REF |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 26 | 26 | 0 | 5, 5 | 6, 6 | 6.73 mV |
+| tt | 2 | 33 | 33 | 0 | 5, 5 | 6, 6 | 6.80 mV |
+| slow | 1 | 23 | 22 | 1 | 6, 7 | 7, 6 | 7.09 mV |
+| slow | 2 | 33 | 33 | 0 | 6, 6 | 7, 7 | 7.17 mV |
+| fast | 1 | 27 | 27 | 0 | 4, 4 | 4, 4 | 6.04 mV |
+| fast | 2 | 33 | 33 | 0 | 4, 3 | 4, 4 | 6.05 mV |
+
+model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by one code on two dies, and on slow sample 1 the two searches start from codes one apart. The drawn threshold shift of the FIA device agreed between the search and the curve in every run.
+
+The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. On a copy with the patch applied, the same command gave trim_code_error of 4 and 2 codes at tt and 4 and 2 codes at slow (transistor code 31 on each die, model 27 and 29), so model_trim_code fails. The fast corner was not run on the patched copy.
+
+### Reliability
+
+The reliability bench (`scripts/reliability_bench.py`) runs the model with the controller over 1000 dies (seeds 1 to 1000). Each die is enrolled at 1.20 V and 27 °C and reread at every combination of 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C. Every reread runs the whole sequence, search and reference phase included, as the macro does at each power-up. The testbench draws each die's comparator from the calibration bench at tt (trim step 1.19 ± 0.06 mV, comparator offset of 12 mV sigma, V_REF 7.2 ± 0.2 mV) and its tau_ns from 12.4 to 46.0 ns, and the model draws the array. ber counts the key bits that differ from enrolment among the bits flagged stable at enrolment. The 14 mV window record flags instead every bit whose enrolled difference lies within ±7 mV of the calibrated threshold, a window of 2δ = 14 mV as Zambrano et al. define it ("A Physical Unclonable Function Based on a Differential Subthreshold PMOS Array with 9.73 × 10−4 Stabilized BER and 1.3 pJ/bit in 65 nm", Section 3.2).
+
+The figures below are from `signoff sim signoff/secmask.toml reliability --corner tt` (model, about 1.5 CPU minutes).
+
+| Figure | Value | Row or comparison |
+|---|---|---|
+| ber | 1.03 × 10⁻⁴ (13 errors in 125 892 reads) | model_ber, at most 10⁻³ (stretch), met |
+| masked_fraction | 0.126 | |
+| ones_fraction | 0.502 | |
+| inter_die_hd | 0.500 | model_inter_die_hd, 0.45 to 0.55 (stretch), met |
+| native_ber (every bit) | 0.019 | |
+| cal_error_fraction | 0.016 | |
+| window14_ber | 7.9 × 10⁻⁶ (1 error in about 127 000 reads) | 9.73 × 10⁻⁴ in the 65 nm paper (Table 2), measured with a 14 mV window and spatial majority voting of three |
+| window14_masked_fraction | 0.116 | 0.19 in the 65 nm paper (Table 2) |
+
+| Supply | Temperature | ber | window14_ber |
+|---|---|---|---|
+| 1.08 V | 0 °C | 7.1 × 10⁻⁵ | 0 |
+| 1.08 V | 27 °C | 0 | 0 |
+| 1.08 V | 70 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.20 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.20 V | 27 °C | 7.1 × 10⁻⁵ | 0 |
+| 1.20 V | 70 °C | 7.1 × 10⁻⁵ | 0 |
+| 1.32 V | 0 °C | 7.1 × 10⁻⁵ | 0 |
+| 1.32 V | 27 °C | 2.9 × 10⁻⁴ | 7.1 × 10⁻⁵ |
+| 1.32 V | 70 °C | 7.1 × 10⁻⁵ | 0 |
+
+The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
+
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog 13, Yosys, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | Action |
 |---|---|
-| `make check` | Unit tests of the measurement scripts and the controller testbench |
+| `make check` | Unit tests of the measurement scripts and the model, and the controller testbench |
 | `make test` | `make check`, then `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make key` | The whole macro at tt on the first two mismatch dies of the sign-off run, printing the trim code, the key bits, the flags and the power of the first die |
 | `make comparator` | Comparator thresholds and trim steps at tt |
+| `make model` | The model bench at tt on two dies |
+| `make reliability` | The reliability records of the model |
 | `make railed-bit` | The railed-bit transient at tt, slow and fast |
 | `make crossings` | The array and calibration benches at the crossings of the specification's ranges, written to `doc/crossings.md` (scripts/crossings.sh) |
 | `make layout` | The comparator and switch block GDS from `layout/secmask_core.py` under `klayout -zz`, in `build/layout` |

@@ -7,3 +7,5 @@ The first model run at fast (`signoff sim signoff/secmask.toml model --corner fa
 ## Fix
 
 A span is moved only when every decision in it came out alike, counted on the decisions and not on the seen inputs. Both fast dies then gave their curve (trim_code_error 0 on both).
+
+Under the planted fault `tests/faults/trim_select_crossed.patch` the curve is not monotonic, and the threshold at code 48 lay about 18 mV below the guess from codes 32 and 40, out of reach of spans moved by their own width. A span whose decisions all came out alike is now followed by one of twice its width beside it, with one more halving, at most four times, which reaches about 45 mV from a guess with a 1.5 mV span. A run on a sound die takes the same decisions as before unless its first span misses.
