@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl test check test-scripts test-rtl flow key signoff railed-bit comparator crossings plots clean
+.PHONY: all rtl test check test-scripts test-rtl flow key signoff railed-bit comparator crossings plots model reliability clean
 
 all: rtl
 
@@ -55,6 +55,12 @@ plots:
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt
+
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2
+
+reliability:
+	signoff sim $(CONFIG) reliability --corner tt
 
 .PHONY: layout
 layout: $(BUILD)/layout/secmask_comparator.gds $(BUILD)/layout/secmask_switches.gds
