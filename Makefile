@@ -51,7 +51,8 @@ crossings: rtl
 PLOT_PYTHON ?= /usr/bin/python3
 RUNS := $(BUILD)/signoff/secmask/spec
 plots:
-	$(PLOT_PYTHON) scripts/datasheet_plots.py --array $(RUNS)/array --key $(RUNS)/key --out doc
+	$(PLOT_PYTHON) scripts/datasheet_plots.py --array $(RUNS)/array --key $(RUNS)/key \
+	    --trim tt=$(RUNS)/model/tt_sample_1 --trim slow=$(RUNS)/model/slow_sample_1 --trim fast=$(RUNS)/model/fast_sample_1 --out doc
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt

@@ -349,3 +349,97 @@ The comparator with its trim and the switch block are drawn by ``layout/secmask_
    :alt: layout of the comparator (left) and switch block (right)
 
 The controller meets its timing at the kit's slow and fast Liberty corners with a 5 % derate, with 9.63 ns of setup slack and 0.124 ns of hold slack, and routes with no violation.
+
+Trim curve
+----------
+
+.. image:: trim_curve.png
+   :alt: input-referred threshold against trim code at tt, slow and fast
+
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2``, schematic). Each curve carries its own die's comparator offset. The step grows from slow to fast, as n·Ut and the pair's gain do, and rises towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+
+Model
+-----
+
+``model/secmask_model.sv`` is a real-number model of the analog top with the controller's own ports, so the controller RTL runs against it unchanged. It carries the pair differences with the loads' gain, linear range and railing, the die-level offset, first-order settling, the comparator offset and its read-mode kick, the trim curve as a table, the centring unit, V_REF, the noise estimate from ``.noise``, and supply and temperature coefficients. The model bench takes each die's curve, V_REF, centring step and kick from one ngspice run that also holds that die's transistor search, and then runs the controller against the model.
+
+.. list-table:: Model against transistors (``signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2``, model and schematic)
+   :header-rows: 1
+
+   * - Die
+     - Transistor code
+     - Model code
+     - Code error
+     - k+ and k− difference
+     - V_REF
+   * - tt 1
+     - 26
+     - 26
+     - 0
+     - 0, 0
+     - 6.73 mV
+   * - tt 2
+     - 33
+     - 33
+     - 0
+     - 0, 0
+     - 6.80 mV
+   * - slow 1
+     - 23
+     - 22
+     - 1
+     - +1, −1
+     - 7.09 mV
+   * - slow 2
+     - 33
+     - 33
+     - 0
+     - 0, 0
+     - 7.17 mV
+   * - fast 1
+     - 27
+     - 27
+     - 0
+     - 0, 0
+     - 6.04 mV
+   * - fast 2
+     - 33
+     - 33
+     - 0
+     - −1, 0
+     - 6.05 mV
+
+The limit is one code. The model bench's deck holds only the comparator and switch block, so its mismatch draws are other dies than those of the calibration and key benches.
+
+.. list-table:: Reliability records of the model, 1000 dies enrolled at 1.20 V and 27 °C and reread at 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C (``signoff sim signoff/secmask.toml reliability --corner tt``, model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Stretch limit
+   * - Bit error rate over unflagged bits, V_REF 7 mV
+     - 1.0e-4 (13 errors in 125,892 reads)
+     - below 1e-3
+   * - Masked fraction
+     - 0.126
+     -
+   * - Fraction of ones
+     - 0.502
+     -
+   * - Mean inter-die Hamming distance
+     - 0.500
+     - 0.45 to 0.55
+   * - Bit error rate of every bit, unmasked
+     - 0.019
+     -
+   * - Dies with cal_error
+     - 1.6 %
+     -
+   * - Bit error rate, 14 mV window
+     - 7.9e-6 (1 error)
+     -
+   * - Masked fraction, 14 mV window
+     - 0.116
+     -
+
+The highest bit error rate at one point is 2.9e-4, at 1.32 V and 27 °C. The 65 nm differential subthreshold PMOS-array PUF of "A Physical Unclonable Function Based on a Differential Subthreshold PMOS Array with 9.73 × 10⁻⁴ Stabilized BER and 1.3 pJ/bit in 65 nm" (Table 2) reports a stabilised bit error rate of 9.73e-4 with 19 % of the bits masked, measured on silicon over 0.8 to 1.3 V and 0 to 75 °C with a spatial majority of three. The model's bit errors come from noise alone, because the kit's mismatch hardly drifts with supply and temperature, so it does not hold the polarity flips that silicon shows, and its figures are a lower bound.

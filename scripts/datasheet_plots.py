@@ -60,10 +60,12 @@ def trim_curves(runs):
     """Thresholds against code, one curve per run folder, from lines threshold_code_N_mv = V (or threshold_codeN_mv)."""
     curves = []
     for label, run in runs:
-        log = os.path.join(run, "run.log")
-        if not os.path.isfile(log):
-            raise RunError(f"{run} has no run.log")
-        with open(log, errors="replace") as handle:
+        # a deck's figures go to run.log, a command bench's to command.log
+        logs = [os.path.join(run, name) for name in ("run.log", "command.log")]
+        logs = [log for log in logs if os.path.isfile(log)]
+        if not logs:
+            raise RunError(f"{run} has neither run.log nor command.log")
+        with open(logs[0], errors="replace") as handle:
             lines = handle.read().splitlines()
         points = []
         for line in lines:

@@ -80,6 +80,19 @@ class Trim(unittest.TestCase):
             curves = datasheet_plots.trim_curves([("tt", os.path.join(folder, "tt_sample_1"))])
             self.assertEqual(curves, [("tt", [(0, -35.0), (32, 1.2), (63, 40.5)])])
 
+    def test_command_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "slow_sample_1"))
+            with open(os.path.join(folder, "slow_sample_1", "command.log"), "w") as handle:
+                handle.write("threshold_code8_mv = -21.4\nthreshold_code0_mv = -32.3\n")
+            curves = datasheet_plots.trim_curves([("slow", os.path.join(folder, "slow_sample_1"))])
+            self.assertEqual(curves, [("slow", [(0, -32.3), (8, -21.4)])])
+
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(RunError):
+                datasheet_plots.trim_curves([("tt", folder)])
+
     def test_one_point_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             make_runs(folder, {"tt_sample_1": "threshold_code_0_mv = -35\n"})
