@@ -34,13 +34,7 @@ def key_maps(folder, corner="tt", count=2):
         raise RunError(f"{folder} is not a folder")
     runs = sorted((entry for entry in os.listdir(folder) if entry.startswith(corner + "_sample_")),
                   key=lambda entry: int(entry.rsplit("_", 1)[1]))[:count]
-    table = []
-    for run in runs:
-        log = os.path.join(folder, run, "run.log")
-        if not os.path.isfile(log):
-            raise RunError(f"{run} has no run.log")
-        with open(log, errors="replace") as handle:
-            table.append((run, run_figures.read_figures(handle.read().splitlines(), names)))
+    table = [(run, run_figures.read_run(folder, run, names)) for run in runs]
     if len(table) < count:
         raise RunError(f"{folder} holds {len(table)} key runs, {count} wanted")
     maps = []

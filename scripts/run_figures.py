@@ -39,17 +39,18 @@ def read_runs(folder, names):
     runs = sorted(entry for entry in os.listdir(folder) if RUN.match(entry))
     if not runs:
         raise RunError(f"{folder} holds no runs")
-    table = []
-    for run in runs:
-        log = os.path.join(folder, run, "run.log")
-        if not os.path.isfile(log):
-            raise RunError(f"{run} has no run.log")
-        with open(log, errors="replace") as handle:
-            text = handle.read()
-        if re.search(r"^error:|timestep too small", text, re.IGNORECASE | re.MULTILINE):
-            raise RunError(f"{run} stopped with an error")
-        table.append((run, read_figures(text.splitlines(), names)))
-    return table
+    return [(run, read_run(folder, run, names)) for run in runs]
+
+
+def read_run(folder, run, names):
+    log = os.path.join(folder, run, "run.log")
+    if not os.path.isfile(log):
+        raise RunError(f"{run} has no run.log")
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if re.search(r"^error:|timestep too small", text, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"{run} stopped with an error")
+    return read_figures(text.splitlines(), names)
 
 
 def span(values):
