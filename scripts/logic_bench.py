@@ -8,11 +8,13 @@ import sys
 
 CONTROLLER = "rtl/secmask_controller.sv"
 DIE = "tb/secmask_die.sv"
+MODEL = "model/secmask_model.sv"
 
-# testbench top, its file and the figure it prints
+# testbench top, its files and the figure it prints; figures of one name add up
 BENCHES = [
-    ("secmask_controller_tb", "tb/secmask_controller_tb.sv", "failures"),
-    ("secmask_reset_tb", "tb/secmask_reset_tb.sv", "unknown_outputs"),
+    ("secmask_controller_tb", ["tb/secmask_controller_tb.sv", DIE], "failures"),
+    ("secmask_model_tb", ["tb/secmask_model_tb.sv", MODEL], "failures"),
+    ("secmask_reset_tb", ["tb/secmask_reset_tb.sv", DIE], "unknown_outputs"),
 ]
 
 
@@ -55,22 +57,22 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "logic")
     os.makedirs(folder, exist_ok=True)
-    figures = []
+    figures = {}
     try:
-        for top, bench, name in BENCHES:
+        for top, sources, name in BENCHES:
             image = os.path.join(folder, top + ".vvp")
             log = os.path.join(folder, top + ".log")
-            compile_bench(top, [bench, DIE, CONTROLLER], image)
+            compile_bench(top, sources + [CONTROLLER], image)
             text = run_bench(top, image, log)
             count = read_count(text, name)
             if count:
                 failed = [line for line in text.splitlines() if line.startswith(("FAIL", "unknown "))]
                 sys.stderr.write("\n".join(failed[:20]) + "\n")
-            figures.append((name, count))
+            figures[name] = figures.get(name, 0) + count
     except (BenchError, OSError) as error:
         sys.stderr.write(f"error: {error}\n")
         return 1
-    for name, count in figures:
+    for name, count in figures.items():
         print(f"{name} = {count}")
     return 0
 

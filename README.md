@@ -49,7 +49,7 @@ The controller rows come from `signoff sim signoff/secmask.toml logic` (Icarus, 
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| logic_bench | 0 failures | 0, met | RTL with the behavioural die |
+| logic_bench | 0 failures | 0, met | RTL, around the behavioural die of `tb/secmask_die.sv` and around `model/secmask_model.sv` over 40 noiseless dies (`tb/secmask_model_tb.sv`) |
 | logic_reset | 0 unknown outputs | 0, met | RTL |
 | flow_setup_slack | at least 0 ns | 9.63 ns, met (slow 9.63, fast 9.85) | routed, slow and fast Liberty with 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.124 ns, met (slow 0.369, fast 0.124) | routed, slow and fast Liberty with 5 % derate |
