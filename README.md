@@ -107,7 +107,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
-| logic | `scripts/logic_bench.py` (command) | The controller testbench and the reset test in Icarus | failures (logic_bench), unknown_outputs (logic_reset) |
+| logic | `scripts/logic_bench.py` (command) | The controller testbenches around the behavioural die and around the model, and the reset test, in Icarus | failures (logic_bench), unknown_outputs (logic_reset) |
 | flow | `scripts/flow_bench.py` (command) | The controller through the stock OpenROAD flow, timed at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, controller_area_um2 |
 | model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step and kick |
 | reliability | `scripts/reliability_bench.py` (command) | The model with the controller over 1000 dies, supplies and temperatures, in Icarus | ber, masked_fraction, ones_fraction, inter_die_hd, the same at a 14 mV window, and ber at each supply and temperature |
@@ -141,7 +141,7 @@ The key and calibration benches drive every analog pin from the controller's bri
 
 Clock n starts at the n-th rising edge of clk after rst_n rises. The first two clocks of the settle phase pass the release through the synchroniser. cal_done is asserted at clock 88 and done at clock 248. Reset at any point returns to the settle phase at once, without a clock edge.
 
-The testbench `tb/secmask_controller_tb.sv` drives the controller from `tb/secmask_die`, a behavioural die with the ports of `model/secmask_model.sv`, whose offset, trim step, reference, pair differences and flipped search votes it sets for each case. It checks every output on every clock against the phase table and against the decisions that the die gave, and checks the results against hand values (offsets, steps of 0.44 to 2.4 mV, calibrated codes 3, 5, 6, 8, 56, 57, 58 and 60, two and three flipped votes of five). Further cases reset the controller in every phase, release rst_n at 1, 10, 50 and 99 ns after an edge, apply a reset pulse of 20 ns between two edges and assert and release rst_n with the clock stopped. `tb/secmask_reset_tb.sv` starts with rst_n low from power-up, resets the controller in each phase at several points of the cycle, and counts the outputs that are unknown 1 ns after every clock and reset edge. `scripts/logic_bench.py` builds and runs both and prints failures and unknown_outputs.
+The testbench `tb/secmask_controller_tb.sv` drives the controller from `tb/secmask_die`, a behavioural die with the ports of `model/secmask_model.sv`, whose offset, trim step, reference, pair differences and flipped search votes it sets for each case. It checks every output on every clock against the phase table and against the decisions that the die gave, and checks the results against hand values (offsets, steps of 0.44 to 2.4 mV, calibrated codes 3, 5, 6, 8, 56, 57, 58 and 60, two and three flipped votes of five). Further cases reset the controller in every phase, release rst_n at 1, 10, 50 and 99 ns after an edge, apply a reset pulse of 20 ns between two edges and assert and release rst_n with the clock stopped. `tb/secmask_reset_tb.sv` starts with rst_n low from power-up, resets the controller in each phase at several points of the cycle, and counts the outputs that are unknown 1 ns after every clock and reset edge. `tb/secmask_model_tb.sv` runs the controller around `model/secmask_model.sv` itself, over 40 noiseless model dies whose comparator offsets spread over ±15 mV, and checks the calibrated code, k+ and k−, cal_error, the clocks of cal_done and done, and every key bit and flag more than 0.05 mV from a threshold against what the model's own thresholds give. `scripts/logic_bench.py` builds and runs the three and prints failures, summed over the two self-checking benches, and unknown_outputs.
 
 `scripts/flow_bench.py` runs the kit's stock OpenROAD flow in `$FLOW_HOME` on the controller with `flow/config.mk` and `flow/constraint.sdc`, into `build/flow`, up to its final report. It gives the flow tracks on the cells' grid (0.48 um in x, 0.42 um in y) and a routing layer adjustment of 0.3, which cut the run from about 10 to about 4 minutes on one core. It then times the routed block in OpenSTA with the slow and fast Liberty and the flow's SPEF, and prints the worst slack over both corners, the detailed router's last violation count and the cell and die areas. The SDC sets the 100 ns clock, derates cells and nets by 5 % early and late, takes the decision 50 to 70 ns after the rising edge (the comparator decides within 20 ns of the falling edge at slow), asks the outputs 40 ns before the next rising edge and bounds rst_n by 10 ns without a hold check.
 
