@@ -26,12 +26,12 @@ The architecture was reviewed against the specification and the locked limits be
      - critical
      - A capacitor trim on the FIA outputs does not move the threshold, because the floating reservoir carries no common-mode current. The search would end at code 0 or 63.
      - The trim sits in the latch stage, where a common-mode current flows.
-     - ``benches/comparator.sp`` (``signoff sim signoff/secmask.toml comparator --corner C`` at tt, slow and fast, no mismatch) gives decisions of 1 at code 0 and 0 at code 63 with shorted inputs at every corner, after the input change, and thresholds at codes 0, 32 and 63 of -38.3, 0.57 and 38.3 mV at tt, -31.3, 0.47 and 31.3 mV at slow and -55.0, 0.76 and 55.0 mV at fast. ``benches/calibration.sp`` measures the thresholds at c + k and c - k at every corner, and the mask_threshold row fails if their order is swapped.
+     - ``benches/comparator.sp`` (``signoff sim signoff/secmask.toml comparator --corner C`` at tt, slow and fast, no mismatch) gives decisions of 1 at code 0 and 0 at code 63 with shorted inputs at every corner, after the input change, and thresholds at codes 0, 32 and 63 of -40.0, 0.58 and 40.0 mV at tt, -33.0, 0.49 and 33.0 mV at slow and -61.8, 0.80 and 61.7 mV at fast (circuits of commit 7815038). ``benches/calibration.sp`` measures the thresholds at c + k and c - k at every corner, and the mask_threshold row fails if their order is swapped.
    * - 4
      - major
      - With a one-sided search error the stable window is six code steps, and at a 1.8 mV step it reaches 10.8 mV of the 11 mV rule. A capacitor-ratio trim also grows to 2.2 mV per step at the ends of the range.
      - A centring unit worth half a step is moved in after the search. The step is about 1.2 mV at tt, and the masking step k is measured on each die against V_REF.
-     - residual_offset and mask_threshold over 6 samples at every corner, with the step now measured on each die against V_REF (faults 13 and 14). The comparator bench gives a step of 1.13 to 1.29 mV over codes 6 to 57 at tt, 0.95 to 1.03 mV at slow and 1.53 to 1.94 mV at fast (no mismatch), so the 1.0 to 1.45 mV budget holds at tt only. The trim-curve table in the datasheet is open.
+     - residual_offset and mask_threshold over 6 samples at every corner, with the step now measured on each die against V_REF (faults 13 and 14). The comparator bench, at its own common mode, gives a step of 1.15 to 1.38 mV over codes 6 to 56 at tt, 0.99 to 1.09 mV at slow and 1.61 to 2.28 mV at fast (no mismatch, circuits of commit 7815038), and the calibration runs give a mean step over c ± k of 0.93 to 1.54 mV over the three corners, so the 1.0 to 1.45 mV budget is missed at the slow and fast ends (``signoff/pending``). The trim curve at tt, slow and fast, from the model bench, is in ``doc/datasheet.rst``.
    * - 5
      - major
      - No output marked the end of the search, so calibration_clocks would be timed on done at 206 clocks.
@@ -56,7 +56,7 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - Array noise at the comparator input is about 2 mV rms, and transient runs are noiseless, so no row shows it.
      - The noise budget is 2 mV rms, estimated from ``.noise``, and it enters the error record of the model.
-     - ``benches/array_noise.sp`` (``signoff sim signoff/secmask.toml array_noise --corner tt --samples 0``): 1.84 mV rms at the comparator input, an estimate from ``.noise``. The model adds it to every decision of the reliability bench (``scripts/reliability_bench.py``).
+     - ``benches/array_noise.sp`` (``signoff sim signoff/secmask.toml array_noise --corner C``, circuits of commit 7815038): 1.87 mV rms at the comparator input at tt, 1.90 mV at slow and 1.75 mV at fast, an estimate from ``.noise``; the model carries 1.84 mV from an earlier run of the same bench. The model adds it to every decision of the reliability bench (``scripts/reliability_bench.py``).
    * - 10
      - minor
      - cal_error had two definitions, so the controller and a bench could disagree at two codes.
@@ -66,7 +66,7 @@ The architecture was reviewed against the specification and the locked limits be
      - minor
      - The planted-fault runs were left out of the CI time, and a fault on key_corners alone takes about 18 minutes.
      - Circuit faults aim at mask_threshold or array_sigma.
-     - The CI log's total time. Two faults are planted: ``tests/faults/array_cells_wide.patch`` (array_sigma, 40 short array runs at tt) and ``tests/faults/trim_unit_open_drain.patch`` (LVS of the comparator). The calibration runs keep reltol 1e-4 after four faster settings voided runs (``doc/attempts/ci_time.md``), so the sign-off run stays over the 30 minute aim (``signoff/pending``).
+     - The CI log's total time. Four faults are planted: ``tests/faults/array_cells_wide.patch`` (array_sigma, 40 short array runs at tt), ``tests/faults/trim_unit_open_drain.patch`` (LVS of the comparator), ``tests/faults/reset_single_flop.patch`` (logic_bench, Icarus) and ``tests/faults/trim_select_crossed.patch`` (model_trim_code, six model bench runs). The calibration runs keep reltol 1e-4 after four faster settings voided runs (``doc/attempts/ci_time.md``), so the sign-off run stays over the 30 minute aim (``signoff/pending``).
    * - 12
      - minor
      - The sign conventions were not written down, and one flipped sign sends the search to code 0 or 63.
