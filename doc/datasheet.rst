@@ -105,7 +105,7 @@ Electrical characteristics
 
 The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 70 °C, at bcs). Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
 
-.. list-table:: Calibration, six dies a corner (``signoff sim signoff/secmask.toml calibration --corner C -j 3``, commit 7815038, schematic)
+.. list-table:: Calibration, six dies a corner (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 75a0fdd, calibration bench, schematic)
    :header-rows: 1
 
    * - Figure
@@ -120,7 +120,7 @@ The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capa
      - ±2 mV
    * - Masking threshold, each sign
      - 6.55 to 8.11 mV
-     - 7.37 to 8.17 mV
+     - 7.37 to 8.23 mV
      - 6.09 to 6.95 mV
      - 5 to 9 mV
    * - V_REF
@@ -185,36 +185,41 @@ V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between
      - 6.02, 6.15 mV
      - 173, 175 mV
 
-.. list-table:: Extracted comparator and switch block, two dies a corner (``signoff sim COPY calibration --corner C --samples 2 -j 1``, COPY being signoff/secmask.toml with the layout keys of both cells, commit 7815038)
+.. list-table:: Extracted comparator and switch block (six dies at tt and at slow from ``signoff run signoff/secmask_core.toml -j 3`` with a calibration bench entry added, commit 1f5db80, stopped during fast; two fast dies from ``signoff sim COPY calibration --corner fast --samples 2 -j 1``, COPY being signoff/secmask.toml with the layout keys of both cells, commit 7815038; both trees hold the same circuits and layout)
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
+     - tt, 6 dies
+     - slow, 6 dies
+     - fast, 2 dies
      - Limit or budget
    * - Residual offset
-     - −0.70, +0.14 mV
-     - −0.83, −0.70 mV
+     - −0.70 to +0.18 mV
+     - −0.83 to +0.45 mV
      - +0.18, −0.28 mV
      - ±2 mV
    * - Masking threshold, each sign
-     - 7.21 to 8.31 mV
-     - 8.57 to 8.77 mV
+     - 6.64 to 8.31 mV
+     - 7.90 to 8.99 mV
      - 7.03 to 7.57 mV
      - 5 to 9 mV
+   * - k+ and k−
+     - 9 to 10
+     - 11 to 12
+     - 7 to 8
+     - 3 to 14
    * - Trim step
-     - 0.72, 0.75 mV
-     - 0.67, 0.72 mV
+     - 0.68 to 0.75 mV
+     - 0.67 to 0.74 mV
      - 0.90, 0.93 mV
      - 1.0 to 1.45 mV (budget)
    * - V_REF
-     - 6.95, 7.07 mV
-     - 7.32, 7.46 mV
+     - 6.65 to 7.23 mV
+     - 6.97 to 7.65 mV
      - 6.15, 6.22 mV
      - 6.2 to 7.8 mV (budget)
 
-On the extracted core about 47 fF of wiring sits on each integrating node, so the trim step is about two thirds of the schematic's and k is larger. The held reference sits about 1 mV above V_REF, and slow keeps the least margin to 9 mV.
+On the extracted core about 47 fF of wiring sits on each integrating node, so the trim step is about two thirds of the schematic's and k is larger. The held reference sits about 1 mV above V_REF, and slow keeps the least margin, 0.01 mV under the 9 mV limit on one die.
 
 .. list-table:: Comparator and switch block without mismatch (``signoff sim signoff/secmask.toml comparator --corner C``, circuits of commit 7815038, schematic)
    :header-rows: 1
@@ -249,7 +254,7 @@ The comparator bench holds the inputs at its own common mode, which at fast lies
 Array and noise
 ---------------
 
-.. list-table:: Array (``signoff run signoff/secmask.toml``, array bench, clean clone of commit eba0282, 40 dies at tt, schematic)
+.. list-table:: Array (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 75a0fdd, array bench, 40 dies at tt, schematic)
    :header-rows: 1
 
    * - Figure
@@ -265,7 +270,7 @@ Array and noise
      - 16.8 to 159 ns
      - at most 75 ns
    * - The same with balanced load currents (tau_balanced_ns)
-     - 12.4 to 46.0 ns
+     - 13.5 to 46.0 ns
      -
    * - Output common mode
      - 133 to 194 mV
@@ -303,26 +308,39 @@ Key, clocks and power
 
 The whole macro runs from supply ramps of 1 µs to done in the key bench, with the controller acting through d_cosim. A bit counts as correct when its pair difference is beyond 11 mV and it is reported stable with the sign of its difference.
 
-.. list-table:: Whole macro (``signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2``, after the reset synchroniser, schematic)
+.. list-table:: Whole macro (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 75a0fdd, key bench, schematic)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt, 4 dies
+     - slow, 2 dies
+     - fast, 2 dies
      - Limit
    * - Correct fraction of the bits beyond 11 mV
-     - 1 on both dies
+     - 1
+     - 1
+     - 1
      - 1
    * - Clocks from reset release to cal_done
      - 88
+     - 88
+     - 88
      - at most 128
    * - Analog supply power, one bit per µs
-     - 3.68 and 3.73 µW
-     - at most 20 µW
+     - 3.64 to 3.74 µW
+     - 3.05 to 3.10 µW
+     - 4.50 to 4.57 µW
+     - at most 20 µW at tt
+   * - VX at the start of the search against its final value
+     - −3.6 to +3.4 mV
+     - −0.8 to +3.2 mV
+     - −2.4 to +3.6 mV
+     - within 5 mV (budget)
 
 .. image:: key_map.png
    :alt: key bits, flags and differences of two dies
 
-The map shows the first two tt dies of the same key runs, drawn by ``scripts/datasheet_plots.py``. Each square is one bit at its row and column, with its key bit, a question mark where it is flagged unstable, and its pair difference in mV.
+The map shows the first two tt dies of the same key runs, drawn by ``scripts/datasheet_plots.py`` (``make plots``). Each square is one bit at its row and column, with its key bit, a question mark where it is flagged unstable, and its pair difference in mV.
 
 Layout
 ------
@@ -356,14 +374,14 @@ Trim curve
 .. image:: trim_curve.png
    :alt: input-referred threshold against trim code at tt, slow and fast
 
-The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2``, schematic). Each curve carries its own die's comparator offset. The step grows from slow to fast, as n·Ut and the pair's gain do, and rises towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench in the sign-off run of commit 75a0fdd (schematic). Each curve carries its own die's comparator offset. The step grows from slow to fast, as n·Ut and the pair's gain do, and rises towards both ends of the code range. The model takes this table as it is and interpolates between its points.
 
 Model
 -----
 
 ``model/secmask_model.sv`` is a real-number model of the analog top with the controller's own ports, so the controller RTL runs against it unchanged. It carries the pair differences with the loads' gain, linear range and railing, the die-level offset, first-order settling, the comparator offset and its read-mode kick, the trim curve as a table, the centring unit, V_REF, the noise estimate from ``.noise``, and supply and temperature coefficients. The model bench takes each die's curve, V_REF, centring step and kick from one ngspice run that also holds that die's transistor search, and then runs the controller against the model.
 
-.. list-table:: Model against transistors (``signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2``, model and schematic)
+.. list-table:: Model against transistors (model bench of the sign-off run of commit 75a0fdd, model and schematic)
    :header-rows: 1
 
    * - Die
@@ -411,7 +429,7 @@ Model
 
 The limit is one code. The model bench's deck holds only the comparator and switch block, so its mismatch draws are other dies than those of the calibration and key benches.
 
-.. list-table:: Reliability records of the model, 1000 dies enrolled at 1.20 V and 27 °C and reread at 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C (``signoff sim signoff/secmask.toml reliability --corner tt``, model)
+.. list-table:: Reliability records of the model, 1000 dies enrolled at 1.20 V and 27 °C and reread at 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C (reliability bench of the sign-off run of commit 75a0fdd, model)
    :header-rows: 1
 
    * - Figure

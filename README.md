@@ -16,19 +16,19 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-The residual and masking figures come from `signoff sim signoff/secmask.toml calibration --corner C -j 3` on commit 7815038, six dies at each corner, the same dies as the sign-off rows (reference halves of 69 um, mirrored `track` and `clock_bar` spines with a four-times track driver). The array figures come from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit eba0282 (its run logs). That run was stopped after its calibration and array benches, because its key run at slow sample 2 stopped with "Timestep too small" at 22 us. The key bench then got the 2 ns step limit of the calibration bench (commit 1efaa75), and the key figures come from `signoff sim signoff/secmask.toml key --corner C -j 4` on that commit (the first four dies at tt and the first two at slow and fast), before the reference and track changes. Every figure is from the schematic, in which the comparator and switch block carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 75a0fdd with an empty HOME (its run logs), unless another run is named. Every figure is from the schematic, in which the comparator and switch block carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 2535 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -1.26 to +0.62 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.62, fast -1.26 to +0.18) | tt, slow, fast, 6 samples each | schematic, 7815038 |
-| mask_threshold | 5 to 9 mV each sign | 6.09 to 8.17 mV, met (tt 6.55 to 8.11, slow 7.37 to 8.17, fast 6.09 to 6.95) | tt, slow, fast, 6 samples each | schematic, 7815038 |
-| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic, eba0282 |
+| residual_offset | ±2 mV | -1.26 to +0.62 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.62, fast -1.26 to +0.18) | tt, slow, fast, 6 samples each | schematic |
+| mask_threshold | 5 to 9 mV each sign | 6.09 to 8.23 mV, met (tt 6.55 to 8.11, slow 7.37 to 8.23, fast 6.09 to 6.95) | tt, slow, fast, 6 samples each | schematic |
+| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic |
 | key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| calibration_clocks | at most 128 | 88 clocks in both samples, met (86 in every sample of the sign-off run, before the reset synchroniser) | tt, 2 samples (slow and fast not run since) | schematic |
-| analog_power | at most 20 uW | 3.56 to 3.67 uW, met | tt, 4 samples | schematic |
+| calibration_clocks | at most 128 | 88 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
+| analog_power | at most 20 uW | 3.64 to 3.74 uW, met (3.05 to 3.10 at slow and 4.50 to 4.57 at fast, not a row) | tt, 4 samples | schematic |
 
-No calibration run of commit 7815038 and no array run of the eba0282 sign-off stopped with an ngspice error. Beside the rows, the calibration runs give the following (schematic):
+Beside the rows, the same runs give the following (schematic):
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
@@ -37,15 +37,13 @@ No calibration run of commit 7815038 and no array run of the eba0282 sign-off st
 | mean trim step over c ± k (trim_step_mv) | 1.11 to 1.28 mV | 0.93 to 1.07 mV | 1.34 to 1.54 mV | 1.0 to 1.45 mV |
 | calibrated code (trim_code) | 25 to 53 | 24 to 54 | 26 to 50 | 6 to 57 |
 | comparator offset (comparator_offset_mv) | -27.4 to +7.5 mV | -24.1 to +7.6 mV | -28.5 to +7.6 mV | 5.5 mV sigma |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.6 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.0 mV | within 10 mV |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.5 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.0 mV | within 10 mV |
 | input common mode in equalize mode | 170 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
-| VX at the start of the search against its final value (vx_error_mv, key bench at 1efaa75, clock 16 before the synchroniser) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
+| VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
 
-The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 12.4 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at slow, fast and the crossings are in `doc/crossings.md`, made by `make crossings` on commit 416d807 (schematic), where every calibration run at the crossings meets the residual and masking limits. The comparator bench figures (thresholds, shorted-input decisions, decision time of 1.51 ns at tt and 2.60 ns at slow at 0.1 mV) come from `signoff sim signoff/secmask.toml comparator --corner C` without mismatch on an earlier tree with wire estimates. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
+The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 13.5 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at slow, fast and the crossings are in `doc/crossings.md`, made by `make crossings` on commit 416d807 (schematic), where every calibration run at the crossings meets the residual and masking limits. The comparator bench (`signoff sim signoff/secmask.toml comparator --corner C` without mismatch, on the circuits of commit 7815038) decides 1 at code 0 and 0 at code 63 with shorted inputs, and gives a decision time at 0.1 mV of 1.46 ns at tt, 2.51 ns at slow and 1.06 ns at fast; its other figures are in `doc/datasheet.rst`. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
 
-The reset synchroniser moved every phase two clocks later after those runs. Two dies at tt were run again with it (`make rtl`, then `signoff sim signoff/secmask.toml calibration --corner tt --samples 2 -j 2` and the same for key, schematic). The calibration bench gave trim_code 34 and 34, k+ of 5 and 6, k− of 6 and 6, residual_mv of +0.13 and −0.11 mV and mask_mv of 6.73 to 7.79 mV. The key bench gave trim_code 34 on both dies, cal_clocks 88, correct_fraction 1 and 3.68 to 3.73 uW of analog power.
-
-The controller rows come from `signoff sim signoff/secmask.toml logic` (Icarus, RTL) and `signoff sim signoff/secmask.toml flow` (the stock OpenROAD flow, routed and extracted by the flow's own RC rules).
+The controller rows come from the logic bench (Icarus, RTL) and the flow bench (the stock OpenROAD flow, routed and extracted by the flow's own RC rules) of the same run.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -68,18 +66,18 @@ Four faults are planted by signoff in copies of the project: array cells drawn t
 | secmask_comparator | 28.3 × 93.3 um | 2638 um² | 752 fF |
 | secmask_switches | 25.8 × 59.9 um | 1542 um² | 311 fF |
 
-The sizes and wiring capacitance are those of commit 7815038 (`make layout`, and the sum of the capacitors in the netlists that signoff extracted for the runs below). The drawn cells are not yet simulated in the sign-off rows. An extracted calibration run takes about 15 minutes beside other runs, against about 10 CPU minutes on the schematic, and an extracted key run longer, so the rows of `signoff/secmask.toml` are judged on the schematic and the core configuration checks DRC, LVS and extraction only (`signoff/pending`). Runs of two dies a corner on the extracted core (`signoff sim COPY calibration --corner C --samples 2 -j 1`, where COPY is signoff/secmask.toml with the layout keys of both cells, on commit 7815038, reltol 1e-4) gave the figures below, with no run stopped by an error.
+The sizes and wiring capacitance are those of commit 7815038 (`make layout`, and the sum of the capacitors in the netlists that signoff extracted for the runs below). The drawn cells are not yet simulated in the sign-off rows. An extracted calibration run takes about 15 minutes beside other runs, against about 10 CPU minutes on the schematic, and an extracted key run longer, so the rows of `signoff/secmask.toml` are judged on the schematic and the core configuration checks DRC, LVS and extraction only (`signoff/pending`). On the extracted core, six dies at tt and at slow come from `signoff run signoff/secmask_core.toml -j 3` with a calibration bench entry added (commit 1f5db80, stopped during fast to free the machine), and two fast dies from `signoff sim COPY calibration --corner fast --samples 2 -j 1`, where COPY is signoff/secmask.toml with the layout keys of both cells (commit 7815038, the same circuits and layout). No run stopped with an error.
 
-| Figure | tt | slow | fast | Limit or budget |
+| Figure | tt, 6 dies | slow, 6 dies | fast, 2 dies | Limit or budget |
 |---|---|---|---|---|
-| trim_code | 30, 40 | 30, 42 | 30, 37 | 6 to 57 |
-| mask_step_plus, mask_step_minus | 10 and 10, 9 and 10 | 12 and 12, 11 and 11 | 8 and 7, 7 and 7 | 3 to 14 |
-| residual_mv | −0.70, +0.14 mV | −0.83, −0.70 mV | +0.18, −0.28 mV | ±2 mV |
-| mask_mv | 7.21 to 8.31 mV | 8.57 to 8.77 mV | 7.03 to 7.57 mV | 5 to 9 mV |
-| trim_step_mv | 0.75, 0.72 mV | 0.67, 0.72 mV | 0.90, 0.93 mV | 1.0 to 1.45 mV |
-| vref_mv | 6.95, 7.07 mV | 7.32, 7.46 mV | 6.15, 6.22 mV | 6.2 to 7.8 mV |
+| trim_code | 11 to 40 | 12 to 42 | 30, 37 | 6 to 57 |
+| mask_step_plus, mask_step_minus | 9 to 10 | 11 to 12 | 7 to 8 | 3 to 14 |
+| residual_mv | −0.70 to +0.18 mV | −0.83 to +0.45 mV | +0.18, −0.28 mV | ±2 mV |
+| mask_mv | 6.64 to 8.31 mV | 7.90 to 8.99 mV | 7.03 to 7.57 mV | 5 to 9 mV |
+| trim_step_mv | 0.68 to 0.75 mV | 0.67 to 0.74 mV | 0.90, 0.93 mV | 1.0 to 1.45 mV |
+| vref_mv | 6.65 to 7.23 mV | 6.97 to 7.65 mV | 6.15, 6.22 mV | 6.2 to 7.8 mV |
 
-Both rows hold on these dies. The extracted wiring puts about 47 fF on each integrating node, which lowers the read-mode trim step to about 0.7 mV at tt. `track` and `clock_bar` now run on mirrored spines, so their edges at the hold reach both halves of the reference network alike (`doc/notes/reference-hold-kick.md`), but the held reference still sits about 1 mV above V_REF, and slow has the least margin. The key bench on the extracted core, on an earlier layout, gave correct_fraction 1 on two tt dies (13 qualified bits each), 86 calibration clocks and 6.5 to 6.6 uW of analog power (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2` with the layout keys in place, reltol 1e-3, read from the logs).
+Both rows hold on these dies, the masking threshold at slow by only 0.01 mV on one die. The extracted wiring puts about 47 fF on each integrating node, which lowers the read-mode trim step to about 0.7 mV at tt. `track` and `clock_bar` now run on mirrored spines, so their edges at the hold reach both halves of the reference network alike (`doc/notes/reference-hold-kick.md`), but the held reference still sits about 1 mV above V_REF, and slow has the least margin. The key bench on the extracted core, on an earlier layout, gave correct_fraction 1 on two tt dies (13 qualified bits each), 86 calibration clocks and 6.5 to 6.6 uW of analog power (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2` with the layout keys in place, reltol 1e-3, read from the logs).
 
 ![layout of the comparator and switch block](doc/layout.png)
 
