@@ -21,3 +21,7 @@ With the buffers back, reltol 1e-3 and a 5 ns step limit, three of the first twe
 ## Result
 
 The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
+
+## Sign-off run of commit 75a0fdd
+
+`.ci/run` on a clean clone of commit 75a0fdd, with an empty HOME and one other two-core simulation on the machine, took 69 minutes (374 CPU minutes). The spec stage of `signoff/secmask.toml` took 2535 s and met all 13 rows with no voided run. Its three planted faults took 1595 s, most of it the crossed trim-select fault, which reruns the six model bench runs with a widened bisection of about 6 CPU minutes each. The core configuration took under a minute, since it holds no simulation.
