@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""correct_fraction of the key bench, from the per-bit lines of its log."""
+"""correct_fraction of the key bench, from the per-bit lines and the calibration flag of its log."""
 
 import os
 import re
@@ -9,6 +9,7 @@ BITS = 16
 WINDOW_MV = 11.0
 
 LINE = re.compile(r"^\s*bit(\d+)_(difference_mv|key|stable)\s*=\s*(\S+)\s*$")
+FLAG = re.compile(r"^\s*cal_error\s*=\s*(\S+)\s*$")
 
 
 class LogError(Exception):
@@ -43,7 +44,28 @@ def read_bits(lines):
     return bits
 
 
-def correct_fraction(bits, window_mv=WINDOW_MV):
+def read_cal_error(lines):
+    flags = []
+    for line in lines:
+        match = FLAG.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise LogError(f"cal_error is not a number: {match.group(1)}")
+        if value not in (0.0, 1.0):
+            raise LogError(f"cal_error is not 0 or 1: {match.group(1)}")
+        flags.append(int(value))
+    if len(flags) != 1:
+        raise LogError(f"cal_error is printed {len(flags)} times")
+    return flags[0]
+
+
+def correct_fraction(bits, cal_error=0, window_mv=WINDOW_MV):
+    # a die that ends with cal_error has no valid key
+    if cal_error:
+        return 0.0
     qualified = [(d, k, s) for d, k, s in bits if abs(d) > window_mv]
     if not qualified:
         return None
@@ -62,12 +84,14 @@ def main(argv):
         path = os.path.join(folder, "run.log")
     try:
         with open(path) as handle:
-            bits = read_bits(handle)
+            lines = handle.readlines()
+        bits = read_bits(lines)
+        cal_error = read_cal_error(lines)
     except (OSError, LogError) as error:
         print(f"key_figures: {error}", file=sys.stderr)
         return 1
 
-    fraction = correct_fraction(bits)
+    fraction = correct_fraction(bits, cal_error)
     qualified = sum(1 for d, _, _ in bits if abs(d) > WINDOW_MV)
     print(f"qualified_bits = {qualified}")
     if fraction is None:

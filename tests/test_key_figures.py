@@ -10,8 +10,8 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "key_figures.p
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def log_lines(bits):
-    lines = ["trim_code = 31"]
+def log_lines(bits, cal_error=0):
+    lines = ["trim_code = 31", f"cal_error = {cal_error}"]
     for index, (difference, key, stable) in enumerate(bits):
         lines += [f"bit{index}_difference_mv = {difference}", f"bit{index}_key = {key}", f"bit{index}_stable = {stable}"]
     return lines
@@ -45,8 +45,35 @@ class CorrectFraction(unittest.TestCase):
         bits = [(3.0, 1, 1)] * 16
         self.assertIsNone(key_figures.correct_fraction(key_figures.read_bits(log_lines(bits))))
 
+    def test_cal_error_voids_the_key(self):
+        bits = [(20.0, 1, 1), (-30.0, 0, 1)] + [(5.0, 0, 0)] * 14
+        lines = log_lines(bits, cal_error=1)
+        fraction = key_figures.correct_fraction(key_figures.read_bits(lines), key_figures.read_cal_error(lines))
+        self.assertEqual(fraction, 0.0)
+
+    def test_cal_error_clear_keeps_the_key(self):
+        bits = [(20.0, 1, 1), (-30.0, 1, 1)] + [(5.0, 0, 0)] * 14
+        lines = log_lines(bits, cal_error=0)
+        fraction = key_figures.correct_fraction(key_figures.read_bits(lines), key_figures.read_cal_error(lines))
+        self.assertEqual(fraction, 0.5)
+
 
 class BadInput(unittest.TestCase):
+    def test_missing_cal_error_fails(self):
+        lines = [line for line in log_lines([(20.0, 1, 1)] * 16) if not line.startswith("cal_error")]
+        with self.assertRaises(key_figures.LogError):
+            key_figures.read_cal_error(lines)
+
+    def test_cal_error_twice_fails(self):
+        lines = log_lines([(20.0, 1, 1)] * 16) + ["cal_error = 0"]
+        with self.assertRaises(key_figures.LogError):
+            key_figures.read_cal_error(lines)
+
+    def test_garbled_cal_error_fails(self):
+        lines = log_lines([(20.0, 1, 1)] * 16, cal_error="0.5")
+        with self.assertRaises(key_figures.LogError):
+            key_figures.read_cal_error(lines)
+
     def test_missing_bit_fails(self):
         lines = log_lines([(20.0, 1, 1)] * 16)
         lines = [line for line in lines if not line.startswith("bit7_stable")]
@@ -73,6 +100,11 @@ class BadInput(unittest.TestCase):
         result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "key_run.log")], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("correct_fraction = 0.8000", result.stdout)
+
+    def test_script_on_cal_error_log(self):
+        result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "key_cal_error.log")], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("correct_fraction = 0.0000", result.stdout)
 
     def test_script_fails_on_truncated_log(self):
         result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "key_truncated.log")], capture_output=True)
