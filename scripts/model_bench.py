@@ -11,9 +11,11 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 # array source seen by the switch block at each process corner
-# The common mode is the equalize-mode input of the calibration bench (171 to 179 mV at tt, 252 to
-# 261 at slow, 77 to 84 at fast). The resistance is tau_balanced_ns of the array bench over the
-# 21 to 23 fF of each output (12 to 46 ns at tt, 16 to 47 at slow, 14 to 29 at fast).
+# The common mode is the equalize-mode input of the calibration bench in the sign-off run of a clean
+# clone of commit 75a0fdd (schematic): 170 to 179 mV at tt, 252 to 261 at slow, 77 to 84 at fast.
+# The resistance is tau_balanced_ns over the 21 to 23 fF of each output: 13.5 to 46.0 ns in the array
+# bench of that run at tt, and 14.9 to 43.4 ns at slow and 13.3 to 26.7 ns at fast in make crossings
+# on commit 416d807 (doc/crossings.md), all schematic.
 SOURCES = {
     "tt": {"common_mode": 0.175, "resistance": 1.2e6},
     "ss": {"common_mode": 0.255, "resistance": 1.4e6},
@@ -23,8 +25,13 @@ SOURCES = {
 # codes of the trim curve, in the order they are measured
 GRID = [32, 40, 24, 48, 16, 56, 8, 63, 0]
 
-# device whose drawn threshold shift must be the same in the search and the curve
-DRAW_DEVICE = "@n.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]"
+# device whose drawn threshold shift must be the same in the search and the curve: the first pmos
+# of the comparator gated by INP on fia_left, found by its nets, because an extracted netlist
+# numbers its devices
+DRAW_CELL = "secmask_comparator"
+DRAW_GATE = "inp"
+DRAW_DRAIN = "fia_left"
+DRAW_MODEL = "sg13_lv_pmos"
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -99,6 +106,27 @@ def compare(transistor, model):
     }
 
 
+def draw_device(lines):
+    """Probe of the drawn threshold shift of the first INP pmos on fia_left in the comparator."""
+    inside = False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == DRAW_CELL
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].startswith("x") or len(words) < 6:
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        if model == DRAW_MODEL and gate == DRAW_GATE and DRAW_DRAIN in (drain, source):
+            return f"@n.xcomparator.{words[0]}.n{DRAW_MODEL}[delvto]"
+    raise BenchError(f"no {DRAW_MODEL} gated by {DRAW_GATE.upper()} on {DRAW_DRAIN} in {DRAW_CELL}")
+
+
 def check_draw(figures):
     search, curve = require(figures, ["draw_search_mv", "draw_curve_mv"], "the ngspice log")
     if search != curve:
@@ -128,18 +156,31 @@ def set_mode(read, equalize, reference, sign):
 
 def decide(where):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    return [
-        "tran 20p 5n",
-        "let level_decision = -1",
-        "let margin = -1",
-        "let seen = 1",
-        "let after = 1",
-        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
-        "let difference = v(inp) - v(inn)",
-        "meas tran level_decision find v(dec) at=4.9n",
-        "meas tran margin find spread at=4.9n",
-        "meas tran seen find difference at=0.5n",
-        "meas tran after find difference at=4.9n",
+    # Most decisions are made within 5 ns. Near its threshold the extracted core can leave the
+    # latch within 50 mV of balance at 4.9 ns, so such a decision is run again up to the 50 ns
+    # after the falling clock edge at which the controller takes it, with a 100 ps step limit.
+    lines = []
+    for step, stop, probe in (("20p", "5n", "4.9n"), ("100p", "50n", "49.9n")):
+        body = [
+            f"tran {step} {stop}",
+            "let level_decision = -1",
+            "let margin = -1",
+            "let seen = 1",
+            "let after = 1",
+            "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
+            "let difference = v(inp) - v(inn)",
+            f"meas tran level_decision find v(dec) at={probe}",
+            f"meas tran margin find spread at={probe}",
+            "meas tran seen find difference at=0.5n",
+            f"meas tran after find difference at={probe}",
+        ]
+        if not lines:
+            lines = body
+        else:
+            lines.append("if abs(margin) lt half_supply")
+            lines += ["  " + line for line in body]
+            lines.append("end")
+    lines += [
         "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
         f'  echo "error: no decision {where}"',
         "  quit 1",
@@ -147,6 +188,7 @@ def decide(where):
         "let decision = level_decision gt half_supply",
         "let decisions = decisions + 1",
     ]
+    return lines
 
 
 def search_block():
@@ -277,7 +319,7 @@ def curve_block():
     return lines
 
 
-def deck(header, netlist, common_mode, resistance):
+def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
     kept = ["logic_high", "half_supply", "decisions", "decision", "level_decision", "margin", "seen", "after",
             "level", "code_now", "found", "trial", "guess", "span", "tries", "edge", "ones", "low", "high", "count",
@@ -305,14 +347,14 @@ def deck(header, netlist, common_mode, resistance):
         'echo "transistor_trim_code = $&transistor_trim_code"',
         'echo "transistor_step_plus = $&transistor_step_plus"',
         'echo "transistor_step_minus = $&transistor_step_minus"',
-        f"let draw_search_mv = 1000 * {DRAW_DEVICE}",
+        f"let draw_search_mv = 1000 * {probe}",
         'echo "draw_search_mv = $&draw_search_mv"',
         "* the draw is kept over reset",
         "reset",
     ]
     control += curve_block()
     control += [
-        f"let draw_curve_mv = 1000 * {DRAW_DEVICE}",
+        f"let draw_curve_mv = 1000 * {probe}",
         'echo "draw_curve_mv = $&draw_curve_mv"',
         'echo "decisions = $&decisions"',
     ]
@@ -414,11 +456,14 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
 
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            probe = draw_device(handle)
+
         # one ngspice run: curve, reference and search on one draw
         deck_path = os.path.join(folder, "model.sp")
         with open(deck_path, "w") as handle:
             handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              SOURCES[process]["common_mode"], SOURCES[process]["resistance"]))
+                              SOURCES[process]["common_mode"], SOURCES[process]["resistance"], probe))
         environment = dict(os.environ)
         environment["PDK"] = "ihp-sg13g2"
         if not environment.get("SPICE_USERINIT_DIR"):

@@ -72,11 +72,13 @@ class Compare(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     def setUp(self):
-        self.text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6)
+        self.probe = "@n.xcomparator.x134.nsg13_lv_pmos[delvto]"
+        self.text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6, self.probe)
         self.search = "\n".join(model_bench.search_block())
 
     def test_search_as_the_controller(self):
-        self.assertEqual(self.search.count("tran 20p 5n"), 14)
+        self.assertEqual(self.search.count("tran 20p 5n\n"), 14)
+        self.assertEqual(self.search.count("tran 100p 50n"), 14)
         trials = [line.split("+ ")[1] for line in self.search.splitlines() if line.startswith("let trial = found +")]
         self.assertEqual(trials, ["32", "16", "8", "4", "2", "1", "8", "4", "2", "1", "8", "4", "2", "1"])
 
@@ -89,7 +91,7 @@ class Deck(unittest.TestCase):
         self.assertIn("max(transistor_trim_code - trial, 0)", minus)
 
     def test_one_run_with_both_draws(self):
-        self.assertEqual(self.text.count(model_bench.DRAW_DEVICE), 2)
+        self.assertEqual(self.text.count(self.probe), 2)
         self.assertEqual(self.text.count("\nreset\n"), 1)
         self.assertLess(self.text.index("draw_search_mv = 1000"), self.text.index("\nreset\n"))
         self.assertGreater(self.text.index("draw_curve_mv = 1000"), self.text.index("\nreset\n"))
@@ -97,6 +99,31 @@ class Deck(unittest.TestCase):
     def test_every_grid_code_measured(self):
         for code in model_bench.GRID:
             self.assertIn(f'echo "threshold_code{code}_mv = $&threshold_code{code}_mv"', self.text)
+
+
+class DrawDevice(unittest.TestCase):
+    def test_extracted_netlist(self):
+        with open(os.path.join(CASES, "model_cells.spice")) as handle:
+            self.assertEqual(model_bench.draw_device(handle), "@n.xcomparator.x134.nsg13_lv_pmos[delvto]")
+
+    def test_schematic_netlist(self):
+        lines = [".subckt secmask_comparator INP INN",
+                 "Xfia_right_p fia_right INN fia_top fia_top sg13_lv_pmos w=1u l=0.2u",
+                 "Xfia_left_p fia_left INP fia_top fia_top sg13_lv_pmos w=1u l=0.2u", ".ends"]
+        self.assertEqual(model_bench.draw_device(lines), "@n.xcomparator.xfia_left_p.nsg13_lv_pmos[delvto]")
+
+    def test_other_side_is_not_taken(self):
+        lines = [".subckt secmask_comparator INP INN",
+                 "X1 fia_right INN fia_top fia_top sg13_lv_pmos w=1u l=0.2u",
+                 "X2 fia_right INP fia_right VSS sg13_lv_nmos w=1u l=0.2u", ".ends"]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.draw_device(lines)
+
+    def test_other_cell_is_not_taken(self):
+        lines = [".subckt secmask_switches INP INN",
+                 "X1 fia_left INP fia_top fia_top sg13_lv_pmos w=1u l=0.2u", ".ends"]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.draw_device(lines)
 
 
 class Script(unittest.TestCase):
@@ -112,7 +139,7 @@ class Script(unittest.TestCase):
         environment = dict(os.environ)
         environment.update({
             "PATH": fake + os.pathsep + os.environ["PATH"], "SIGNOFF_DIR": folder.name,
-            "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": os.path.join(CASES, "model_cells.spice"), "SIGNOFF_PROCESS": "tt",
             "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": folder.name,
         })
         environment.update(environment_extra or {})
@@ -130,6 +157,10 @@ class Script(unittest.TestCase):
 
     def test_truncated_log_fails(self):
         self.assertEqual(self.run_script("model_truncated.log").returncode, 1)
+
+    def test_missing_netlist_fails(self):
+        missing = {"SIGNOFF_NETLIST": os.path.join(CASES, "no_such.spice")}
+        self.assertEqual(self.run_script("model_ngspice.log", environment_extra=missing).returncode, 1)
 
     def test_unknown_process_fails(self):
         self.assertEqual(self.run_script("model_ngspice.log", environment_extra={"SIGNOFF_PROCESS": "nokit"}).returncode, 1)
