@@ -156,31 +156,22 @@ def set_mode(read, equalize, reference, sign):
 
 def decide(where):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    # Most decisions are made within 5 ns. Near its threshold the extracted core can leave the
-    # latch within 50 mV of balance at 4.9 ns, so such a decision is run again up to the 50 ns
-    # after the falling clock edge at which the controller takes it, with a 100 ps step limit.
-    lines = []
-    for step, stop, probe in (("20p", "5n", "4.9n"), ("100p", "50n", "49.9n")):
-        body = [
-            f"tran {step} {stop}",
-            "let level_decision = -1",
-            "let margin = -1",
-            "let seen = 1",
-            "let after = 1",
-            "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
-            "let difference = v(inp) - v(inn)",
-            f"meas tran level_decision find v(dec) at={probe}",
-            f"meas tran margin find spread at={probe}",
-            "meas tran seen find difference at=0.5n",
-            f"meas tran after find difference at={probe}",
-        ]
-        if not lines:
-            lines = body
-        else:
-            lines.append("if abs(margin) lt half_supply")
-            lines += ["  " + line for line in body]
-            lines.append("end")
-    lines += [
+    # The decision is taken 50 ns after the falling clock edge, as the controller takes it. The
+    # extracted core fires about 5 ns after the edge at tt, against 1.5 ns on the schematic, so
+    # an earlier look left most latches undecided. A 100 ps step limit moved the firing time of
+    # one tt die by 15 ps against 20 ps and cut the time of an evaluation by about three.
+    return [
+        "tran 100p 50n",
+        "let level_decision = -1",
+        "let margin = -1",
+        "let seen = 1",
+        "let after = 1",
+        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
+        "let difference = v(inp) - v(inn)",
+        "meas tran level_decision find v(dec) at=49.9n",
+        "meas tran margin find spread at=49.9n",
+        "meas tran seen find difference at=0.5n",
+        "meas tran after find difference at=49.9n",
         "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
         f'  echo "error: no decision {where}"',
         "  quit 1",
@@ -188,7 +179,6 @@ def decide(where):
         "let decision = level_decision gt half_supply",
         "let decisions = decisions + 1",
     ]
-    return lines
 
 
 def search_block():

@@ -77,7 +77,6 @@ class Deck(unittest.TestCase):
         self.search = "\n".join(model_bench.search_block())
 
     def test_search_as_the_controller(self):
-        self.assertEqual(self.search.count("tran 20p 5n\n"), 14)
         self.assertEqual(self.search.count("tran 100p 50n"), 14)
         trials = [line.split("+ ")[1] for line in self.search.splitlines() if line.startswith("let trial = found +")]
         self.assertEqual(trials, ["32", "16", "8", "4", "2", "1", "8", "4", "2", "1", "8", "4", "2", "1"])
