@@ -112,3 +112,43 @@ The reference phase, the reference mode, the settling and die-level offset budge
      - At 25 nA the 75 ns settling budget leaves about 1 fF for the comparator input once the loads are sized for the die-level offset.
      - Cell current of 50 to 60 nA with the loads scaled to hold the common mode, at most 25 fF on each output, and comparator inputs held by the switch block while the comparator evaluates, so the kick is the same in every mode and needs no large input capacitor.
      - ``benches/array.sp`` prints tau_ns, settle_error_250_mv and die_offset_mv over the 40 samples of the array_sigma row at tt, and at slow and fast by ``make crossings``.
+
+Review of the changes after the drawn core
+------------------------------------------
+
+The layout by halves, the budgets on the extracted core and the CI time were reviewed in the same way after the first drawn core had been extracted and simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - critical
+     - A mirror that exchanges only the integrating nodes sends the image of each trim unit, gated by the same bit, to the other node, so every code puts 63 units against 63, the step is zero and the search ends at 63 with the raw offset left.
+     - The mirror exchanges every sided pair, trim_left_i with trim_bar_i together with the integrating nodes. Bit 0 is one unit symmetric about the centre line or two half units, and the centring unit's image is a dummy held off.
+     - Open: the core is not yet drawn by halves (``signoff/pending``, design_review_18). Once it is, the comparator bench on the extracted core must decide 1 at code 0 and 0 at code 63 with shorted inputs at every corner.
+   * - 19
+     - major
+     - Mirroring single-ended parts doubles them, so two DEC drivers fight near mid-rail and LVS sees two drivers where the schematic has one.
+     - DEC is driven once with an identical dummy gate on the other side of the output latch, and a gate of neither side is drawn as two half-width devices.
+     - Open (design_review_19). LVS of the comparator in ``signoff/secmask_core.toml`` and the analog power of the key bench will cover it.
+   * - 20
+     - critical
+     - With whole steps the masking threshold lands between V_REF - s/2 and V_REF + s, and at slow the highest V_REF measured, a 0.3 mV hold error and a 1.0 mV step reach 9.0 to 9.3 mV, so no V_REF fits every corner.
+     - Reference searches and reads in half steps with the centring unit, and the reference sink kept in saturation at fast.
+     - Open (design_review_20). The mask_threshold row over 6 samples at every corner on the extracted core, and the controller testbench with a model die of known step in half steps.
+   * - 21
+     - major
+     - The step follows the FIA's gm/Id by about 1.45 from slow to fast, and a longer FIA nmos alone widened that to about 2.2, so the step cannot meet both ends of its budget.
+     - A step budget per corner on the extracted core (at least 1.0 mV at slow, at most 1.6 mV at fast), met together with the offset by the FIA sizes.
+     - Open (design_review_21). trim_step_mv is printed by ``benches/calibration.sp`` at every corner of the calibration rows, now on the extracted core.
+   * - 22
+     - major
+     - A calibration run took about 15 CPU minutes on the extracted core and a key run more, so the rows alone would take over 500 CPU minutes, and a planted fault on a calibration row 108 to 184 more.
+     - Per-run targets of 8 CPU minutes for a calibration run, 12 for a key run and 2 for a core calibration run, and circuit faults kept off the calibration and key rows.
+     - The time of each run in the sign-off log of ``.ci/run``, recorded in the README. The planted circuit faults aim at array_sigma and model_trim_code.
