@@ -1,0 +1,317 @@
+secmask core calibration bench: offset search and read thresholds of the switch block and comparator
+
+* array source at this corner, picked by the corner's supply {vdd} (tt 1.20 V, slow 1.08 V, fast 1.32 V)
+* The common mode is equalize_cm_mv of the calibration bench in the sign-off run of commit 75a0fdd
+* (170 to 179 mV at tt, 252 to 261 at slow, 77 to 84 at fast, schematic). The resistance is
+* tau_balanced_ns over the 21 to 23 fF of an array output, from the array bench of that run at tt
+* (13.5 to 46.0 ns) and of make crossings on commit 416d807 at slow (14.9 to 43.4 ns) and fast
+* (13.3 to 26.7 ns), the values that the model bench takes. A crossing at another supply takes
+* the values of the corner with that supply.
+.param common_mode = {vdd < 1.14 ? 0.255 : (vdd > 1.26 ? 0.080 : 0.175)}
+.param source_resistance = {vdd < 1.14 ? 1.4e6 : (vdd > 1.26 ? 1.0e6 : 1.2e6)}
+
+* supplies
+Vanalog analog_source 0 {vdd}
+Ranalog analog_source vdda 10
+Canalog vdda 0 1p
+Vlogic logic_source 0 {vddd}
+Rlogic logic_source vddd 10
+Clogic vddd 0 1p
+
+* array source; both halves are set to half the difference
+Vcommon common 0 {common_mode}
+Vhalf_left source_left common 0
+Vhalf_right common source_right 0
+Rsource_left source_left outl {source_resistance}
+Rsource_right source_right outr {source_resistance}
+Csource_left outl 0 15f
+Csource_right outr 0 15f
+
+* clock, low from 0.5 ns, through a kit buffer
+Vclock clock_source 0 pulse({vddd} 0 0.5n 100p 100p 49.9n 100n)
+Rclock clock_source clock_in 100
+Xdrive_clock clk clock_in vddd 0 sg13g2_buf_1
+
+* modes, enable, trim and centre through kit buffers, set by the control script
+Vread read_source 0 0
+Vequalize equalize_source 0 {vddd}
+Vreference reference_source 0 0
+Vsign sign_source 0 0
+Venable enable_source 0 {vddd}
+Vtrim0 trim0_source 0 0
+Vtrim1 trim1_source 0 0
+Vtrim2 trim2_source 0 0
+Vtrim3 trim3_source 0 0
+Vtrim4 trim4_source 0 0
+Vtrim5 trim5_source 0 {vddd}
+Vcentre centre_source 0 0
+Rread read_source read_in 1k
+Requalize equalize_source equalize_in 1k
+Rreference reference_source reference_in 1k
+Rsign sign_source sign_in 1k
+Renable enable_source enable_in 1k
+Rtrim0 trim0_source trim0_in 1k
+Rtrim1 trim1_source trim1_in 1k
+Rtrim2 trim2_source trim2_in 1k
+Rtrim3 trim3_source trim3_in 1k
+Rtrim4 trim4_source trim4_in 1k
+Rtrim5 trim5_source trim5_in 1k
+Rcentre centre_source centre_in 1k
+Xdrive_read read read_in vddd 0 sg13g2_buf_1
+Xdrive_equalize eq equalize_in vddd 0 sg13g2_buf_1
+Xdrive_reference ref reference_in vddd 0 sg13g2_buf_1
+Xdrive_sign sign sign_in vddd 0 sg13g2_buf_1
+Xdrive_enable en enable_in vddd 0 sg13g2_buf_1
+Xdrive_trim0 trim0 trim0_in vddd 0 sg13g2_buf_1
+Xdrive_trim1 trim1 trim1_in vddd 0 sg13g2_buf_1
+Xdrive_trim2 trim2 trim2_in vddd 0 sg13g2_buf_1
+Xdrive_trim3 trim3 trim3_in vddd 0 sg13g2_buf_1
+Xdrive_trim4 trim4 trim4_in vddd 0 sg13g2_buf_1
+Xdrive_trim5 trim5 trim5_in vddd 0 sg13g2_buf_1
+Xdrive_centre centre centre_in vddd 0 sg13g2_buf_1
+
+* bench reference, 1 uA into four diode units like those of the bias block
+Ireference vdda ibias 1u
+Xreference_diode0 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode1 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode2 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xreference_diode3 ibias ibias 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* devices under test, with the top's wire estimates between the blocks
+Xswitches outl outr inp inn read eq ref sign clk en ibias vdda 0 secmask_switches
+Xcomparator inp inn clk en trim0 trim1 trim2 trim3 trim4 trim5 centre dec vdda 0 secmask_comparator
+Cwire_outl outl 0 4f
+Cwire_outr outr 0 4f
+Cwire_inp inp 0 2f
+Cwire_inn inn 0 2f
+Cload_dec dec 0 2f
+
+.control
+set num_threads=1
+
+* vectors that outlive an analysis are made before the first one, in the constant plot
+let logic_high = 0
+let supply = 0
+let half_supply = 0
+let code_now = 0
+let level = 0
+let weight = 0
+let decision = -1
+let level_decision = -1
+let margin = -1
+let seen = 1
+let decision_ns = 0
+let slowest_decision_ns = 0
+let decisions = 0
+let found = 0
+let trial_weight = 0
+let last = 0
+let index = 0
+let fraction = 0
+let trim_code = -1
+let codes = vector(3)
+let thresholds = vector(3)
+let widths = vector(3)
+let target = 0
+let step_guess = 0.001
+let guess = 0
+let span = 0
+let halvings = 0
+let tries = 0
+let edge = 1
+let ones = 0
+let low = 0
+let high = 0
+let count = 0
+let probe = 0
+let half = 0
+let equalize_cm_mv = 0
+let source_common_mode_mv = 0
+let source_resistance_mohm = 0
+
+save v(dec) v(inp) v(inn) v(vdda) v(vddd) v(xcomparator.latch_left) v(xcomparator.latch_right)
+
+* levels and the equalize-mode common mode at code 32
+op
+let logic_high = v(vddd)
+let supply = v(vdda)
+let half_supply = supply / 2
+if logic_high lt 0.5 | half_supply lt 0.25
+  echo "error: supplies missing from the operating point"
+  quit 1
+end
+let equalize_cm_mv = 500 * (v(inp) + v(inn))
+let source_common_mode_mv = 1000 * @vcommon[dc]
+let source_resistance_mohm = 1e-6 * @rsource_left[resistance]
+echo "source_common_mode_mv = $&source_common_mode_mv"
+echo "source_resistance_mohm = $&source_resistance_mohm"
+echo "equalize_cm_mv = $&equalize_cm_mv"
+
+* offset search in equalize mode, centring unit out, MSB first, a trial bit kept on a decision of 1
+* Every decision is one evaluation from the operating point. The transient is noiseless, so
+* each trial is decided once where the controller takes a majority of five. Near its threshold
+* the extracted comparator fires DEC about 6 ns after the clock at tt and 10 ns at slow, so each
+* evaluation runs for 20 ns with steps of at most 100 ps.
+let found = 0
+let trial_weight = 32
+while trial_weight ge 1
+  let code_now = found + trial_weight
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    let level = logic_high * (floor(code_now / weight) - 2 * floor(code_now / (2 * weight)))
+    alter vtrim$bit dc = $&level
+    let weight = 2 * weight
+  end
+
+  tran 20p 20n 0 100p
+  let last = length(time) - 1
+  let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)
+  let level_decision = v(dec)[last]
+  let margin = spread[last]
+  if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply
+    echo "error: no decision in the search at code $&code_now, latch $&margin V, DEC $&level_decision V"
+    quit 1
+  end
+  let undecided = time * (abs(spread) lt half_supply)
+  let decision_ns = 1e9 * vecmax(undecided) - 0.5
+  if decision_ns gt slowest_decision_ns
+    let slowest_decision_ns = decision_ns
+  end
+  let decisions = decisions + 1
+
+  if level_decision gt half_supply
+    let found = code_now
+  end
+  let trial_weight = trial_weight / 2
+end
+let trim_code = found
+
+* read thresholds at c, c + 1 and c - 1, with the centring unit in as the controller reads
+* Each is a bisection of the input seen 0.5 ns into the run, before the hold opens. A span
+* in which every decision came out alike is followed by one of twice its width beside it,
+* with one more halving, at most four times.
+alter vequalize dc = 0
+alter vread dc = $&logic_high
+alter vcentre dc = $&logic_high
+let codes[0] = trim_code
+let codes[1] = min(trim_code + 1, 63)
+let codes[2] = max(trim_code - 1, 0)
+let target = 0
+while target lt 3
+  let code_now = codes[target]
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    let level = logic_high * (floor(code_now / weight) - 2 * floor(code_now / (2 * weight)))
+    alter vtrim$bit dc = $&level
+    let weight = 2 * weight
+  end
+  if target eq 0
+    let guess = 0
+    let span = 0.004
+    let halvings = 7
+  else
+    let guess = thresholds[0] + step_guess * (code_now - trim_code)
+    let span = 0.001
+    let halvings = 5
+  end
+
+  let tries = 0
+  let edge = 1
+  while edge ne 0 and tries lt 5
+    let low = guess - span
+    let high = guess + span
+    let count = 0
+    let ones = 0
+    while count lt halvings + tries
+      let probe = (low + high) / 2
+      let half = probe / 2
+      alter vhalf_left dc = $&half
+      alter vhalf_right dc = $&half
+
+      tran 20p 20n 0 100p
+      let last = length(time) - 1
+      let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)
+      let level_decision = v(dec)[last]
+      let margin = spread[last]
+      let difference = v(inp) - v(inn)
+      let before = time lt 0.5n
+      let index = mean(before) * length(before) - 1
+      let fraction = (0.5n - time[index]) / (time[index + 1] - time[index])
+      let seen = difference[index] + fraction * (difference[index + 1] - difference[index])
+      if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply | abs(seen) gt 0.5
+        echo "error: no decision at code $&code_now with $&probe V, latch $&margin V, DEC $&level_decision V"
+        quit 1
+      end
+      let undecided = time * (abs(spread) lt half_supply)
+      let decision_ns = 1e9 * vecmax(undecided) - 0.5
+      if decision_ns gt slowest_decision_ns
+        let slowest_decision_ns = decision_ns
+      end
+      let decisions = decisions + 1
+
+      if level_decision gt half_supply
+        let ones = ones + 1
+        let high = min(high, seen)
+      else
+        let low = max(low, seen)
+      end
+      let count = count + 1
+    end
+    let edge = 0
+    if ones eq 0
+      let edge = 1
+    end
+    if ones eq halvings + tries
+      let edge = -1
+    end
+    let guess = guess + 3 * span * edge
+    let span = span * (1 + abs(edge))
+    let tries = tries + 1
+  end
+  if edge ne 0
+    echo "error: threshold at code $&code_now outside its span"
+    quit 1
+  end
+
+  let thresholds[target] = (low + high) / 2
+  let widths[target] = high - low
+  if widths[target] gt 1e-4 | widths[target] lt 0
+    echo "error: bisection at code $&code_now did not narrow to 0.1 mV"
+    quit 1
+  end
+  if target eq 1 and codes[1] ne trim_code
+    let step_guess = (thresholds[1] - thresholds[0]) / (codes[1] - trim_code)
+  end
+  let target = target + 1
+end
+
+* figures
+let residual_mv = 1000 * thresholds[0]
+let trim_step_mv = 1000 * (thresholds[1] - thresholds[2]) / (codes[1] - codes[2])
+if trim_step_mv le 0
+  echo "error: trim step of $&trim_step_mv mV at code $&trim_code"
+  quit 1
+end
+let residual_steps = residual_mv / trim_step_mv
+let code_offset = trim_code - 31.5
+let threshold_above_mv = 1000 * thresholds[1]
+let threshold_below_mv = 1000 * thresholds[2]
+let interval_mv = 1000 * vecmax(widths)
+if trim_code lt 0 | trim_code gt 63 | abs(residual_mv) gt 100 | abs(threshold_above_mv) gt 100 | abs(threshold_below_mv) gt 100
+  echo "error: a figure is missing"
+  quit 1
+end
+echo "residual_mv = $&residual_mv"
+echo "trim_code = $&trim_code"
+echo "trim_step_mv = $&trim_step_mv"
+echo "residual_steps = $&residual_steps"
+echo "code_offset = $&code_offset"
+echo "threshold_above_mv = $&threshold_above_mv"
+echo "threshold_below_mv = $&threshold_below_mv"
+echo "interval_mv = $&interval_mv"
+echo "slowest_decision_ns = $&slowest_decision_ns"
+echo "decisions = $&decisions"
+rusage all
+.endc
+
+.end
