@@ -124,6 +124,7 @@ let low = 0
 let high = 0
 let count = 0
 let probe = 0
+let shift = 0
 let half = 0
 let equalize_cm_mv = 0
 let source_common_mode_mv = 0
@@ -189,7 +190,8 @@ let trim_code = found
 * read thresholds at c, c + 1 and c - 1, with the centring unit in as the controller reads
 * Each is a bisection of the input seen 0.5 ns into the run, before the hold opens. A span
 * in which every decision came out alike is followed by one of twice its width beside it,
-* with one more halving, at most four times.
+* with one more halving, at most four times. Leakage at fast puts the seen input some 35 uV
+* off the source difference, so each probe is aimed by the shift of the decision before it.
 alter vequalize dc = 0
 alter vread dc = $&logic_high
 alter vcentre dc = $&logic_high
@@ -223,7 +225,7 @@ while target lt 3
     let count = 0
     let ones = 0
     while count lt halvings + tries
-      let probe = (low + high) / 2
+      let probe = (low + high) / 2 - shift
       let half = probe / 2
       alter vhalf_left dc = $&half
       alter vhalf_right dc = $&half
@@ -248,6 +250,7 @@ while target lt 3
         let slowest_decision_ns = decision_ns
       end
       let decisions = decisions + 1
+      let shift = seen - probe
 
       if level_decision gt half_supply
         let ones = ones + 1
