@@ -110,7 +110,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step and kick |
 | reliability | `scripts/reliability_bench.py` (command) | The model with the controller over 1000 dies, supplies and temperatures, in Icarus | ber, masked_fraction, ones_fraction, inter_die_hd, the same at a 14 mV window, and ber at each supply and temperature |
 
-The key and calibration benches drive every analog pin from the controller's bridges behind 1.5 kΩ and take their clock from a pulse source behind 1.5 kΩ. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
+The key and calibration benches drive every analog control pin from the controller through a kit buffer (sg13g2_buf_1 on VDDD, in `benches/secmask_logic.inc`) and take their clock from a pulse source behind 100 Ω through another kit buffer. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
 
 ## Controller
 
