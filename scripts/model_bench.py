@@ -156,22 +156,22 @@ def set_mode(read, equalize, reference, sign):
 
 def decide(where):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    # The decision is taken 50 ns after the falling clock edge, as the controller takes it. The
-    # extracted core fires about 5 ns after the edge at tt, against 1.5 ns on the schematic, so
-    # an earlier look left most latches undecided. A 100 ps step limit moved the firing time of
-    # one tt die by 15 ps against 20 ps and cut the time of an evaluation by about three.
+    # The extracted core fires about 5 ns after the falling clock edge at tt and up to 15 ns at
+    # slow near its threshold, against 1.5 ns on the schematic, so an evaluation runs 30 ns and
+    # the latch must have decided by then. A 100 ps step limit moved the firing time of one tt die
+    # by 15 ps against 20 ps and cut the time of an evaluation by about three.
     return [
-        "tran 100p 50n",
+        "tran 100p 30n",
         "let level_decision = -1",
         "let margin = -1",
         "let seen = 1",
         "let after = 1",
         "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
         "let difference = v(inp) - v(inn)",
-        "meas tran level_decision find v(dec) at=49.9n",
-        "meas tran margin find spread at=49.9n",
+        "meas tran level_decision find v(dec) at=29.9n",
+        "meas tran margin find spread at=29.9n",
         "meas tran seen find difference at=0.5n",
-        "meas tran after find difference at=49.9n",
+        "meas tran after find difference at=29.9n",
         "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
         f'  echo "error: no decision {where}"',
         "  quit 1",
@@ -224,54 +224,91 @@ def search_block():
 def bisect_block(name, code, centre, guess, span, halvings, kick=False):
     """Read-mode threshold by bisection of the input seen before the hold opens.
 
-    A span in which every decision came out alike is followed by one of twice its width beside it,
-    with one more halving, at most four times, so that a curve far from its guess is still found.
+    A span in which every decision came out alike is followed by probes stepping outward from its
+    edge, each twice as far as the last, at most eight, until a decision turns. The bracket found
+    is then halved down to the width that the first span would have reached.
     """
+    resolution = 2 * float(span) / 2 ** halvings
+
+    def probe_lines(indent):
+        lines = [
+            "let half = probe / 2",
+            "alter vhalf_left dc = $&half",
+            "alter vhalf_right dc = $&half",
+        ]
+        lines += decide(f"at code {code}")
+        return [indent + line for line in lines]
+
+    def narrow_lines(indent):
+        lines = [
+            "if decision eq 1",
+            "  let high = min(high, seen)",
+            "else",
+            "  let low = max(low, seen)",
+            "end",
+        ]
+        if kick:
+            lines += [
+                "let kick_sum = kick_sum + (after - seen)",
+                "let kick_count = kick_count + 1",
+            ]
+        return [indent + line for line in lines]
+
     lines = [f"* {name}"]
     lines += set_code(str(code), str(centre))
     lines += [
-        f"let guess = {guess}",
-        f"let span = {span}",
-        "let tries = 0",
-        "let edge = 1",
-        "while edge ne 0 and tries lt 5",
-        "  let low = guess - span",
-        "  let high = guess + span",
-        "  let count = 0",
-        "  let ones = 0",
-        f"  while count lt {halvings} + tries",
-        "    let probe = (low + high) / 2",
-        "    let half = probe / 2",
-        "    alter vhalf_left dc = $&half",
-        "    alter vhalf_right dc = $&half",
+        f"let low = {guess} - {span}",
+        f"let high = {guess} + {span}",
+        "let count = 0",
+        "let ones = 0",
+        f"while count lt {halvings}",
+        "  let probe = (low + high) / 2",
     ]
-    lines += ["    " + line for line in decide(f"at code {code}")]
+    lines += probe_lines("  ")
+    lines += ["  let ones = ones + decision"]
+    lines += narrow_lines("  ")
     lines += [
-        "    let ones = ones + decision",
-        "    if decision eq 1",
-        "      let high = min(high, seen)",
-        "    else",
-        "      let low = max(low, seen)",
-        "    end",
+        "  let count = count + 1",
+        "end",
+        "let edge = 0",
+        "if ones eq 0",
+        "  let edge = 1",
+        "end",
+        f"if ones eq {halvings}",
+        "  let edge = -1",
+        "end",
+        "* a missed span: step outward from its edge until a decision turns, then halve the bracket",
+        "if edge ne 0",
+        "  let inside = low",
+        "  if edge lt 0",
+        "    let inside = high",
+        "  end",
+        f"  let reach = 2 * {span}",
+        "  let steps = 0",
+        "  while edge ne 0 and steps lt 8",
+        "    let probe = inside + edge * reach",
     ]
-    if kick:
-        lines += [
-            "    let kick_sum = kick_sum + (after - seen)",
-            "    let kick_count = kick_count + 1",
-        ]
+    lines += probe_lines("    ")
+    lines += [
+        "    if decision eq (edge gt 0)",
+        "      let low = min(inside, seen)",
+        "      let high = max(inside, seen)",
+        "      let edge = 0",
+        "    else",
+        "      let inside = seen",
+        "      let reach = 2 * reach",
+        "    end",
+        "    let steps = steps + 1",
+        "  end",
+        "  let count = 0",
+        f"  while high - low gt {resolution:.6g} and count lt 20",
+        "    let probe = (low + high) / 2",
+    ]
+    lines += probe_lines("      ")[0:0] + probe_lines("    ")
+    lines += narrow_lines("    ")
     lines += [
         "    let count = count + 1",
         "  end",
-        "  let edge = 0",
-        "  if ones eq 0",
-        "    let edge = 1",
-        "  end",
-        f"  if ones eq {halvings} + tries",
-        "    let edge = -1",
-        "  end",
-        "  let guess = guess + 3 * span * edge",
-        "  let span = span * (1 + abs(edge))",
-        "  let tries = tries + 1",
         "end",
         "if edge ne 0",
         f'  echo "error: threshold of {name} outside its span"',
@@ -312,7 +349,7 @@ def curve_block():
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
     kept = ["logic_high", "half_supply", "decisions", "decision", "level_decision", "margin", "seen", "after",
-            "level", "code_now", "found", "trial", "guess", "span", "tries", "edge", "ones", "low", "high", "count",
+            "level", "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
             "transistor_step_minus", "draw_search_mv", "draw_curve_mv"]

@@ -77,7 +77,7 @@ class Deck(unittest.TestCase):
         self.search = "\n".join(model_bench.search_block())
 
     def test_search_as_the_controller(self):
-        self.assertEqual(self.search.count("tran 100p 50n"), 14)
+        self.assertEqual(self.search.count("tran 100p 30n"), 14)
         trials = [line.split("+ ")[1] for line in self.search.splitlines() if line.startswith("let trial = found +")]
         self.assertEqual(trials, ["32", "16", "8", "4", "2", "1", "8", "4", "2", "1", "8", "4", "2", "1"])
 
@@ -94,6 +94,15 @@ class Deck(unittest.TestCase):
         self.assertEqual(self.text.count("\nreset\n"), 1)
         self.assertLess(self.text.index("draw_search_mv = 1000"), self.text.index("\nreset\n"))
         self.assertGreater(self.text.index("draw_curve_mv = 1000"), self.text.index("\nreset\n"))
+
+    def test_missed_span_is_bracketed_by_count(self):
+        block = "\n".join(model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6))
+        self.assertIn("while count lt 6", block)
+        self.assertIn("while edge ne 0 and steps lt 8", block)
+        self.assertIn("let reach = 2 * reach", block)
+        # the bracket is halved to the width of the first span after six halvings: 3 mV / 64
+        self.assertIn("while high - low gt 4.6875e-05 and count lt 20", block)
+        self.assertIn("if decision eq (edge gt 0)", block)
 
     def test_every_grid_code_measured(self):
         for code in model_bench.GRID:
