@@ -145,6 +145,15 @@ def contact_row(low, high, pitch=0.5):
     return [snap(first + index * pitch) for index in range(count)]
 
 
+def field_poly(sheet, term, x, y):
+    """A dummy's gates and Metal1 strips without its diffusion. It keeps the poly
+    neighbourhood of the device beside it but extracts to no device."""
+    for gate in term["gates"]:
+        sheet.box("gatpoly", x + gate[0], y + gate[1], x + gate[2], y + gate[3])
+    for strip in term["strips"]:
+        sheet.box("metal1", x + strip[0], y + strip[1], x + strip[2], y + strip[3])
+
+
 def draw_tap(sheet, x, y, kind):
     sheet.box("activ", x, y, x + 0.3, y + 0.5)
     sheet.box("metal1", x, y, x + 0.3, y + 0.5)
@@ -287,7 +296,11 @@ class Row:
                     sheet.square("via1", px + offset, self.y - 0.28, 0.095)
                 continue
             cell, term = extra
-            sheet.place(cell, px, self.y)
+            # a dummy with every terminal on one net keeps only its poly
+            if item.tied:
+                field_poly(sheet, term, px, self.y)
+            else:
+                sheet.place(cell, px, self.y)
             for gate in term["gates"]:
                 gate_contact(sheet, gate, px, self.y, via=not item.tied)
 
@@ -330,8 +343,9 @@ LINE_OFFSET = 0.35
 
 class TrimArray:
     """Trim units in rows, each a switch pair on the integrating nodes under a PMOS gate load,
-    with a ring of dummy units. A unit shares its integrate line with the next unit, which is
-    drawn mirrored, so integrate_left and integrate_right lines alternate across the array.
+    between dummy units at both ends of each row. A unit shares its integrate line with the next
+    unit, which is drawn mirrored, so integrate_left and integrate_right lines alternate across
+    the array. The rows of taps below and above the array hold no units.
     """
 
     def __init__(self, kit, bits):
@@ -392,12 +406,13 @@ class TrimArray:
                 sheet.box("metal3", edge - 2.5, height - 0.1, right + 2.5, height + 0.1)
                 self.segments.append((net, height, edge - 2.5, right + 2.5))
 
+            # the tap rows keep the array's outline, and their units were about 2 um and two taps
+            # away from the nearest real gate, too far to shape it
+            if not real:
+                continue
             columns = [(self.dummy_origins[0], False, None)]
-            if real:
-                columns += [(origin, flipped, bit) for origin, flipped, bit in
-                            zip(self.origins, self.flipped, self.bits[row - 1])]
-            else:
-                columns += [(origin, flipped, None) for origin, flipped in zip(self.origins, self.flipped)]
+            columns += [(origin, flipped, bit) for origin, flipped, bit in
+                        zip(self.origins, self.flipped, self.bits[row - 1])]
             columns.append((self.dummy_origins[1], False, None))
 
             for origin, flipped, bit in columns:
@@ -435,8 +450,13 @@ class TrimArray:
         self.feol_top = y0 + (rows - 1) * UNIT_ROW_PITCH + 2.54
 
     def draw_unit(self, sheet, nmos, nmos_terms, pmos, pmos_terms, x, y, flipped, bit, track_y, lines):
-        sheet.place(nmos, x, y)
-        sheet.place(pmos, x + 0.285, y + 1.2)
+        # a dummy is poly over field oxide, which shapes the end unit's gates and extracts to no device
+        if bit is None:
+            field_poly(sheet, nmos_terms, x, y)
+            field_poly(sheet, pmos_terms, x + 0.285, y + 1.2)
+        else:
+            sheet.place(nmos, x, y)
+            sheet.place(pmos, x + 0.285, y + 1.2)
         left_gate, right_gate = nmos_terms["gates"][0], nmos_terms["gates"][-1]
         pmos_gate = pmos_terms["gates"][0]
 
@@ -460,7 +480,7 @@ class TrimArray:
             sheet.box("metal1", gcentre - 0.16, y - 0.5, gcentre + 0.16, y - 0.2)
 
         if bit is None:
-            # dummy: every nmos terminal on VSS, every pmos terminal on VDDA
+            # dummy: nmos poly on VSS, pmos poly on VDDA
             sheet.box("metal1", x + 0.07, y - 0.7, x + 1.37, y + 0.28)
             sheet.box("metal1", x + 0.355, y + 0.7, x + 1.085, y + 1.48)
             return
@@ -803,6 +823,9 @@ TRIM_BITS = [
     [5] * 8,
 ]
 
+# VDDA at 5.67 um from the centre line, VSS one pitch further out
+SUPPLY_SLOT = 13
+
 COMPARATOR_PORTS = ["INP", "INN", "CLK", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5",
                     "CENTRE", "DEC", "VDDA", "VSS"]
 
@@ -856,13 +879,14 @@ def comparator_rows():
     ])
 
     # bit i drives 2^i units through inverters scaled with it, folded into fingers of at most
-    # 1.2 um (pmos) and 0.6 um (nmos) on shared diffusion
+    # 4.8 um (pmos) and 2.4 um (nmos) on shared diffusion, since every extracted finger is a
+    # device that the simulator evaluates at each time point
     trim_p_items, trim_n_items = [Tap("VDDA")], [Tap("VSS")]
     for bit in ["5", "4", "3", "2", "1", "0", "c"]:
         control, bar, left = (("CENTRE", "centre_bar", "centre_left") if bit == "c"
                               else (f"TRIM{bit}", f"trim_bar{bit}", f"trim_left{bit}"))
         scale = 1 if bit == "c" else 2 ** int(bit)
-        fingers = max(1, scale // 4)
+        fingers = max(1, scale // 16)
         for kind, width, supply, items in (("pmos", 0.3, "VDDA", trim_p_items), ("nmos", 0.15, "VSS", trim_n_items)):
             finger = width * scale / fingers
             for name, gate, output in ((f"invert{bit}", control, bar), (f"buffer{bit}", bar, left)):
@@ -942,6 +966,11 @@ def build_comparator(layout, kit):
     reservoir = Reservoir(kit, round((sum(switches) / len(switches) + 1.68) / SPINE_PITCH - 0.5))
     wiring.reserve("reservoir_bottom", reservoir.bottom_slot)
     wiring.reserve("reservoir_top", reservoir.top_slot)
+
+    # supply spines outside the dilution capacitors, so that the trim drivers' folding does not move them
+    for net, slot in (("VSS", SUPPLY_SLOT + 1), ("VDDA", SUPPLY_SLOT)):
+        wiring.reserve(net, slot)
+        wiring.reserve(net, mirror_slot(slot))
 
     wiring.plan()
     wiring.stack(rows, array.track_top, array.feol_top, array.feol_top)
