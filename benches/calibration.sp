@@ -264,7 +264,8 @@ let comparator_offset_mv = trim_step_mv * (31.5 - trim_code)
 echo "read_step = $&read_step"
 echo "trim_step_mv = $&trim_step_mv"
 echo "comparator_offset_mv = $&comparator_offset_mv"
-rusage totaltime
+* analysis time and time points, for the run time of the sign-off run
+rusage time accept rejected
 .endc
 
 .end

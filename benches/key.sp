@@ -162,7 +162,8 @@ if analog_power lt 0
 end
 let analog_power_uw = 1e6 * analog_power
 echo "analog_power_uw = $&analog_power_uw"
-rusage totaltime
+* analysis time and time points, for the run time of the sign-off run
+rusage time accept rejected
 .endc
 
 .end
