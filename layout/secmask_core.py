@@ -823,9 +823,6 @@ TRIM_BITS = [
     [5] * 8,
 ]
 
-# VDDA at 5.67 um from the centre line, VSS one pitch further out
-SUPPLY_SLOT = 13
-
 COMPARATOR_PORTS = ["INP", "INN", "CLK", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5",
                     "CENTRE", "DEC", "VDDA", "VSS"]
 
@@ -879,14 +876,13 @@ def comparator_rows():
     ])
 
     # bit i drives 2^i units through inverters scaled with it, folded into fingers of at most
-    # 4.8 um (pmos) and 2.4 um (nmos) on shared diffusion, since every extracted finger is a
-    # device that the simulator evaluates at each time point
+    # 1.2 um (pmos) and 0.6 um (nmos) on shared diffusion
     trim_p_items, trim_n_items = [Tap("VDDA")], [Tap("VSS")]
     for bit in ["5", "4", "3", "2", "1", "0", "c"]:
         control, bar, left = (("CENTRE", "centre_bar", "centre_left") if bit == "c"
                               else (f"TRIM{bit}", f"trim_bar{bit}", f"trim_left{bit}"))
         scale = 1 if bit == "c" else 2 ** int(bit)
-        fingers = max(1, scale // 16)
+        fingers = max(1, scale // 4)
         for kind, width, supply, items in (("pmos", 0.3, "VDDA", trim_p_items), ("nmos", 0.15, "VSS", trim_n_items)):
             finger = width * scale / fingers
             for name, gate, output in ((f"invert{bit}", control, bar), (f"buffer{bit}", bar, left)):
@@ -966,11 +962,6 @@ def build_comparator(layout, kit):
     reservoir = Reservoir(kit, round((sum(switches) / len(switches) + 1.68) / SPINE_PITCH - 0.5))
     wiring.reserve("reservoir_bottom", reservoir.bottom_slot)
     wiring.reserve("reservoir_top", reservoir.top_slot)
-
-    # supply spines outside the dilution capacitors, so that the trim drivers' folding does not move them
-    for net, slot in (("VSS", SUPPLY_SLOT + 1), ("VDDA", SUPPLY_SLOT)):
-        wiring.reserve(net, slot)
-        wiring.reserve(net, mirror_slot(slot))
 
     wiring.plan()
     wiring.stack(rows, array.track_top, array.feol_top, array.feol_top)
