@@ -18,6 +18,10 @@ With the buffers back, reltol 1e-3 and a 5 ns step limit, three of the first twe
 
 `rshunt=1e10` let three stopped dies run on, but in a full set slow sample 2 stopped at 10.55 us.
 
+## Attempt 5: extracted core without dummies
+
+With the extracted comparator and switch block in every row, a calibration run at tt took 984 CPU seconds and a key run 1390 s. The comparator's dummies are now poly over field oxide and extract to no device (451 to 339 devices), which gave 861 s and 1178 s with unchanged figures. Leakage of 100 MOhm on every floating node of the comparator and switch block left the rejected time points unchanged, since the rejections come from the switching edges at each clock edge (doc/notes/extracted-run-time.md).
+
 ## Result
 
 The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
