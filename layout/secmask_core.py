@@ -406,8 +406,8 @@ class TrimArray:
                 sheet.box("metal3", edge - 2.5, height - 0.1, right + 2.5, height + 0.1)
                 self.segments.append((net, height, edge - 2.5, right + 2.5))
 
-            # the tap rows keep the array's outline, and their units were about 2 um and two taps
-            # away from the nearest real gate, too far to shape it
+            # no units in the tap rows, where a dummy would sit about 2 um and two tap strips
+            # from the nearest real gate, too far to shape it
             if not real:
                 continue
             columns = [(self.dummy_origins[0], False, None)]
