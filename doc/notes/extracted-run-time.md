@@ -25,10 +25,21 @@ Every dummy is drawn as its poly over field oxide, without diffusion, so it extr
 | Switch block devices (dummies) | 87 (0) | 87 (0) |
 | Calibration run, CPU | 984 s | 861 s |
 | Calibration run, accepted and rejected time points | not printed | 55,914 and 18,309 |
+| Hand rerun of the calibration run to 3.3 us, CPU | 110.9 s | 87.7 s |
+| Hand rerun to 3.3 us, accepted and rejected time points | 6,787 and 1,895 | 6,788 and 1,901 |
 | Key run, CPU | 1390 s | 1178 s |
 | Key run, accepted and rejected time points | not printed | 80,057 and 25,604 |
 
-The calibration figures are unchanged by the fix (trim_code 32, residual_mv +0.028 against +0.027, trim_step_mv 0.702 against 0.693), and so are the key bench's (trim_code 32, 88 calibration clocks, 7.258 against 7.260 uW). All runs shared the machine with five to seven other simulations.
+The calibration figures are unchanged by the fix (trim_code 32, residual_mv +0.028 against +0.027, trim_step_mv 0.702 against 0.693), and so are the key bench's (trim_code 32, 88 calibration clocks, 7.258 against 7.260 uW). All runs shared the machine with five to seven other simulations. The hand reruns to 3.3 us (the run folder of the calibration run before the fix, once with its own comparator and once with the new one) show that the fix leaves the time points as they were and cuts the time a point takes by about a fifth.
+
+Two dies at slow and two at fast (`signoff sim signoff/secmask.toml calibration --corner C --samples 2 --seed 1 -j 1`, extracted) all ran to the end:
+
+| Corner | Sample | trim_code | residual_mv | mask_mv | CPU | Accepted, rejected |
+|---|---|---|---|---|---|---|
+| slow | 1 | 38 | +0.12 | 8.27, 7.70 | 817 s | 55,323, 18,517 |
+| slow | 2 | 22 | −0.71 | 8.38, 7.79 | 820 s | 56,029, 19,261 |
+| fast | 1 | 32 | +0.01 | 7.41, 7.26 | 816 s | 55,784, 16,919 |
+| fast | 2 | 22 | −0.42 | 7.27, 7.19 | 768 s | 55,757, 16,639 |
 
 The trim drivers were also refolded into fingers of up to 4.8 um (pmos) and 2.4 um (nmos), which took the comparator to 299 devices. The narrower driver rows moved the trim lines and the phase nets (trim_left1 +19 fF, evaluate +6 fF, integrate_left and integrate_right by 0.16 and 0.32 fF), and the run without mismatch calibrated to code 28 with residual_mv −0.82 mV and comparator_offset_mv +2.4 mV, against code 32, +0.03 mV and −0.35 mV. It took 878 CPU seconds, no less than the 339-device core, so the drivers keep their fingers of 1.2 and 0.6 um.
 
