@@ -13,7 +13,7 @@ The extracted comparator held 451 devices against 278 in its schematic. 112 of t
 
 The other 61 come from fingers, which Magic extracts one by one: 44 from the folded trim drivers, 12 from the input pair (four fingers a device, for the common centroid), 4 from the neutralisation devices and 1 from the split latch tail. The switch block extracts its 75 MOS devices as drawn and its two rppd halves as six segments each (87 devices), with no dummy.
 
-About a quarter of the time points are rejected (55,914 accepted and 18,309 rejected in the calibration run below). Counts in 0.25 ns windows of a hand rerun put every rejection within about 6 ns after a clock edge and none in the quiet part of the period. A reconstruction of the charge truncation test from every node voltage of one search clock (2.95 to 3.15 us, the run folder of `signoff sim` rerun by hand with `save all`) names the nets that switch in that time as the ones that set the step: clock_bar and track in the switch block (about 37 fF each on their mirrored spines), and evaluate, idle, fire_bar, latch_left, latch_right, reset_bar, latch_tail, fia_top and the integrating nodes in the comparator. Each of the roughly ten staggered edges of the phase logic and latch starts after the step has grown again, so the first try at it is often rejected. The floating nodes do not set the step at tt. A hand rerun with 100 MOhm from INP, INN, fia_top, fia_bottom, both reservoir plates, the three nodes of the reference network and feed_top to a supply gave 621 rejected points over five search clocks (2.8 to 3.3 us) against 630 without, and the same 1,943 accepted points.
+About a quarter of the time points are rejected (55,914 accepted and 18,309 rejected in the calibration run below). Counts in 0.25 ns windows of a hand rerun put every rejection within about 6 ns after a clock edge and none in the quiet part of the period. A reconstruction of the charge truncation test from every node voltage of one search clock (2.95 to 3.15 us, the run folder of `signoff sim` rerun by hand with `save all`) names the nets that switch in that time as the ones that set the step: clock_bar and track in the switch block (about 37 fF each on their mirrored spines), and evaluate, idle, fire_bar, latch_left, latch_right, reset_bar, latch_tail, fia_top and the integrating nodes in the comparator. Each of the roughly ten staggered edges of the phase logic and latch starts after the step has grown again, so the first try at it is often rejected. The floating nodes do not set the step at tt. A hand rerun with 100 MOhm from INP, INN, fia_top, fia_bottom, both reservoir plates, the three nodes of the reference network and feed_top to a supply gave 621 rejected points over five search clocks (2.8 to 3.3 us) against 630 without, and the same 1,943 accepted points. These hand reruns used the core with refolded trim drivers described below, whose time points match the final core's within 5 %.
 
 ## Fix
 
