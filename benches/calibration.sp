@@ -1,4 +1,4 @@
-secmask calibration bench: offset search and masking steps with the controller, then read thresholds by bisection
+secmask calibration bench: offset search and masking steps with the controller at one held address, then read thresholds by bisection
 
 .include $ROOT/circuits/secmask_top.sp
 * the blocks, for configurations that do not list every one of them as a cell
@@ -9,9 +9,6 @@ secmask calibration bench: offset search and masking steps with the controller, 
 .include $ROOT/circuits/secmask_comparator.sp
 .include $ROOT/benches/secmask_logic.inc
 .model secmask_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/secmask_cosim.vvp"] delay=100p
-
-* selected-cell current of the array bench at tt
-.param cell_current=57n
 
 * supplies and reference, both supplies ramped from 0 in 1 us as in the key bench
 * The ramp also starts the run from a trivial operating point, which at slow with wcs
@@ -32,42 +29,53 @@ Vreset reset_source 0 pwl(0 0 1030n 0 1031n {vddd})
 Rreset reset_source rst_n 1k
 
 * controller
-* its column outputs end on a load, because the columns of the array stay open here
-Xlogic clk rst_n dec row0 row1 row2 row3 logic_col0 logic_col1 logic_col2 logic_col3 read eq ref sign
-+ trim0 trim1 trim2 trim3 trim4 trim5 centre en cal_done done cal_error
+* its row and column outputs end on a load, because the bench holds one address
+Xlogic clk rst_n dec logic_row0 logic_row1 logic_row2 logic_row3 logic_col0 logic_col1 logic_col2 logic_col3
++ read eq ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en cal_done done cal_error
 + code0 code1 code2 code3 code4 code5 plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + stable0 stable1 stable2 stable3 stable4 stable5 stable6 stable7
 + stable8 stable9 stable10 stable11 stable12 stable13 stable14 stable15 vddd 0 secmask_logic
+Cload_row0 logic_row0 0 5f
+Cload_row1 logic_row1 0 5f
+Cload_row2 logic_row2 0 5f
+Cload_row3 logic_row3 0 5f
 Cload_col0 logic_col0 0 5f
 Cload_col1 logic_col1 0 5f
 Cload_col2 logic_col2 0 5f
 Cload_col3 logic_col3 0 5f
 
-* macro with bias, regulator, loads, switch block and comparator
+* macro with bias, regulator, array, switch block and comparator
 * Mismatch is drawn per device in netlist order. Every device up to and including the macro
 * stands in the same order as in the key bench, so a sample here is the same die as there.
+* The bench's own drivers therefore come after the macro.
 Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
 + ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
-* columns open
+* address 0 held
+Vhigh high_source 0 pwl(0 0 1u {vddd})
+Rhigh high_source high_in 1k
 Vlow low_source 0 0
 Rlow low_source low_in 1k
-Xdrive_column0 col0 low_in vddd 0 sg13g2_buf_1
+Xdrive_row0 row0 high_in vddd 0 sg13g2_buf_1
+Xdrive_row1 row1 low_in vddd 0 sg13g2_buf_1
+Xdrive_row2 row2 low_in vddd 0 sg13g2_buf_1
+Xdrive_row3 row3 low_in vddd 0 sg13g2_buf_1
+Xdrive_column0 col0 high_in vddd 0 sg13g2_buf_1
 Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
 Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
 Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
 
-* bench cell currents into the array's own loads, with the difference that the control script sets
+* current difference that the control script sets, added to one output and taken from the other
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro
-Icell_left 0 xtop.outl {cell_current}
-Icell_right 0 xtop.outr {cell_current}
 Idelta_left 0 xtop.outl 0
 Idelta_right xtop.outr 0 0
 
 .control
-save vddd cal_done dec xtop.inp xtop.inn code0 code1 code2 code3 code4 code5
+save vdda vddd cal_done cal_error dec xtop.inp xtop.inn code0 code1 code2 code3 code4 code5
 + plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
++ xtop.xcomparator.fire_bar
++ @n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids] @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids]
 
 let period = 100n
 let reference = 1u + 88 * period
@@ -98,9 +106,30 @@ foreach bit 0 1 2 3
   let mask_step_minus = mask_step_minus + weight * (v(minus$bit)[last] gt 0.6)
   let weight = 2 * weight
 end
+let cal_error_level = v(cal_error)[last] / v(vddd)[last]
+if cal_error_level gt 0.2 and cal_error_level lt 0.8
+  echo "error: cal_error level $&cal_error_level at clock 88"
+  quit 1
+end
+let cal_error_flag = cal_error_level gt 0.5
 echo "trim_code = $&trim_code"
 echo "mask_step_plus = $&mask_step_plus"
 echo "mask_step_minus = $&mask_step_minus"
+echo "cal_error = $&cal_error_flag"
+
+* held cell currents at clock 88, in equalize mode with no bench difference
+let left_ids = @n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids]
+let right_ids = @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids]
+let left_current = left_ids[last]
+let right_current = right_ids[last]
+if left_current lt 1n or right_current lt 1n or left_current gt 1u or right_current gt 1u
+  echo "error: held cell currents $&left_current and $&right_current A"
+  quit 1
+end
+let cell_left_na = 1e9 * left_current
+let cell_right_na = 1e9 * right_current
+echo "cell_current_na = $&cell_left_na"
+echo "cell_current_na = $&cell_right_na"
 
 * input common mode just before an evaluation: equalize mode in the search, reference mode in both searches
 let common = (v(xtop.inp) + v(xtop.inn)) / 2
@@ -124,16 +153,49 @@ echo "equalize_cm_mv = $&equalize_cm_mv"
 echo "reference_cm_shift_mv = $&reference_plus_shift_mv"
 echo "reference_cm_shift_mv = $&reference_minus_shift_mv"
 
+* held reference at the decision of the same two clocks
+* It is read as fire_bar starts the latch, because once the latch splits its swing reaches
+* the held inputs through the FIA (11 mV on the tt die without mismatch).
+let fire_level = v(xtop.xcomparator.fire_bar) - 0.5 * v(vdda)
+let held_reference_mv = 0 * vector(2)
+let polarity = 1
+let index = 0
+while index lt 2
+  let edge_time = probe_times[index + 1] + 1n
+  let fire_time = -1
+  meas tran fire_time when fire_level=0 fall=1 td=$&edge_time
+  let latest_time = edge_time + 20n
+  if fire_time lt edge_time or fire_time gt latest_time
+    echo "error: the latch did not fire after $&edge_time"
+    quit 1
+  end
+  let held = -1
+  meas tran held find difference at=$&fire_time
+  if held eq -1
+    echo "error: held reference not measured at $&fire_time"
+    quit 1
+  end
+  let held_reference_mv[index] = 1000 * polarity * held
+  let polarity = -1
+  let index = index + 1
+end
+let held_plus_mv = held_reference_mv[0]
+let held_minus_mv = held_reference_mv[1]
+echo "held_reference_mv = $&held_plus_mv"
+echo "held_reference_mv = $&held_minus_mv"
+
 * The controller reads its bits after cal_done, each with decisions at c + k, c - k and c.
-* The first eight bits give eight bisection steps for each of the three thresholds.
+* Each bit gives one bisection step for each of the three thresholds, and the run ends once
+* every interval is 0.5 mV wide, at the latest after eight bits.
 * The run pauses after every decision, takes its level from dec, narrows that code's
-* interval at the input actually seen 1 ns before the decision and sets the bench current
+* interval at the input actually seen at the decision and sets the bench current
 * difference for the next one. d_cosim does not survive a reset, so this is one transient.
 * The current for a wanted input comes from a straight-line fit of the inputs seen so far
 * against the current that was set. Each of the three decisions has a line of its own once it
 * has been seen, because the array settles further by the later decisions. With one shared
 * line, a die with a 20 mV load offset saw each c + k probe about 4 % short of its aim, and that
 * threshold narrowed from one side only.
+* The first line starts from the held pair's own current difference at a gain of 1 mV/nA.
 let lower = 0 * vector(3)
 let upper = 0 * vector(3)
 let lower[0] = 0
@@ -142,6 +204,8 @@ let lower[1] = -0.018
 let upper[1] = 0
 let lower[2] = -0.006
 let upper[2] = 0.006
+let lower_moved = 0 * vector(3)
+let upper_moved = 0 * vector(3)
 let steps = 3 * vector(3) + 2
 let count = 0
 let sum_current = 0
@@ -149,7 +213,7 @@ let sum_seen = 0
 let sum_current_squared = 0
 let sum_product = 0
 let slope = 1e6
-let intercept = 0
+let intercept = slope * (left_current - right_current)
 let own_count = 0 * vector(3)
 let own_current = 0 * vector(3)
 let own_seen = 0 * vector(3)
@@ -157,20 +221,28 @@ let own_current_squared = 0 * vector(3)
 let own_product = 0 * vector(3)
 let own_slope = 0 * vector(3) + 1e6
 let own_intercept = 0 * vector(3)
-let largest_current = 0.8 * @icell_left[dc]
+
+* each output keeps at least a fifth of its cell's current, so neither load is starved
+let largest_raise = 1.6 * right_current
+let largest_cut = 1.6 * left_current
 
 let bit_index = 0
-while bit_index lt 8
+let decisions = 0
+let narrowed = 0
+while bit_index lt 8 and narrowed eq 0
   let code_index = 0
-  while code_index lt 3
+  while code_index lt 3 and narrowed eq 0
     let probe = (lower[code_index] + upper[code_index]) / 2
     if own_count[code_index] gt 0
       let delta = (probe - own_intercept[code_index]) / own_slope[code_index]
     else
       let delta = (probe - intercept) / slope
     end
-    if abs(delta) gt largest_current
-      let delta = largest_current * (2 * (delta gt 0) - 1)
+    if delta gt largest_raise
+      let delta = largest_raise
+    end
+    if delta lt -largest_cut
+      let delta = -largest_cut
     end
     let half = delta / 2
     alter idelta_left dc=$&half
@@ -192,9 +264,15 @@ while bit_index lt 8
     let fraction = (evaluate_time - time[index]) / (time[index + 1] - time[index])
     let seen = input[index] + fraction * (input[index + 1] - input[index])
     if level gt 0.5
-      let upper[code_index] = min(upper[code_index], seen)
+      if seen lt upper[code_index]
+        let upper[code_index] = seen
+        let upper_moved[code_index] = 1
+      end
     else
-      let lower[code_index] = max(lower[code_index], seen)
+      if seen gt lower[code_index]
+        let lower[code_index] = seen
+        let lower_moved[code_index] = 1
+      end
     end
 
     let count = count + 1
@@ -226,21 +304,29 @@ while bit_index lt 8
       end
     end
     let own_intercept[code_index] = (own_seen[code_index] - own_slope[code_index] * own_current[code_index]) / points
+    let decisions = decisions + 1
+    let narrowed = vecmax(upper - lower) lt 0.49e-3
     let code_index = code_index + 1
   end
   let bit_index = bit_index + 1
 end
 
-* thresholds at c + k, c - k and c; an interval left at a bound means the search ran out of range
+* thresholds at c + k, c - k and c
+* a bound that no decision moved means the threshold lies outside the search interval
 let threshold = 500 * (lower + upper)
 let threshold_plus_mv = threshold[0]
 let threshold_minus_mv = threshold[1]
 let residual_mv = threshold[2]
 let width = 1000 * (upper - lower)
 let widest_mv = vecmax(width)
-let load_offset_mv = 1000 * intercept
-echo "load_offset_mv = $&load_offset_mv"
+let address_offset_mv = 1000 * intercept
+echo "address_offset_mv = $&address_offset_mv"
 echo "interval_mv = $&widest_mv"
+echo "read_bits = $&bit_index"
+if vecmin(lower_moved * upper_moved) lt 1
+  echo "error: a threshold lies outside its search interval"
+  quit 1
+end
 if widest_mv gt 0.5 or vecmin(width) lt 0
   echo "error: a threshold interval did not narrow to 0.5 mV"
   quit 1
@@ -264,7 +350,8 @@ let comparator_offset_mv = trim_step_mv * (31.5 - trim_code)
 echo "read_step = $&read_step"
 echo "trim_step_mv = $&trim_step_mv"
 echo "comparator_offset_mv = $&comparator_offset_mv"
-rusage totaltime
+* analysis time in CPU seconds; the keyword totaltime prints nothing in ngspice 45
+rusage time accept rejected
 .endc
 
 .end
