@@ -9,3 +9,5 @@ A calibration run with the whole top took about 12 CPU minutes at tt, against a 
 The bisection runs over eight bits instead of twelve, from intervals of 18 and 12 mV around the expected thresholds, which cuts the transient from 21.2 to 17.2 us. A run still takes about 10 CPU minutes and a key run about 14, so the sign-off run takes longer than its 30 minute aim. Fewer devices in the trim array (one binary-weighted group a bit) would cut the load time further.
 
 Four faster solver settings were tried later and each voided runs (doc/attempts/ci_time.md), so the run time stands. In the sign-off run of a clean clone of commit eba0282, eight calibration runs side by side took about 16 minutes each.
+
+The bench that holds address 0 ends its reads as soon as all three intervals are within 0.5 mV, which took six or seven bits on the first dies, so the transient stops at 15.6 or 16.6 us instead of 17.8 us. On the extracted comparator and switch block at tt without mismatch (`signoff sim signoff/secmask.toml calibration --corner tt --samples 0 -j 1`, nine to eleven other simulations on the 8 cores), the earlier bench took about 960 CPU seconds and the held bench about 870, both read from the process time, and each gave code 32 with k+ and k− of 10. The tt dies of the held bench take 1030 to 1080 CPU seconds on the same loaded machine, about 50,000 accepted and 17,000 rejected time points, so the 8 CPU-minute target is not reached by the bench. The rest of the time is device evaluation in the extracted core.
