@@ -7,3 +7,16 @@ The calibration bench fed the array's loads from two ideal 57 nA sources with ev
 ## Fix
 
 The bench holds address 0. Its row and column lines are driven by kit buffers from bench sources, placed after the macro so that every device up to and including the macro keeps the order of the key bench, and the controller's row and column outputs end on 5 fF. The two cells of that address carry their own current at every corner and sample, and the bench sources set only the current difference that the read bisection needs. The bisection's first line starts from the measured difference of the two cell currents, and the difference is limited so that each output keeps a fifth of its cell's current.
+
+On the extracted comparator and switch block, `signoff sim signoff/secmask.toml calibration --corner tt --samples 6 -j 2` (commit d5afba4, seeds 1 to 6) met both rows on the held address.
+
+| Die | trim_code | k+, k− | cal_error | residual_mv | mask_mv | vref_mv | held_reference_mv | cell_current_na | trim_step_mv | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 30 | 10, 10 | 0 | −0.44 | 8.15, 8.26 | 6.94, 6.94 | 10.44, 6.51 | 38.1, 38.0 | 0.746 | 1082 |
+| tt 2 | 40 | 10, 10 | 0 | −0.28 | 8.28, 7.86 | 7.08, 7.09 | 11.03, 6.12 | 43.9, 128.0 | 0.733 | 1032 |
+| tt 3 | 34 | 9, 10 | 0 | +0.12 | 6.85, 6.68 | 6.65, 6.65 | 9.94, 6.04 | 63.7, 58.8 | 0.677 | 948 |
+| tt 4 | 31 | 10, 9 | 0 | −0.16 | 7.49, 7.20 | 7.00, 7.00 | 10.86, 6.11 | 35.2, 108.1 | 0.734 | 1012 |
+| tt 5 | 19 | 9, 10 | 0 | −0.03 | 7.42, 7.26 | 7.22, 7.22 | 8.45, 8.83 | 41.4, 39.1 | 0.734 | 967 |
+| tt 6 | 11 | 9, 10 | 0 | +0.15 | 7.15, 7.40 | 7.15, 7.15 | 7.52, 9.72 | 47.8, 56.2 | 0.727 | 911 |
+
+The held reference is read as the latch fires, in one trial of each reference search. It differs from V_REF by up to 4 mV in one polarity and less than 1 mV in the other, and the larger side follows the calibrated code, while k+ and k− stay within one code of each other. The FIA's own swing during integration, which depends on the trial's overdrive, is in that figure, so it is not the hold error alone.
