@@ -20,3 +20,12 @@ On the extracted comparator and switch block, `signoff sim signoff/secmask.toml 
 | tt 6 | 11 | 9, 10 | 0 | +0.15 | 7.15, 7.40 | 7.15, 7.15 | 7.52, 9.72 | 47.8, 56.2 | 0.727 | 911 |
 
 The held reference is read as the latch fires, in one trial of each reference search. It differs from V_REF by up to 4 mV in one polarity and less than 1 mV in the other, and the larger side follows the calibrated code, while k+ and k− stay within one code of each other. The FIA's own swing during integration, which depends on the trial's overdrive, is in that figure, so it is not the hold error alone.
+
+Two dies each at slow and fast (`signoff sim signoff/secmask.toml calibration --corner C --samples 2 -j 1`, same commit, seeds 1 and 2, extracted) also met both rows. Slow die 1 needed all eight read bits to narrow its intervals to 0.42 mV.
+
+| Die | trim_code | k+, k− | cal_error | residual_mv | mask_mv | vref_mv | held_reference_mv | cell_current_na | trim_step_mv | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow 1 | 29 | 12, 11 | 0 | −0.71 | 7.80, 8.33 | 7.31, 7.31 | 8.95, 7.64 | 27.4, 28.4 | 0.672 | 932 |
+| slow 2 | 42 | 12, 10 | 0 | −0.98 | 8.80, 8.70 | 7.47, 7.46 | 9.79, 7.04 | 34.1, 106.4 | 0.729 | 879 |
+| fast 1 | 30 | 8, 7 | 0 | +0.28 | 6.96, 7.22 | 6.11, 6.12 | 12.18, 4.01 | 53.0, 51.1 | 0.886 | 822 |
+| fast 2 | 38 | 7, 7 | 0 | +0.07 | 7.50, 7.13 | 6.42, 6.42 | 12.52, 4.18 | 57.1, 150.7 | 0.915 | 797 |
