@@ -74,7 +74,7 @@ Idelta_right xtop.outr 0 0
 .control
 save vdda vddd cal_done cal_error dec xtop.inp xtop.inn code0 code1 code2 code3 code4 code5
 + plus0 plus1 plus2 plus3 minus0 minus1 minus2 minus3
-+ xtop.xcomparator.fire_bar
++ xtop.xcomparator.evaluate
 + @n.xtop.xarray.xleft0_0.nsg13_lv_pmos[ids] @n.xtop.xarray.xright0_0.nsg13_lv_pmos[ids]
 
 let period = 100n
@@ -154,25 +154,25 @@ echo "reference_cm_shift_mv = $&reference_plus_shift_mv"
 echo "reference_cm_shift_mv = $&reference_minus_shift_mv"
 
 * held reference at the decision of the same two clocks
-* It is read as fire_bar starts the latch, because once the latch splits its swing reaches
-* the held inputs through the FIA (11 mV on the tt die without mismatch).
-let fire_level = v(xtop.xcomparator.fire_bar) - 0.5 * v(vdda)
+* It is read as evaluate rises, after the hold has opened and before the floating pair swings,
+* because the pair's own swing reaches the held inputs through its gates within the evaluation.
+let evaluate_level = v(xtop.xcomparator.evaluate) - 0.5 * v(vdda)
 let held_reference_mv = 0 * vector(2)
 let polarity = 1
 let index = 0
 while index lt 2
   let edge_time = probe_times[index + 1] + 1n
-  let fire_time = -1
-  meas tran fire_time when fire_level=0 fall=1 td=$&edge_time
+  let hold_time = -1
+  meas tran hold_time when evaluate_level=0 rise=1 td=$&edge_time
   let latest_time = edge_time + 20n
-  if fire_time lt edge_time or fire_time gt latest_time
-    echo "error: the latch did not fire after $&edge_time"
+  if hold_time lt edge_time or hold_time gt latest_time
+    echo "error: the comparator did not evaluate after $&edge_time"
     quit 1
   end
   let held = -1
-  meas tran held find difference at=$&fire_time
+  meas tran held find difference at=$&hold_time
   if held eq -1
-    echo "error: held reference not measured at $&fire_time"
+    echo "error: held reference not measured at $&hold_time"
     quit 1
   end
   let held_reference_mv[index] = 1000 * polarity * held
