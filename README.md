@@ -59,25 +59,14 @@ Four faults are planted by signoff in copies of the project: array cells drawn t
 
 ## Layout
 
-`layout/secmask_core.py` draws the comparator with its trim and the switch block with the kit's PCells under `klayout -zz` (`make layout`). The FIA input pair is four 0.25 um fingers a device in the order A B B A B A A B between tied dummies, the 63 trim units and the centring unit form one 8 × 8 array inside a ring of dummy units, and the latch, integrating lines and switch paths are mirrored about the centre line. Both cells pass the kit's DRC deck with no error and match their schematics in `signoff run signoff/secmask_core.toml --only drc,lvs,pex -j 2`. Their schematics carry no wire estimates, since their wiring comes from the netlists that signoff extracts from the GDS (`signoff extract signoff/secmask_core.toml` writes them to `build/extracted/`). A planted fault, the bit-0 trim unit's near switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`), must fail the comparator's LVS.
+`layout/secmask_core.py` draws the comparator with its trim and the switch block with the kit's PCells under `klayout -zz` (`make layout`). The FIA input pair is four 0.25 um fingers a device in the order A B B A B A A B, the 63 trim units and the centring unit form one 8 × 8 array, and the latch, integrating lines and switch paths are mirrored about the centre line. The dummies beside the input pair and around the trim array are drawn as poly over field oxide, tied to their supply, so they keep the poly neighbourhood of the matched gates and extract to no device. Both cells pass the kit's DRC deck with no error and match their schematics in `signoff run signoff/secmask_core.toml`. Their schematics carry no wire estimates, and every row of both configurations simulates the netlists that signoff extracts from the GDS with capacitance only (`signoff extract signoff/secmask_core.toml` writes them to `build/extracted/`). A planted fault, the bit-0 trim unit's near switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`), must fail the comparator's LVS.
 
-| Cell | Size | Area | Extracted wiring capacitance |
-|---|---|---|---|
-| secmask_comparator | 28.3 × 93.3 um | 2638 um² | 752 fF |
-| secmask_switches | 25.8 × 59.9 um | 1542 um² | 311 fF |
+| Cell | Size | Area | Devices, schematic | Devices, extracted | Extracted wiring capacitance |
+|---|---|---|---|---|---|
+| secmask_comparator | 28.3 × 93.3 um | 2638 um² | 278 | 339 | 749 fF |
+| secmask_switches | 25.8 × 59.9 um | 1542 um² | 77 | 87 | 311 fF |
 
-The sizes and wiring capacitance are those of commit 7815038 (`make layout`, and the sum of the capacitors in the netlists that signoff extracted for the runs below). The drawn cells are not yet simulated in the sign-off rows. An extracted calibration run takes about 15 minutes beside other runs, against about 10 CPU minutes on the schematic, and an extracted key run longer, so the rows of `signoff/secmask.toml` are judged on the schematic and the core configuration checks DRC, LVS and extraction only (`signoff/pending`). On the extracted core, six dies at tt and at slow come from `signoff run signoff/secmask_core.toml -j 3` with a calibration bench entry added (commit 1f5db80, stopped during fast to free the machine), and two fast dies from `signoff sim COPY calibration --corner fast --samples 2 -j 1`, where COPY is signoff/secmask.toml with the layout keys of both cells (commit 7815038, the same circuits and layout). No run stopped with an error.
-
-| Figure | tt, 6 dies | slow, 6 dies | fast, 2 dies | Limit or budget |
-|---|---|---|---|---|
-| trim_code | 11 to 40 | 12 to 42 | 30, 37 | 6 to 57 |
-| mask_step_plus, mask_step_minus | 9 to 10 | 11 to 12 | 7 to 8 | 3 to 14 |
-| residual_mv | −0.70 to +0.18 mV | −0.83 to +0.45 mV | +0.18, −0.28 mV | ±2 mV |
-| mask_mv | 6.64 to 8.31 mV | 7.90 to 8.99 mV | 7.03 to 7.57 mV | 5 to 9 mV |
-| trim_step_mv | 0.68 to 0.75 mV | 0.67 to 0.74 mV | 0.90, 0.93 mV | 1.0 to 1.45 mV |
-| vref_mv | 6.65 to 7.23 mV | 6.97 to 7.65 mV | 6.15, 6.22 mV | 6.2 to 7.8 mV |
-
-Both rows hold on these dies, the masking threshold at slow by only 0.01 mV on one die. The extracted wiring puts about 47 fF on each integrating node, which lowers the read-mode trim step to about 0.7 mV at tt. `track` and `clock_bar` now run on mirrored spines, so their edges at the hold reach both halves of the reference network alike (`doc/notes/reference-hold-kick.md`), but the held reference still sits about 1 mV above V_REF, and slow has the least margin. The key bench on the extracted core, on an earlier layout, gave correct_fraction 1 on two tt dies (13 qualified bits each), 86 calibration clocks and 6.5 to 6.6 uW of analog power (`signoff sim signoff/secmask.toml key --corner tt --samples 2 -j 2` with the layout keys in place, reltol 1e-3, read from the logs).
+The extracted comparator holds 61 devices more than its schematic, all of them fingers that the extractor keeps apart (44 in the trim drivers, 12 in the input pair, 4 in the neutralisation devices and one in the split latch tail), and the switch block's two rppd halves extract as six segments each. The 112 dummy devices of the first drawn core are gone (`doc/notes/extracted-run-time.md`). Each integrating node carries 46 to 47 fF of wiring against its 15 fF budget, which holds the read-mode trim step near 0.7 mV at tt, and `clock_bar` and `track` carry about 38 fF each on their mirrored spines in the switch block. The sizes, device counts and capacitance are those of `make layout` and `signoff extract` on the commit of the sign-off run below.
 
 ![layout of the comparator and switch block](doc/layout.png)
 
@@ -100,7 +89,8 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | Bench | Deck | Contents | Figures |
 |---|---|---|---|
 | array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
-| calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim, with the columns open and bench currents of 57 nA into the array's own loads, so the comparator sees the loads' impedance and common mode. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the first eight bits of the read phase, each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, vref_mv, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
+| calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Bench drivers hold address 0, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (eight bits at most), each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
+| calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. The deck's own loop runs the controller's six-trial search in equalize mode, one evaluation a trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
