@@ -19,7 +19,7 @@ On the extracted comparator and switch block, `signoff sim signoff/secmask.toml 
 | tt 5 | 19 | 9, 10 | 0 | −0.03 | 7.42, 7.26 | 7.22, 7.22 | 8.45, 8.83 | 41.4, 39.1 | 0.734 | 967 |
 | tt 6 | 11 | 9, 10 | 0 | +0.15 | 7.15, 7.40 | 7.15, 7.15 | 7.52, 9.72 | 47.8, 56.2 | 0.727 | 911 |
 
-The held reference is read as the latch fires, in one trial of each reference search. It differs from V_REF by up to 4 mV in one polarity and less than 1 mV in the other, and the larger side follows the calibrated code, while k+ and k− stay within one code of each other. The FIA's own swing during integration, which depends on the trial's overdrive, is in that figure, so it is not the hold error alone.
+In these runs the held reference was read as the latch fired, in one trial of each reference search. It differed from V_REF by up to 4 mV in one polarity and less than 1 mV in the other, and the larger side followed the calibrated code, while k+ and k− stayed within one code of each other. The FIA's own swing during integration, which depends on the trial's overdrive, was in that figure. The bench now reads it as `evaluate` crosses mid-supply, before the pair has swung. On the tt die without mismatch (`signoff sim signoff/secmask.toml calibration --corner tt --samples 0 -j 1`, commit 1b39d91) that gave 9.95 and 4.58 mV against a V_REF of 6.88 mV, with k+ and k− both 10 and masking thresholds of 7.74 and 7.68 mV. So even at the start of the evaluation the held inputs differ from V_REF by about 3 mV in a sign-dependent way that the decisions do not show, and the figure is printed for comparison only, not as the hold error.
 
 Two dies each at slow and fast (`signoff sim signoff/secmask.toml calibration --corner C --samples 2 -j 1`, same commit, seeds 1 and 2, extracted) also met both rows. Slow die 1 needed all eight read bits to narrow its intervals to 0.42 mV.
 
