@@ -94,18 +94,19 @@ module secmask_reliability;
     real step;
     real vref;
 
-    // step at tt: trim_step_mv 1.10 to 1.28 mV over the six sign-off dies (calibration bench)
-    step = 1.19 + 0.06 * normal();
+    // step at tt: trim_step_mv 0.68 to 0.73 mV over the six tt dies of the calibration bench in the
+    // sign-off run of commit e19495f, extracted core
+    step = 0.705 + 0.016 * normal();
     model.set_parameter("threshold_code0_mv", -31.5 * step);
     model.set_parameter("threshold_code63_mv", 31.5 * step);
     model.set_parameter("threshold_code32_mv", 0.5 * step);
     model.set_parameter("centre_step_mv", 0.5 * step);
 
-    // calibrated code 25 to 53 over the sign-off dies, about 12 mV sigma (calibration bench)
-    model.set_parameter("comparator_offset_mv", 12.0 * normal());
+    // comparator_offset_mv -8.7 to +13.1 mV (calibrated codes 13 to 44) over the same dies
+    model.set_parameter("comparator_offset_mv", 1.7 + 8.4 * normal());
 
-    // vref_mv 6.94 to 7.53 mV at tt (calibration bench)
-    vref = 7.2 + 0.2 * normal();
+    // vref_mv 6.65 to 7.22 mV over the same dies
+    vref = 7.0 + 0.19 * normal();
     model.set_parameter("vref_plus_mv", vref);
     model.set_parameter("vref_minus_mv", vref + 0.05 * normal());
 
