@@ -16,32 +16,36 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 75a0fdd with an empty HOME (its run logs), unless another run is named. Every figure is from the schematic, in which the comparator and switch block carry no wire estimates (the drawn core is not simulated in these rows, see Layout), and the key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 2535 s on 8 cores, and no ngspice run stopped with an error.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit e19495f with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 3407 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | -1.26 to +0.62 mV, met (tt -1.08 to +0.50, slow -0.80 to +0.62, fast -1.26 to +0.18) | tt, slow, fast, 6 samples each | schematic |
-| mask_threshold | 5 to 9 mV each sign | 6.09 to 8.23 mV, met (tt 6.55 to 8.11, slow 7.37 to 8.23, fast 6.09 to 6.95) | tt, slow, fast, 6 samples each | schematic |
-| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic |
-| key_typical | 1.0 | 1 in every sample, met | tt, 4 samples | schematic |
-| key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| calibration_clocks | at most 128 | 88 clocks in every sample, met | tt, slow, fast, 2 samples each | schematic |
-| analog_power | at most 20 uW | 3.64 to 3.74 uW, met (3.05 to 3.10 at slow and 4.50 to 4.57 at fast, not a row) | tt, 4 samples | schematic |
+| residual_offset | ±2 mV | −1.42 to +1.52 mV, met (tt −0.69 to −0.02, slow −1.42 to +1.52, fast −0.54 to −0.06) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold | 5 to 9 mV each sign | 6.87 to 8.89 mV, met (tt 6.87 to 8.09, slow 7.78 to 8.89, fast 6.92 to 7.61) | tt, slow, fast, 6 samples each | extracted core |
+| array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
+| key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
+| key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
+| calibration_clocks | at most 128 | 88 clocks in every sample, met | tt, slow, fast, 2 samples each | extracted core |
+| analog_power | at most 20 uW | 6.67 to 7.16 uW, met (5.55 at slow and 8.20 at fast, not a row) | tt, 4 samples | extracted core |
 
-Beside the rows, the same runs give the following (schematic):
+Beside the rows, the calibration bench of the same run gives the following (extracted core, six dies a corner, address 0 held with its own cells). No die ended with cal_error.
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| V_REF (vref_mv) | 6.65 to 7.22 mV | 7.01 to 7.66 mV | 5.85 to 6.30 mV | 6.2 to 7.8 mV |
-| k+ and k− (mask_step_plus, mask_step_minus) | 5 to 6 | 6 to 8 | 3 to 4 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 1.11 to 1.28 mV | 0.93 to 1.07 mV | 1.34 to 1.54 mV | 1.0 to 1.45 mV |
-| calibrated code (trim_code) | 25 to 53 | 24 to 54 | 26 to 50 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | -27.4 to +7.5 mV | -24.1 to +7.6 mV | -28.5 to +7.6 mV | 5.5 mV sigma |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.5 to 2.8 mV | 0.6 to 1.8 mV | 6.2 to 7.0 mV | within 10 mV |
-| input common mode in equalize mode | 170 to 179 mV | 252 to 261 mV | 77 to 84 mV | 50 to 450 mV |
-| VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | -3.6 to +3.4 mV | -0.8 to +3.2 mV | -2.4 to +3.6 mV | within 5 mV |
+| V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.64 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
+| k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 11 to 13 | 6 to 8 | 3 to 14 |
+| mean trim step over c ± k (trim_step_mv) | 0.68 to 0.73 mV | 0.64 to 0.73 mV | 0.89 to 0.93 mV | 1.0 to 1.6 mV |
+| calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 41 | 6 to 57 |
+| comparator offset (comparator_offset_mv) | −8.7 to +13.1 mV | −12.2 to +12.2 mV | −8.6 to +14.4 mV | 5.5 mV sigma |
+| residual against the ±0.75 mV budget | −0.69 to −0.02 mV | −1.42 to +1.52 mV | −0.54 to −0.06 mV | ±0.75 mV |
+| held cell currents (cell_current_na) | 35 to 128 nA | 26 to 106 nA | 48 to 151 nA | |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.1 to 3.4 mV | 0.2 to 2.5 mV | 3.3 to 8.1 mV | within 10 mV |
+| input common mode in equalize mode (equalize_cm_mv) | 161 to 186 mV | 237 to 261 mV | 74 to 99 mV | 50 to 450 mV |
+| VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | −3.6 to +3.4 mV | −0.8 to +3.2 mV | −2.3 to +3.7 mV | within 5 mV |
 
-The array bench at tt (40 samples, same run) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 16.8 to 159 ns (tau_balanced_ns, the same die with balanced load currents, 13.5 to 46.0 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 21.0 to 23.0 fF on each output. Its figures at slow, fast and the crossings are in `doc/crossings.md`, made by `make crossings` on commit 416d807 (schematic), where every calibration run at the crossings meets the residual and masking limits. The comparator bench (`signoff sim signoff/secmask.toml comparator --corner C` without mismatch, on the circuits of commit 7815038) decides 1 at code 0 and 0 at code 63 with shorted inputs, and gives a decision time at 0.1 mV of 1.46 ns at tt, 2.51 ns at slow and 1.06 ns at fast; its other figures are in `doc/datasheet.rst`. The railed-bit bench (`make railed-bit`) read the +11 mV bit correctly after a railed previous bit at tt, slow and fast on that earlier tree.
+At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.42 to +1.52 mV with steps of 0.64 to 0.73 mV), against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.7 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
+
+The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
 
 The controller rows come from the logic bench (Icarus, RTL) and the flow bench (the stock OpenROAD flow, routed and extracted by the flow's own RC rules) of the same run.
 
@@ -180,20 +184,20 @@ The model works as follows, with V and T the operating point.
 
 ### Model against the transistors
 
-The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the array and calibration benches). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device after the search and after the curve and fails if they differ. Every decision is one evaluation from the operating point. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes about 80 decisions and 2.2 CPU minutes at tt.
+The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device (the first pmos gated by INP on fia_left, found by its nets) after the search and after the curve and fails if they differ. Every decision is one evaluation of 30 ns from the operating point, read 29.4 ns after the falling clock edge. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. A span of the bisection whose decisions all came out alike is followed by single probes stepping outward until a decision turns, and the bracket is then halved. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 80 decisions on a sound die.
 
-The figures below are from `signoff sim signoff/secmask.toml model --corner C --samples 2 -j 2` at tt, slow and fast (model against the schematic). The tt and slow dies took no extra decision in the span search (80 decisions each), so the later widening of that search, which acts only when a span misses, leaves them unchanged; the fast runs are from the present script.
+The figures below are from the sign-off run of commit e19495f (model against the extracted core).
 
 | Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | V_REF |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 26 | 26 | 0 | 5, 5 | 6, 6 | 6.73 mV |
-| tt | 2 | 33 | 33 | 0 | 5, 5 | 6, 6 | 6.80 mV |
-| slow | 1 | 23 | 22 | 1 | 6, 7 | 7, 6 | 7.09 mV |
-| slow | 2 | 33 | 33 | 0 | 6, 6 | 7, 7 | 7.17 mV |
-| fast | 1 | 27 | 27 | 0 | 4, 4 | 4, 4 | 6.04 mV |
-| fast | 2 | 33 | 33 | 0 | 4, 3 | 4, 4 | 6.05 mV |
+| tt | 1 | 25 | 26 | 1 | 8, 7 | 7, 7 | 6.75 mV |
+| tt | 2 | 50 | 50 | 0 | 7, 7 | 7, 7 | 6.88 mV |
+| slow | 1 | 24 | 24 | 0 | 6, 6 | 7, 6 | 7.09 mV |
+| slow | 2 | 57 | 57 | 0 | 15, 15 | 7, 6 | 7.24 mV |
+| fast | 1 | 24 | 24 | 0 | 8, 6 | 6, 5 | 6.05 mV |
+| fast | 2 | 45 | 45 | 0 | 7, 6 | 5, 6 | 6.12 mV |
 
-model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by one code on two dies, and on slow sample 1 the two searches start from codes one apart. The drawn threshold shift of the FIA device agreed between the search and the curve in every run.
+model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by up to two codes (fast sample 1). The model's reference searches work on a curve interpolated between codes eight apart, and that cause of the difference has not been checked. On slow sample 2 the k+ search saturates at code 63. The drawn threshold shift of the FIA device agreed between the search and the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array, so its trim step (about 0.9 mV at tt over codes 32 to 40) and its k are not those of the calibration bench.
 
 The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. On a copy with the patch applied, the same command gave trim_code_error of 4 and 2 codes at tt and 4 and 2 codes at slow (transistor code 31 on each die, model 27 and 29), so model_trim_code fails. The fast corner was not run on the patched copy.
 
