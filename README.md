@@ -203,34 +203,34 @@ The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines 
 
 ### Reliability
 
-The reliability bench (`scripts/reliability_bench.py`) runs the model with the controller over 1000 dies (seeds 1 to 1000). Each die is enrolled at 1.20 V and 27 °C and reread at every combination of 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C. Every reread runs the whole sequence, search and reference phase included, as the macro does at each power-up. The testbench draws each die's comparator from the calibration bench at tt (trim step 1.19 ± 0.06 mV, comparator offset of 12 mV sigma, V_REF 7.2 ± 0.2 mV) and its tau_ns from 12.4 to 46.0 ns, and the model draws the array. ber counts the key bits that differ from enrolment among the bits flagged stable at enrolment. The 14 mV window record flags instead every bit whose enrolled difference lies within ±7 mV of the calibrated threshold, a window of 2δ = 14 mV as Zambrano et al. define it ("A Physical Unclonable Function Based on a Differential Subthreshold PMOS Array with 9.73 × 10−4 Stabilized BER and 1.3 pJ/bit in 65 nm", Section 3.2).
+The reliability bench (`scripts/reliability_bench.py`) runs the model with the controller over 1000 dies (seeds 1 to 1000). Each die is enrolled at 1.20 V and 27 °C and reread at every combination of 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C. Every reread runs the whole sequence, search and reference phase included, as the macro does at each power-up. The testbench draws each die's comparator from the calibration bench of the sign-off run of commit e19495f at tt on the extracted core (trim step 0.705 ± 0.016 mV, comparator offset 1.7 ± 8.4 mV, V_REF 7.0 ± 0.19 mV) and its tau_ns from 12.4 to 46.0 ns (array bench, schematic core), and the model draws the array. ber counts the key bits that differ from enrolment among the bits flagged stable at enrolment. The 14 mV window record flags instead every bit whose enrolled difference lies within ±7 mV of the calibrated threshold, a window of 2δ = 14 mV as Zambrano et al. define it ("A Physical Unclonable Function Based on a Differential Subthreshold PMOS Array with 9.73 × 10−4 Stabilized BER and 1.3 pJ/bit in 65 nm", Section 3.2).
 
-The figures below are from `signoff sim signoff/secmask.toml reliability --corner tt` (model, about 1.5 CPU minutes).
+The figures below are from `signoff sim signoff/secmask.toml reliability --corner tt` on commit fd67c6b (model, about 1.3 CPU minutes).
 
 | Figure | Value | Row or comparison |
 |---|---|---|
-| ber | 1.03 × 10⁻⁴ (13 errors in 125 892 reads) | model_ber, at most 10⁻³ (stretch), met |
-| masked_fraction | 0.126 | |
-| ones_fraction | 0.502 | |
+| ber | 2.4 × 10⁻⁴ (31 errors in 126 945 reads) | model_ber, at most 10⁻³ (stretch), met |
+| masked_fraction | 0.118 | |
+| ones_fraction | 0.501 | |
 | inter_die_hd | 0.500 | model_inter_die_hd, 0.45 to 0.55 (stretch), met |
 | native_ber (every bit) | 0.019 | |
-| cal_error_fraction | 0.016 | |
-| window14_ber | 7.9 × 10⁻⁶ (1 error in about 127 000 reads) | 9.73 × 10⁻⁴ in the 65 nm paper (Table 2), measured with a 14 mV window and spatial majority voting of three |
+| cal_error_fraction | 0.085 | at most 0.1 % (architecture budget), missed |
+| window14_ber | 0 (no error in about 127 000 reads) | 9.73 × 10⁻⁴ in the 65 nm paper (Table 2), measured with a 14 mV window and spatial majority voting of three |
 | window14_masked_fraction | 0.116 | 0.19 in the 65 nm paper (Table 2) |
 
 | Supply | Temperature | ber | window14_ber |
 |---|---|---|---|
 | 1.08 V | 0 °C | 7.1 × 10⁻⁵ | 0 |
-| 1.08 V | 27 °C | 0 | 0 |
-| 1.08 V | 70 °C | 1.4 × 10⁻⁴ | 0 |
-| 1.20 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
-| 1.20 V | 27 °C | 7.1 × 10⁻⁵ | 0 |
-| 1.20 V | 70 °C | 7.1 × 10⁻⁵ | 0 |
-| 1.32 V | 0 °C | 7.1 × 10⁻⁵ | 0 |
-| 1.32 V | 27 °C | 2.9 × 10⁻⁴ | 7.1 × 10⁻⁵ |
-| 1.32 V | 70 °C | 7.1 × 10⁻⁵ | 0 |
+| 1.08 V | 27 °C | 2.8 × 10⁻⁴ | 0 |
+| 1.08 V | 70 °C | 4.3 × 10⁻⁴ | 0 |
+| 1.20 V | 0 °C | 3.5 × 10⁻⁴ | 0 |
+| 1.20 V | 27 °C | 2.8 × 10⁻⁴ | 0 |
+| 1.20 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
+| 1.32 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.32 V | 27 °C | 2.1 × 10⁻⁴ | 0 |
+| 1.32 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
 
-The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
+With the extracted core's step of about 0.7 mV and k of about 10, the calibrated code must lie within about 10 to 53, about ±15 mV of comparator offset, and 8.5 % of the dies end with cal_error (signoff/pending). The sign-off run of commit e19495f itself printed ber 1.0 × 10⁻⁴, inter_die_hd 0.500 and cal_error_fraction 0.016 from the schematic figures of an older tree that the testbench then held. The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
 
 ## Tools and commands
 
