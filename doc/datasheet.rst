@@ -154,7 +154,7 @@ The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capa
      - 6.2 to 7.0 mV
      - within 10 mV
 
-V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF is therefore placed low enough that the masking threshold stays under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every die still keeps c ± k inside the trim range.
+V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF is therefore placed low enough that the masking threshold stays under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every one of these schematic dies still keeps c ± k inside the trim range. On the extracted core the step is about 0.7 mV and k about 10 at tt, and the reliability bench, drawing the comparator from the extracted core's figures at tt, puts 8.5 % of dies outside it with cal_error (README, Reliability).
 
 .. list-table:: Crossings, two dies each (``make crossings``, commit 416d807, schematic; ``doc/crossings.md``)
    :header-rows: 1
