@@ -59,7 +59,29 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 
 The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
 
-Four faults are planted by signoff in copies of the project: array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`, which array_sigma must catch; 13.5 mV over four dies in `signoff sim signoff/secmask.toml array --corner tt --samples 4` on the patched tree), a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`, which the comparator's LVS must catch) and a reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`, which logic_bench must catch; 7922 failures from `python3 scripts/logic_bench.py` on the patched tree). The fourth, the select lines of the bit-4 trim group crossed at their driver (`tests/faults/trim_select_crossed.patch`), must fail model_trim_code (see Model). Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.41 to +0.03, slow +0.22 to +0.47, fast −0.41 to +0.40 mV, every die within 0.46 of a step of its null). Behind the model bench's source, that bench sees a trim step of 0.89 to 0.98 mV at tt, 1.02 to 1.11 mV at slow and 0.95 to 1.01 mV at fast, and the latch decides within 6.2 ns of the falling edge at tt, 15.5 ns at slow and 4.3 ns at fast. The step of the macro's calibration bench at slow (0.64 to 0.73 mV) is about two thirds of it, so the step depends on the source that the comparator sees, and that difference is not yet explained.
+
+Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+
+### Run time
+
+`.ci/run` took 5255 s (88 minutes) on 8 cores, against the 30 minute aim and the 60 minute budget, with one calibration run and one reliability run of other work beside it for its first 30 minutes. signoff/secmask.toml took 3407 s for its spec stage and 1678 s for its faults, and signoff/secmask_core.toml about 3 minutes. The CPU time of a calibration or key run is ngspice's total analysis time from its log, and that of the other runs the time between the first and last file of its run folder, which with 8 runs on 8 cores is close to its CPU time.
+
+| Bench or fault | Runs | Time a run | CPU minutes |
+|---|---|---|---|
+| calibration | 18 | 11.5 to 16.0 min | 217 |
+| key | 8 | 17.4 to 18.1 min | 141 |
+| model | 6 | 4.1 to 4.5 min | 26 |
+| array | 40 | 19 to 31 s | 16 |
+| flow | 1 | 4.1 min | 4 |
+| reliability | 1 | 1.2 min | 1 |
+| logic | 1 | under 1 min | 1 |
+| core calibration (`signoff/secmask_core.toml`) | 18 | 49 to 69 s | 16 |
+| fault trim_select_crossed (model bench, about 164 evaluations a die) | 6 | 7.7 to 11.8 min | 54 |
+| fault array_cells_wide (array bench) | 40 | 17 to 28 s | 14 |
+| fault reset_single_flop (logic bench) | 1 | under 1 min | 1 |
+
+The calibration and key runs take nearly four fifths of the time. With the dummies drawn as poly over field oxide, a calibration run without mismatch fell from 984 to 861 CPU seconds and a key run from 1390 to 1178 s, against targets of 480 and 720 s (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
 
 ## Layout
 
