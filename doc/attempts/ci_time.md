@@ -29,3 +29,7 @@ The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 
 ## Sign-off run of commit 75a0fdd
 
 `.ci/run` on a clean clone of commit 75a0fdd, with an empty HOME and one other two-core simulation on the machine, took 69 minutes (374 CPU minutes). The spec stage of `signoff/secmask.toml` took 2535 s and met all 13 rows with no voided run. Its three planted faults took 1595 s, most of it the crossed trim-select fault, which reruns the six model bench runs with a widened bisection of about 6 CPU minutes each. The core configuration took under a minute, since it holds no simulation.
+
+## Sign-off run of commit e19495f
+
+`.ci/run` on a clean clone of commit e19495f, with an empty HOME, took 5255 s (88 minutes) on 8 cores, with a calibration run and a reliability run of other work beside it for its first 30 minutes. Every row of both configurations now simulates the extracted comparator and switch block. The spec stage of `signoff/secmask.toml` took 3407 s and met all 13 rows with no voided run: 18 calibration runs of 692 to 957 CPU seconds (13,026 s in all) and 8 key runs of 1041 to 1083 s. Its three planted faults took 1678 s, most of it the crossed trim-select fault, whose six model bench runs of 462 to 706 s ran two at a time. `signoff/secmask_core.toml`, with its 18 core calibration runs of 49 to 69 s, took about 3 minutes.
