@@ -304,7 +304,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
         f"  while high - low gt {resolution:.6g} and count lt 20",
         "    let probe = (low + high) / 2",
     ]
-    lines += probe_lines("      ")[0:0] + probe_lines("    ")
+    lines += probe_lines("    ")
     lines += narrow_lines("    ")
     lines += [
         "    let count = count + 1",
