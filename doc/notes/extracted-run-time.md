@@ -44,3 +44,7 @@ Two dies at slow and two at fast (`signoff sim signoff/secmask.toml calibration 
 The trim drivers were also refolded into fingers of up to 4.8 um (pmos) and 2.4 um (nmos), which took the comparator to 299 devices. The narrower driver rows moved the trim lines and the phase nets (trim_left1 +19 fF, evaluate +6 fF, integrate_left and integrate_right by 0.16 and 0.32 fF), and the run without mismatch calibrated to code 28 with residual_mv −0.82 mV and comparator_offset_mv +2.4 mV, against code 32, +0.03 mV and −0.35 mV. It took 878 CPU seconds, no less than the 339-device core, so the drivers keep their fingers of 1.2 and 0.6 um.
 
 Both targets remain out of reach. The rejected points come from the switching of the phase logic, latch and hold at every clock edge, which the design needs, and the remaining devices are the 192 of the trim units, the input pair's fingers and the macro's other blocks and buffers. A trim array of one binary-weighted group a bit would remove about 170 devices, at the cost of the unit matching of the present array.
+
+## Cost of the trim units
+
+The run folder of key tt sample 1 of the sign-off run of commit e19495f was rerun by hand to 3.3 us, once as drawn and once with the 192 trim-unit devices deleted from the extracted comparator (a timing experiment only, since the comparator has no trim without them). The two runs took 72.3 and 50.4 s of analysis time for 6,713 and 6,712 accepted and 1,844 and 1,812 rejected time points. The trim units therefore cost about 30 % of a macro run through device evaluation alone, without adding time points. Without its load device a unit would still hold two of its three devices, and a group of wide devices a bit would save about 170 devices but give up the unit matching that the trim needs at its major carries.
