@@ -33,6 +33,12 @@ DRAW_GATE = "inp"
 DRAW_DRAIN = "fia_left"
 DRAW_MODEL = "sg13_lv_pmos"
 
+# evaluation window and the settling of the hold latch and DEC after the latch trips
+WINDOW = "30n"
+SETTLE = "2n"
+KICK_TIME = "29.9n"
+CLOCK_EDGE_NS = 0.5
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -134,6 +140,15 @@ def check_draw(figures):
     return search
 
 
+def check_decision_time(figures):
+    """Latest trip of the latch after the falling clock edge, which must fall inside the window."""
+    (slowest,) = require(figures, ["slowest_decision_ns"], "the ngspice log")
+    window = float(WINDOW.rstrip("n")) - CLOCK_EDGE_NS
+    if not 0 < slowest < window:
+        raise BenchError(f"slowest decision {slowest} ns after the clock edge, outside the {window:g} ns window")
+    return slowest
+
+
 # control-language pieces
 
 def set_code(code_expression, centre_expression):
@@ -154,26 +169,49 @@ def set_mode(read, equalize, reference, sign):
     return lines
 
 
-def decide(where):
+def decide(where, kick=False):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    # The extracted core fires about 5 ns after the falling clock edge at tt and up to 15 ns at
-    # slow near its threshold, against 1.5 ns on the schematic, so an evaluation runs 30 ns and
-    # the latch must have decided by then. A 100 ps step limit moved the firing time of one tt die
-    # by 15 ps against 20 ps and cut the time of an evaluation by about three.
+    # The latch nodes rest low and one of them rises as the latch resolves, about 5 ns after the
+    # falling clock edge at tt and up to 15 ns at slow near the threshold. The transient stops
+    # when either node passes three quarters of the supply and resumes for SETTLE, in which the
+    # hold latch and DEC follow (about 1 ns at slow), and the decision is read at that instant.
+    # A latch that has not tripped by the end of the window is no decision. A 100 ps step limit
+    # moved the firing time of one tt die by 15 ps against 20 ps and cut the time of an
+    # evaluation by about three.
+    # The held input difference still creeps by a few mV after the decision, so an evaluation
+    # that measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads after
+    # there.
+    end = KICK_TIME if kick else "fired + " + SETTLE
     return [
-        "tran 100p 30n",
-        "let level_decision = -1",
-        "let margin = -1",
-        "let seen = 1",
-        "let after = 1",
-        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
-        "let difference = v(inp) - v(inn)",
-        "meas tran level_decision find v(dec) at=29.9n",
-        "meas tran margin find spread at=29.9n",
-        "meas tran seen find difference at=0.5n",
-        "meas tran after find difference at=29.9n",
-        "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
+        "stop when xcomparator.latch_left gt $&latch_trip",
+        "stop when xcomparator.latch_right gt $&latch_trip",
+        f"tran 100p {WINDOW}",
+        "delete all",
+        "let fired = time[length(time) - 1]",
+        f"if fired gt {WINDOW} - 1p",
         f'  echo "error: no decision {where}"',
+        "  quit 1",
+        "end",
+        "if fired gt slowest_decision",
+        "  let slowest_decision = fired",
+        "end",
+        f"let settled = {end}",
+        "stop when time ge $&settled",
+        "resume",
+        "delete all",
+        "let last = length(time) - 1",
+        "let level_decision = v(dec)[last]",
+        "let margin = v(xcomparator.latch_left)[last] - v(xcomparator.latch_right)[last]",
+        "let after = v(inp)[last] - v(inn)[last]",
+        "let seen = 1",
+        "let difference = v(inp) - v(inn)",
+        "meas tran seen find difference at=0.5n",
+        "if abs(margin) lt half_supply | abs(seen) gt 0.5",
+        f'  echo "error: no decision {where}"',
+        "  quit 1",
+        "end",
+        "if abs(level_decision - half_supply) lt 0.8 * half_supply | (level_decision gt half_supply) ne (margin gt 0)",
+        f'  echo "error: DEC does not follow the latch {where}"',
         "  quit 1",
         "end",
         "let decision = level_decision gt half_supply",
@@ -236,7 +274,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
             "alter vhalf_left dc = $&half",
             "alter vhalf_right dc = $&half",
         ]
-        lines += decide(f"at code {code}")
+        lines += decide(f"at code {code}", kick)
         return [indent + line for line in lines]
 
     def narrow_lines(indent):
@@ -348,17 +386,21 @@ def curve_block():
 
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
-    kept = ["logic_high", "half_supply", "decisions", "decision", "level_decision", "margin", "seen", "after",
+    kept = ["logic_high", "half_supply", "latch_trip", "fired", "settled", "last", "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after",
             "level", "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
-            "transistor_step_minus", "draw_search_mv", "draw_curve_mv"]
+            "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns"]
     kept += [f"threshold_code{code}_mv" for code in GRID]
-    control = ["set num_threads=1"] + [f"let {name} = 0" for name in kept] + [
+    # Newton from the initial guess never converges on this circuit and gives up after itl1
+    # iterations, about half the time of each operating point, before dynamic gmin stepping
+    # finds it, so the op goes straight to gmin stepping.
+    control = ["set num_threads=1", "option noopiter"] + [f"let {name} = 0" for name in kept] + [
         "save v(dec) v(inp) v(inn) v(vddd) v(vdda) v(xcomparator.latch_left) v(xcomparator.latch_right)",
         "op",
         "let logic_high = v(vddd)",
         "let half_supply = v(vdda) / 2",
+        "let latch_trip = 0.75 * v(vdda)",
         "if logic_high lt 0.5 | half_supply lt 0.25",
         '  echo "error: supplies missing from the operating point"',
         "  quit 1",
@@ -384,6 +426,9 @@ def deck(header, netlist, common_mode, resistance, probe):
         f"let draw_curve_mv = 1000 * {probe}",
         'echo "draw_curve_mv = $&draw_curve_mv"',
         'echo "decisions = $&decisions"',
+        f"let slowest_decision_ns = 1e9 * slowest_decision - {CLOCK_EDGE_NS}",
+        'echo "slowest_decision_ns = $&slowest_decision_ns"',
+        "rusage time accept rejected",
     ]
 
     return f"""secmask model bench: trim curve, reference and transistor search of one die
@@ -501,6 +546,7 @@ def main():
             raise BenchError("ngspice reported an error, see ngspice.log")
         figures = read_figures(text.splitlines())
         draw = check_draw(figures)
+        slowest = check_decision_time(figures)
         transistor = require(figures, ["transistor_trim_code", "transistor_step_plus", "transistor_step_minus"], "the ngspice log")
 
         # model with the controller
@@ -528,6 +574,7 @@ def main():
     for name in ("centre_step_mv", "vref_plus_mv", "vref_minus_mv", "kick_mv"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"comparator_draw_mv = {draw:.4f}")
+    print(f"slowest_decision_ns = {slowest:.3f}")
     return 0
 
 

@@ -50,6 +50,25 @@ class Figures(unittest.TestCase):
         self.assertIn("curve_temp 0", text)
 
 
+class DecisionTime(unittest.TestCase):
+    def test_case_log(self):
+        self.assertEqual(model_bench.check_decision_time(model_bench.read_figures(case_lines())), 6.90959)
+
+    def test_missing_fails(self):
+        lines = [line for line in case_lines() if not line.startswith("slowest_decision_ns")]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.check_decision_time(model_bench.read_figures(lines))
+
+    def test_past_the_window_fails(self):
+        # 30 ns window, clock edge at 0.5 ns
+        for value in ("29.6", "0", "-3"):
+            figures = model_bench.read_figures(case_lines() + [f"slowest_decision_ns = {value}"])
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.check_decision_time(figures)
+        figures = model_bench.read_figures(case_lines() + ["slowest_decision_ns = 29.4"])
+        self.assertEqual(model_bench.check_decision_time(figures), 29.4)
+
+
 class Compare(unittest.TestCase):
     def test_known_answer(self):
         figures = model_bench.compare((30, 6, 7), (31, 5, 7))
@@ -109,6 +128,48 @@ class Deck(unittest.TestCase):
             self.assertIn(f'echo "threshold_code{code}_mv = $&threshold_code{code}_mv"', self.text)
 
 
+class Decide(unittest.TestCase):
+    def setUp(self):
+        self.lines = model_bench.decide("in a test")
+        self.kick_lines = model_bench.decide("in a test", kick=True)
+
+    def test_stops_on_either_latch_node_then_settles(self):
+        tran = self.lines.index("tran 100p 30n")
+        self.assertEqual(self.lines[:tran], ["stop when xcomparator.latch_left gt $&latch_trip",
+                                             "stop when xcomparator.latch_right gt $&latch_trip"])
+        self.assertEqual(self.lines[tran + 1], "delete all")
+        self.assertIn("let settled = fired + 2n", self.lines)
+        resume = self.lines.index("resume")
+        self.assertEqual(self.lines[resume - 1], "stop when time ge $&settled")
+        self.assertEqual(self.lines[resume + 1], "delete all")
+        self.assertLess(self.lines.index("if fired gt 30n - 1p"), resume)
+
+    def test_figures_read_at_the_end_of_the_settle(self):
+        text = "\n".join(self.lines)
+        self.assertNotIn("29.9n", text)
+        self.assertIn("let after = v(inp)[last] - v(inn)[last]", self.lines)
+        self.assertIn("meas tran seen find difference at=0.5n", self.lines)
+
+    def test_kick_read_at_a_fixed_instant(self):
+        self.assertIn("let settled = 29.9n", self.kick_lines)
+        self.assertNotIn("let settled = fired + 2n", self.kick_lines)
+
+    def test_only_code_32_measures_the_kick(self):
+        curve = "\n".join(model_bench.curve_block())
+        first, rest = curve.split("* threshold_code40_mv", 1)
+        self.assertEqual(first.count("let settled = 29.9n"), first.count("tran 100p 30n"))
+        self.assertEqual(rest.count("let settled = 29.9n"), 0)
+
+    def test_every_evaluation_of_the_deck_stops(self):
+        text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6, "@probe")
+        evaluations = text.count("tran 100p 30n")
+        self.assertEqual(text.count("stop when xcomparator.latch_left gt"), evaluations)
+        words = [line.strip() for line in text.splitlines()]
+        self.assertEqual(words.count("resume"), evaluations)
+        self.assertEqual(text.count("delete all"), 2 * evaluations)
+        self.assertLess(text.index("option noopiter"), text.index("\nop\n"))
+
+
 class DrawDevice(unittest.TestCase):
     def test_extracted_netlist(self):
         with open(os.path.join(CASES, "model_cells.spice")) as handle:
@@ -159,6 +220,7 @@ class Script(unittest.TestCase):
         self.assertIn("trim_code_error = 0", result.stdout)
         self.assertIn("model_trim_code = 26", result.stdout)
         self.assertIn("mask_step_plus_difference = 0", result.stdout)
+        self.assertIn("slowest_decision_ns = 6.910", result.stdout)
 
     def test_ngspice_failure_fails(self):
         self.assertEqual(self.run_script("model_ngspice.log", status=1).returncode, 1)
