@@ -173,21 +173,22 @@ def decide(where, kick=False):
     """One evaluation from the operating point; leaves decision, seen and after."""
     # The latch nodes rest low and one of them rises as the latch resolves, about 5 ns after the
     # falling clock edge at tt and up to 15 ns at slow near the threshold. The transient stops
-    # when either node passes three quarters of the supply and resumes for SETTLE, in which the
-    # hold latch and DEC follow (about 1 ns at slow), and the decision is read at that instant.
-    # A latch that has not tripped by the end of the window is no decision. A 100 ps step limit
-    # moved the firing time of one tt die by 15 ps against 20 ps and cut the time of an
-    # evaluation by about three.
+    # when either node passes three quarters of the supply, then resumes until DEC is within a
+    # tenth of the supply of the rail that the latch drives it to (about 1 ns at slow), or for
+    # SETTLE at most, and the decision is read at that instant. DEC may already sit on that rail
+    # from the operating point, which the hold latch then keeps. A latch that has not tripped by
+    # the end of the window is no decision. A 100 ps step limit moved the firing time of one tt
+    # die by 15 ps against 20 ps and cut the time of an evaluation by about three.
     # The held input difference still creeps by a few mV after the decision, so an evaluation
     # that measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads after
     # there.
-    end = KICK_TIME if kick else "fired + " + SETTLE
-    return [
+    lines = [
         "stop when xcomparator.latch_left gt $&latch_trip",
         "stop when xcomparator.latch_right gt $&latch_trip",
         f"tran 100p {WINDOW}",
         "delete all",
-        "let fired = time[length(time) - 1]",
+        "let last = length(time) - 1",
+        "let fired = time[last]",
         f"if fired gt {WINDOW} - 1p",
         f'  echo "error: no decision {where}"',
         "  quit 1",
@@ -195,8 +196,20 @@ def decide(where, kick=False):
         "if fired gt slowest_decision",
         "  let slowest_decision = fired",
         "end",
-        f"let settled = {end}",
-        "stop when time ge $&settled",
+    ]
+    if kick:
+        lines += [f"let settled = {KICK_TIME}", "stop when time ge $&settled"]
+    else:
+        lines += [
+            f"let settled = fired + {SETTLE}",
+            "stop when time ge $&settled",
+            "if v(xcomparator.latch_left)[last] gt v(xcomparator.latch_right)[last]",
+            "  stop when dec gt $&dec_high",
+            "else",
+            "  stop when dec lt $&dec_low",
+            "end",
+        ]
+    lines += [
         "resume",
         "delete all",
         "let last = length(time) - 1",
@@ -217,6 +230,7 @@ def decide(where, kick=False):
         "let decision = level_decision gt half_supply",
         "let decisions = decisions + 1",
     ]
+    return lines
 
 
 def search_block():
@@ -259,12 +273,14 @@ def search_block():
     return lines
 
 
-def bisect_block(name, code, centre, guess, span, halvings, kick=False):
+def bisect_block(name, code, centre, guess, span, halvings, kick=False, check=2):
     """Read-mode threshold by bisection of the input seen before the hold opens.
 
-    A span in which every decision came out alike is followed by probes stepping outward from its
-    edge, each twice as far as the last, at most eight, until a decision turns. The bracket found
-    is then halved down to the width that the first span would have reached.
+    Once the first `check` decisions of a span have come out alike, the edge of the span on that
+    side is probed. A decision that turns there leaves the threshold in the span, and the halving
+    goes on. Otherwise the span is missed, and probes step outward from its edge, each twice as
+    far as the last, at most eight, until a decision turns. The bracket found is then halved down
+    to the width that the first span would have reached.
     """
     resolution = 2 * float(span) / 2 ** halvings
 
@@ -299,6 +315,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
         f"let high = {guess} + {span}",
         "let count = 0",
         "let ones = 0",
+        "let edge = 0",
         f"while count lt {halvings}",
         "  let probe = (low + high) / 2",
     ]
@@ -307,13 +324,19 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
     lines += narrow_lines("  ")
     lines += [
         "  let count = count + 1",
-        "end",
-        "let edge = 0",
-        "if ones eq 0",
-        "  let edge = 1",
-        "end",
-        f"if ones eq {halvings}",
-        "  let edge = -1",
+        f"  if count eq {check} & (ones eq 0 | ones eq {check})",
+        "    let edge = 1 - 2 * (ones gt 0)",
+        f"    let probe = {guess} + edge * {span}",
+    ]
+    lines += probe_lines("    ")
+    lines += narrow_lines("    ")
+    lines += [
+        "    if decision eq (edge gt 0)",
+        "      let edge = 0",
+        "    else",
+        f"      let count = {halvings}",
+        "    end",
+        "  end",
         "end",
         "* a missed span: step outward from its edge until a decision turns, then halve the bracket",
         "if edge ne 0",
@@ -362,9 +385,11 @@ def curve_block():
     lines = ["* trim curve in read mode"]
     lines += set_mode(1, 0, 0, 0)
     lines += ["let kick_sum = 0", "let kick_count = 0"]
-    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True)
-    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.0096", "0.004", 7)
-    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.0096", "0.004", 7)
+    # the kick is averaged over the decisions at code 32, so its edge check waits for three alike
+    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True, check=3)
+    # eight trim steps of 0.9 to 1.1 mV behind the bench's source
+    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.008", "0.002", 6)
+    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.008", "0.002", 6)
     for code, near, far in ((48, 40, 32), (16, 24, 32), (56, 48, 40), (8, 16, 24)):
         guess = f"(2 * threshold_code{near}_mv - threshold_code{far}_mv) / 1000"
         lines += bisect_block(f"threshold_code{code}_mv", code, 0, guess, "0.0015", 6)
@@ -373,7 +398,7 @@ def curve_block():
     lines += bisect_block("threshold_code0_mv", 0, 0,
                           "(threshold_code8_mv - (threshold_code16_mv - threshold_code8_mv)) / 1000", "0.0015", 6)
     lines += bisect_block("threshold_centre_mv", 32, 1,
-                          "(threshold_code32_mv + (threshold_code40_mv - threshold_code24_mv) / 32) / 1000", "0.0005", 5)
+                          "(threshold_code32_mv + (threshold_code40_mv - threshold_code24_mv) / 32) / 1000", "0.00025", 4)
     lines += [
         "let centre_step_mv = threshold_centre_mv - threshold_code32_mv",
         'echo "centre_step_mv = $&centre_step_mv"',
@@ -386,7 +411,7 @@ def curve_block():
 
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
-    kept = ["logic_high", "half_supply", "latch_trip", "fired", "settled", "last", "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after",
+    kept = ["logic_high", "half_supply", "latch_trip", "dec_high", "dec_low", "fired", "settled", "last", "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after",
             "level", "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
@@ -401,6 +426,8 @@ def deck(header, netlist, common_mode, resistance, probe):
         "let logic_high = v(vddd)",
         "let half_supply = v(vdda) / 2",
         "let latch_trip = 0.75 * v(vdda)",
+        "let dec_high = 0.9 * v(vdda)",
+        "let dec_low = 0.1 * v(vdda)",
         "if logic_high lt 0.5 | half_supply lt 0.25",
         '  echo "error: supplies missing from the operating point"',
         "  quit 1",

@@ -123,6 +123,27 @@ class Deck(unittest.TestCase):
         self.assertIn("while high - low gt 4.6875e-05 and count lt 20", block)
         self.assertIn("if decision eq (edge gt 0)", block)
 
+    def test_edge_checked_after_two_alike(self):
+        block = model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6)
+        check = block.index("  if count eq 2 & (ones eq 0 | ones eq 2)")
+        self.assertEqual(block[check + 1:check + 3], ["    let edge = 1 - 2 * (ones gt 0)",
+                                                      "    let probe = 0.02 + edge * 0.0015"])
+        text = "\n".join(block)
+        self.assertIn("    if decision eq (edge gt 0)\n      let edge = 0\n    else\n      let count = 6\n    end", text)
+        self.assertNotIn("if ones eq 6", text)
+
+    def test_code_32_checks_after_three(self):
+        curve = "\n".join(model_bench.curve_block())
+        self.assertEqual(curve.count("if count eq 3 & (ones eq 0 | ones eq 3)"), 1)
+        self.assertEqual(curve.count("if count eq 2 & (ones eq 0 | ones eq 2)"), 9)
+
+    def test_resolution_of_each_threshold(self):
+        # 2 span / 2^halvings: 80 mV / 2048, 8 mV / 128 (now 4 mV / 64), 3 mV / 64 and 1 mV / 32 (now 0.5 mV / 16)
+        curve = model_bench.curve_block()
+        limits = [line.split(" gt ")[1].split(" and ")[0] for line in curve if "while high - low gt" in line]
+        self.assertEqual([float(limit) for limit in limits],
+                         [3.90625e-05, 6.25e-05, 6.25e-05] + [4.6875e-05] * 6 + [3.125e-05])
+
     def test_every_grid_code_measured(self):
         for code in model_bench.GRID:
             self.assertIn(f'echo "threshold_code{code}_mv = $&threshold_code{code}_mv"', self.text)
@@ -138,11 +159,24 @@ class Decide(unittest.TestCase):
         self.assertEqual(self.lines[:tran], ["stop when xcomparator.latch_left gt $&latch_trip",
                                              "stop when xcomparator.latch_right gt $&latch_trip"])
         self.assertEqual(self.lines[tran + 1], "delete all")
-        self.assertIn("let settled = fired + 2n", self.lines)
         resume = self.lines.index("resume")
-        self.assertEqual(self.lines[resume - 1], "stop when time ge $&settled")
         self.assertEqual(self.lines[resume + 1], "delete all")
         self.assertLess(self.lines.index("if fired gt 30n - 1p"), resume)
+        settle = self.lines[self.lines.index("let settled = fired + 2n"):resume]
+        self.assertEqual(settle, [
+            "let settled = fired + 2n",
+            "stop when time ge $&settled",
+            "if v(xcomparator.latch_left)[last] gt v(xcomparator.latch_right)[last]",
+            "  stop when dec gt $&dec_high",
+            "else",
+            "  stop when dec lt $&dec_low",
+            "end",
+        ])
+
+    def test_dec_must_follow_the_latch(self):
+        check = [line for line in self.lines if "(margin gt 0)" in line]
+        self.assertEqual(check, ["if abs(level_decision - half_supply) lt 0.8 * half_supply"
+                                 " | (level_decision gt half_supply) ne (margin gt 0)"])
 
     def test_figures_read_at_the_end_of_the_settle(self):
         text = "\n".join(self.lines)
@@ -151,8 +185,9 @@ class Decide(unittest.TestCase):
         self.assertIn("meas tran seen find difference at=0.5n", self.lines)
 
     def test_kick_read_at_a_fixed_instant(self):
-        self.assertIn("let settled = 29.9n", self.kick_lines)
-        self.assertNotIn("let settled = fired + 2n", self.kick_lines)
+        resume = self.kick_lines.index("resume")
+        self.assertEqual(self.kick_lines[resume - 2:resume], ["let settled = 29.9n", "stop when time ge $&settled"])
+        self.assertNotIn("stop when dec gt $&dec_high", self.kick_lines)
 
     def test_only_code_32_measures_the_kick(self):
         curve = "\n".join(model_bench.curve_block())
