@@ -411,8 +411,9 @@ def curve_block():
 
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
-    kept = ["logic_high", "half_supply", "latch_trip", "dec_high", "dec_low", "fired", "settled", "last", "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after",
-            "level", "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
+    kept = ["logic_high", "half_supply", "latch_trip", "dec_high", "dec_low", "fired", "settled", "last",
+            "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after", "level",
+            "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
             "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns"]
@@ -445,6 +446,8 @@ def deck(header, netlist, common_mode, resistance, probe):
         'echo "transistor_step_minus = $&transistor_step_minus"',
         f"let draw_search_mv = 1000 * {probe}",
         'echo "draw_search_mv = $&draw_search_mv"',
+        "* analysis time of the search, which reset clears",
+        "rusage time accept rejected",
         "* the draw is kept over reset",
         "reset",
     ]
