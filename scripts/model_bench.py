@@ -171,17 +171,14 @@ def set_mode(read, equalize, reference, sign):
 
 def decide(where, kick=False):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    # The latch nodes rest low and one of them rises as the latch resolves, about 5 ns after the
-    # falling clock edge at tt and up to 15 ns at slow near the threshold. The transient stops
-    # when either node passes three quarters of the supply, then resumes until DEC is within a
-    # tenth of the supply of the rail that the latch drives it to (about 1 ns at slow), or for
-    # SETTLE at most, and the decision is read at that instant. DEC may already sit on that rail
-    # from the operating point, which the hold latch then keeps. A latch that has not tripped by
-    # the end of the window is no decision. A 100 ps step limit moved the firing time of one tt
-    # die by 15 ps against 20 ps and cut the time of an evaluation by about three.
-    # The held input difference still creeps by a few mV after the decision, so an evaluation
-    # that measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads after
-    # there.
+    # The latch nodes rest low, and one of them rises as the latch resolves, 5 to 7 ns after the
+    # falling clock edge at tt and up to 15 ns at slow. The transient stops when either node passes
+    # three quarters of the supply, then resumes until DEC is within a tenth of the supply of the
+    # rail that the latch drives it to (about 1 ns at slow), for SETTLE at most. DEC may already sit
+    # on that rail from the operating point. A latch that has not tripped within the window is no
+    # decision. A 100 ps step limit moved the firing time of one tt die by 15 ps against 20 ps.
+    # The held input difference still creeps by a few mV after the decision, so an evaluation that
+    # measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads it there.
     lines = [
         "stop when xcomparator.latch_left gt $&latch_trip",
         "stop when xcomparator.latch_right gt $&latch_trip",
@@ -418,9 +415,9 @@ def deck(header, netlist, common_mode, resistance, probe):
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
             "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns"]
     kept += [f"threshold_code{code}_mv" for code in GRID]
-    # Newton from the initial guess never converges on this circuit and gives up after itl1
-    # iterations, about half the time of each operating point, before dynamic gmin stepping
-    # finds it, so the op goes straight to gmin stepping.
+    # Newton from the initial guess never converges on this circuit and spends its itl1 iterations,
+    # about half the time of each operating point, before dynamic gmin stepping finds it, so every
+    # op goes straight to gmin stepping.
     control = ["set num_threads=1", "option noopiter"] + [f"let {name} = 0" for name in kept] + [
         "save v(dec) v(inp) v(inn) v(vddd) v(vdda) v(xcomparator.latch_left) v(xcomparator.latch_right)",
         "op",
