@@ -138,7 +138,7 @@ class Deck(unittest.TestCase):
         self.assertEqual(curve.count("if count eq 2 & (ones eq 0 | ones eq 2)"), 9)
 
     def test_resolution_of_each_threshold(self):
-        # 2 span / 2^halvings: 80 mV / 2048, 8 mV / 128 (now 4 mV / 64), 3 mV / 64 and 1 mV / 32 (now 0.5 mV / 16)
+        # 2 span / 2^halvings: 80 mV / 2048, 4 mV / 64, 3 mV / 64 and 0.5 mV / 16
         curve = model_bench.curve_block()
         limits = [line.split(" gt ")[1].split(" and ")[0] for line in curve if "while high - low gt" in line]
         self.assertEqual([float(limit) for limit in limits],
@@ -259,6 +259,9 @@ class Script(unittest.TestCase):
 
     def test_ngspice_failure_fails(self):
         self.assertEqual(self.run_script("model_ngspice.log", status=1).returncode, 1)
+
+    def test_decision_past_the_window_fails(self):
+        self.assertEqual(self.run_script("model_late_decision.log").returncode, 1)
 
     def test_truncated_log_fails(self):
         self.assertEqual(self.run_script("model_truncated.log").returncode, 1)
