@@ -9,7 +9,7 @@ Every decision of the model bench ran a transient of 30 ns from a fresh operatin
 - The transient stops when either latch node passes three quarters of the supply and resumes until DEC is within a tenth of the supply of the rail that the latch drives it to, for 2 ns at most. DEC must then agree with the latch, or the run stops with an error. The decisions at code 32 in read mode still run to 29.9 ns, because the kick is read there and the held input difference creeps by a few mV after the decision (about 14.9 mV at 7 ns and 19.0 mV at 29.9 ns in one equalize decision at tt).
 - `option noopiter` sends each operating point straight to dynamic gmin stepping. It takes 0.20 s. With the window above in place, the search, V_REF, kick_mv and every threshold came out the same to the last printed digit on tt sample 10001 and on both slow dies.
 - Once the first two decisions of a span agree, the span's edge on that side is probed (three at code 32, to keep its kick average). A missed span is then left after three decisions instead of its full count.
-- Codes 40 and 24 are guessed eight steps of 1.0 mV from code 32 (was 1.2 mV) with a span of ±2 mV and six halvings, and the centring step has ±0.25 mV and four halvings. The resolution of each threshold is unchanged, and a good die takes 77 decisions.
+- Codes 40 and 24 are guessed eight steps of 1.0 mV from code 32 (was 1.2 mV) with a span of ±2 mV and six halvings, and the centring step has ±0.25 mV and four halvings. The resolution of each threshold is unchanged, and a good die takes 77 or 78 decisions.
 
 The bench prints slowest_decision_ns, the latest trip of the latch after the clock edge, which must stay inside the 29.5 ns left in the window.
 
