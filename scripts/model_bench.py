@@ -33,6 +33,12 @@ DRAW_GATE = "inp"
 DRAW_DRAIN = "fia_left"
 DRAW_MODEL = "sg13_lv_pmos"
 
+# evaluation window and the settling of the hold latch and DEC after the latch trips
+WINDOW = "30n"
+SETTLE = "2n"
+KICK_TIME = "29.9n"
+CLOCK_EDGE_NS = 0.5
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -134,6 +140,15 @@ def check_draw(figures):
     return search
 
 
+def check_decision_time(figures):
+    """Latest trip of the latch after the falling clock edge, which must fall inside the window."""
+    (slowest,) = require(figures, ["slowest_decision_ns"], "the ngspice log")
+    window = float(WINDOW.rstrip("n")) - CLOCK_EDGE_NS
+    if not 0 < slowest < window:
+        raise BenchError(f"slowest decision {slowest} ns after the clock edge, outside the {window:g} ns window")
+    return slowest
+
+
 # control-language pieces
 
 def set_code(code_expression, centre_expression):
@@ -154,31 +169,65 @@ def set_mode(read, equalize, reference, sign):
     return lines
 
 
-def decide(where):
+def decide(where, kick=False):
     """One evaluation from the operating point; leaves decision, seen and after."""
-    # The extracted core fires about 5 ns after the falling clock edge at tt and up to 15 ns at
-    # slow near its threshold, against 1.5 ns on the schematic, so an evaluation runs 30 ns and
-    # the latch must have decided by then. A 100 ps step limit moved the firing time of one tt die
-    # by 15 ps against 20 ps and cut the time of an evaluation by about three.
-    return [
-        "tran 100p 30n",
-        "let level_decision = -1",
-        "let margin = -1",
-        "let seen = 1",
-        "let after = 1",
-        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
-        "let difference = v(inp) - v(inn)",
-        "meas tran level_decision find v(dec) at=29.9n",
-        "meas tran margin find spread at=29.9n",
-        "meas tran seen find difference at=0.5n",
-        "meas tran after find difference at=29.9n",
-        "if level_decision lt 0 | abs(margin) lt half_supply | abs(seen) gt 0.5",
+    # The latch nodes rest low, and one of them rises as the latch resolves, 5 to 7 ns after the
+    # falling clock edge at tt and up to 15 ns at slow. The transient stops when either node passes
+    # three quarters of the supply, then resumes until DEC is within a tenth of the supply of the
+    # rail that the latch drives it to (about 1 ns at slow), for SETTLE at most. DEC may already sit
+    # on that rail from the operating point. A latch that has not tripped within the window is no
+    # decision. A 100 ps step limit moved the firing time of one tt die by 15 ps against 20 ps.
+    # The held input difference still creeps by a few mV after the decision, so an evaluation that
+    # measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads it there.
+    lines = [
+        "stop when xcomparator.latch_left gt $&latch_trip",
+        "stop when xcomparator.latch_right gt $&latch_trip",
+        f"tran 100p {WINDOW}",
+        "delete all",
+        "let last = length(time) - 1",
+        "let fired = time[last]",
+        f"if fired gt {WINDOW} - 1p",
         f'  echo "error: no decision {where}"',
+        "  quit 1",
+        "end",
+        "if fired gt slowest_decision",
+        "  let slowest_decision = fired",
+        "end",
+    ]
+    if kick:
+        lines += [f"let settled = {KICK_TIME}", "stop when time ge $&settled"]
+    else:
+        lines += [
+            f"let settled = fired + {SETTLE}",
+            "stop when time ge $&settled",
+            "if v(xcomparator.latch_left)[last] gt v(xcomparator.latch_right)[last]",
+            "  stop when dec gt $&dec_high",
+            "else",
+            "  stop when dec lt $&dec_low",
+            "end",
+        ]
+    lines += [
+        "resume",
+        "delete all",
+        "let last = length(time) - 1",
+        "let level_decision = v(dec)[last]",
+        "let margin = v(xcomparator.latch_left)[last] - v(xcomparator.latch_right)[last]",
+        "let after = v(inp)[last] - v(inn)[last]",
+        "let seen = 1",
+        "let difference = v(inp) - v(inn)",
+        "meas tran seen find difference at=0.5n",
+        "if abs(margin) lt half_supply | abs(seen) gt 0.5",
+        f'  echo "error: no decision {where}"',
+        "  quit 1",
+        "end",
+        "if abs(level_decision - half_supply) lt 0.8 * half_supply | (level_decision gt half_supply) ne (margin gt 0)",
+        f'  echo "error: DEC does not follow the latch {where}"',
         "  quit 1",
         "end",
         "let decision = level_decision gt half_supply",
         "let decisions = decisions + 1",
     ]
+    return lines
 
 
 def search_block():
@@ -221,12 +270,14 @@ def search_block():
     return lines
 
 
-def bisect_block(name, code, centre, guess, span, halvings, kick=False):
+def bisect_block(name, code, centre, guess, span, halvings, kick=False, check=2):
     """Read-mode threshold by bisection of the input seen before the hold opens.
 
-    A span in which every decision came out alike is followed by probes stepping outward from its
-    edge, each twice as far as the last, at most eight, until a decision turns. The bracket found
-    is then halved down to the width that the first span would have reached.
+    Once the first `check` decisions of a span have come out alike, the edge of the span on that
+    side is probed. A decision that turns there leaves the threshold in the span, and the halving
+    goes on. Otherwise the span is missed, and probes step outward from its edge, each twice as
+    far as the last, at most eight, until a decision turns. The bracket found is then halved down
+    to the width that the first span would have reached.
     """
     resolution = 2 * float(span) / 2 ** halvings
 
@@ -236,7 +287,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
             "alter vhalf_left dc = $&half",
             "alter vhalf_right dc = $&half",
         ]
-        lines += decide(f"at code {code}")
+        lines += decide(f"at code {code}", kick)
         return [indent + line for line in lines]
 
     def narrow_lines(indent):
@@ -261,6 +312,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
         f"let high = {guess} + {span}",
         "let count = 0",
         "let ones = 0",
+        "let edge = 0",
         f"while count lt {halvings}",
         "  let probe = (low + high) / 2",
     ]
@@ -269,13 +321,19 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False):
     lines += narrow_lines("  ")
     lines += [
         "  let count = count + 1",
-        "end",
-        "let edge = 0",
-        "if ones eq 0",
-        "  let edge = 1",
-        "end",
-        f"if ones eq {halvings}",
-        "  let edge = -1",
+        f"  if count eq {check} & (ones eq 0 | ones eq {check})",
+        "    let edge = 1 - 2 * (ones gt 0)",
+        f"    let probe = {guess} + edge * {span}",
+    ]
+    lines += probe_lines("    ")
+    lines += narrow_lines("    ")
+    lines += [
+        "    if decision eq (edge gt 0)",
+        "      let edge = 0",
+        "    else",
+        f"      let count = {halvings}",
+        "    end",
+        "  end",
         "end",
         "* a missed span: step outward from its edge until a decision turns, then halve the bracket",
         "if edge ne 0",
@@ -324,9 +382,11 @@ def curve_block():
     lines = ["* trim curve in read mode"]
     lines += set_mode(1, 0, 0, 0)
     lines += ["let kick_sum = 0", "let kick_count = 0"]
-    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True)
-    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.0096", "0.004", 7)
-    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.0096", "0.004", 7)
+    # the kick is averaged over the decisions at code 32, so its edge check waits for three alike
+    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True, check=3)
+    # eight trim steps of 0.9 to 1.1 mV behind the bench's source
+    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.008", "0.002", 6)
+    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.008", "0.002", 6)
     for code, near, far in ((48, 40, 32), (16, 24, 32), (56, 48, 40), (8, 16, 24)):
         guess = f"(2 * threshold_code{near}_mv - threshold_code{far}_mv) / 1000"
         lines += bisect_block(f"threshold_code{code}_mv", code, 0, guess, "0.0015", 6)
@@ -335,7 +395,7 @@ def curve_block():
     lines += bisect_block("threshold_code0_mv", 0, 0,
                           "(threshold_code8_mv - (threshold_code16_mv - threshold_code8_mv)) / 1000", "0.0015", 6)
     lines += bisect_block("threshold_centre_mv", 32, 1,
-                          "(threshold_code32_mv + (threshold_code40_mv - threshold_code24_mv) / 32) / 1000", "0.0005", 5)
+                          "(threshold_code32_mv + (threshold_code40_mv - threshold_code24_mv) / 32) / 1000", "0.00025", 4)
     lines += [
         "let centre_step_mv = threshold_centre_mv - threshold_code32_mv",
         'echo "centre_step_mv = $&centre_step_mv"',
@@ -348,17 +408,24 @@ def curve_block():
 
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
-    kept = ["logic_high", "half_supply", "decisions", "decision", "level_decision", "margin", "seen", "after",
-            "level", "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
+    kept = ["logic_high", "half_supply", "latch_trip", "dec_high", "dec_low", "fired", "settled", "last",
+            "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after", "level",
+            "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
-            "transistor_step_minus", "draw_search_mv", "draw_curve_mv"]
+            "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns"]
     kept += [f"threshold_code{code}_mv" for code in GRID]
-    control = ["set num_threads=1"] + [f"let {name} = 0" for name in kept] + [
+    # Newton from the initial guess never converges on this circuit and spends its itl1 iterations,
+    # about half the time of each operating point, before dynamic gmin stepping finds it, so every
+    # op goes straight to gmin stepping.
+    control = ["set num_threads=1", "option noopiter"] + [f"let {name} = 0" for name in kept] + [
         "save v(dec) v(inp) v(inn) v(vddd) v(vdda) v(xcomparator.latch_left) v(xcomparator.latch_right)",
         "op",
         "let logic_high = v(vddd)",
         "let half_supply = v(vdda) / 2",
+        "let latch_trip = 0.75 * v(vdda)",
+        "let dec_high = 0.9 * v(vdda)",
+        "let dec_low = 0.1 * v(vdda)",
         "if logic_high lt 0.5 | half_supply lt 0.25",
         '  echo "error: supplies missing from the operating point"',
         "  quit 1",
@@ -376,6 +443,8 @@ def deck(header, netlist, common_mode, resistance, probe):
         'echo "transistor_step_minus = $&transistor_step_minus"',
         f"let draw_search_mv = 1000 * {probe}",
         'echo "draw_search_mv = $&draw_search_mv"',
+        "* analysis time of the search, which reset clears",
+        "rusage time accept rejected",
         "* the draw is kept over reset",
         "reset",
     ]
@@ -384,6 +453,9 @@ def deck(header, netlist, common_mode, resistance, probe):
         f"let draw_curve_mv = 1000 * {probe}",
         'echo "draw_curve_mv = $&draw_curve_mv"',
         'echo "decisions = $&decisions"',
+        f"let slowest_decision_ns = 1e9 * slowest_decision - {CLOCK_EDGE_NS}",
+        'echo "slowest_decision_ns = $&slowest_decision_ns"',
+        "rusage time accept rejected",
     ]
 
     return f"""secmask model bench: trim curve, reference and transistor search of one die
@@ -501,6 +573,7 @@ def main():
             raise BenchError("ngspice reported an error, see ngspice.log")
         figures = read_figures(text.splitlines())
         draw = check_draw(figures)
+        slowest = check_decision_time(figures)
         transistor = require(figures, ["transistor_trim_code", "transistor_step_plus", "transistor_step_minus"], "the ngspice log")
 
         # model with the controller
@@ -528,6 +601,7 @@ def main():
     for name in ("centre_step_mv", "vref_plus_mv", "vref_minus_mv", "kick_mv"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"comparator_draw_mv = {draw:.4f}")
+    print(f"slowest_decision_ns = {slowest:.3f}")
     return 0
 
 
