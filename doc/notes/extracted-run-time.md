@@ -48,3 +48,16 @@ Both targets remain out of reach. The rejected points come from the switching of
 ## Cost of the trim units
 
 The run folder of key tt sample 1 of the sign-off run of commit e19495f was rerun by hand to 3.3 us, once as drawn and once with the 192 trim-unit devices deleted from the extracted comparator (a timing experiment only, since the comparator has no trim without them). The two runs took 72.3 and 50.4 s of analysis time for 6,713 and 6,712 accepted and 1,844 and 1,812 rejected time points. The trim units therefore cost about 30 % of a macro run through device evaluation alone, without adding time points. Without its load device a unit would still hold two of its three devices, and a group of wide devices a bit would save about 170 devices but give up the unit matching that the trim needs at its major carries.
+
+## Linear solver
+
+With the option klu, ngspice factors the circuit matrix with KLU instead of Sparse 1.3. The time points and every figure stay as they were, and the runs take less time. The hand rerun to 3.3 us above took 77.0 s with KLU against 87.2 s with Sparse, side by side, for the same 6,713 accepted and 1,844 rejected points. `signoff sim` runs with KLU beside four to six other simulations, on the dies of the sign-off run of commit e19495f:
+
+| Run | Figures | Sparse (e19495f) | KLU |
+|---|---|---|---|
+| key, slow, sample 1 | trim_code 21, 88 clocks, 5.548 uW, vx_error_mv 3.20 | 1053 s | 1005 s |
+| calibration, fast, sample 1 | trim_code 25, residual_mv −0.4267, mask_mv 7.094 and 7.278 | 715 s | 667 s |
+| calibration, fast, sample 2 | trim_code 30 | 727 s | 688 s |
+| core calibration, slow, samples 1 and 2 | residual_mv 0.3438 and 0.4063, codes 24 and 57 | 48.4, 50.7 s | 46.6, 47.0 s |
+
+The residuals agree to within 0.03 uV. The sign-off run had eight simulations on eight cores, so the saving per run lies between the 5 % of these runs and the 12 % of the side-by-side rerun.
