@@ -85,6 +85,8 @@ stop when time > $&stop_time
 * The step limit stays at 2 ns, because at 5 ns a tt die stopped with a timestep collapse
 * just after the falling clock edge of a decision.
 tran 2n 18u 0 2n
+* analysis time and time points up to the read phase
+rusage time accept rejected
 
 * search and reference phase
 let last = length(time) - 1
