@@ -84,7 +84,7 @@ stop when time > $&stop_time
 * The input is interpolated at each decision, so the step between edges need not land on it.
 * The step limit stays at 2 ns, because at 5 ns a tt die stopped with a timestep collapse
 * just after the falling clock edge of a decision.
-tran 2n 18u 0 2n
+tran 2n 20u 0 2n
 * analysis time and time points up to the read phase
 rusage time accept rejected
 
@@ -188,7 +188,8 @@ echo "held_reference_mv = $&held_minus_mv"
 
 * The controller reads its bits after cal_done, each with decisions at c + k, c - k and c.
 * Each bit gives one bisection step for each of the three thresholds, and the run ends once
-* every interval is 0.5 mV wide, at the latest after eight bits.
+* every interval is 0.5 mV wide and both its bounds have been moved by a decision, at the
+* latest after ten bits, which the transient of 20 us holds.
 * The run pauses after every decision, takes its level from dec, narrows that code's
 * interval at the input actually seen at the decision and sets the bench current
 * difference for the next one. d_cosim does not survive a reset, so this is one transient.
@@ -197,31 +198,53 @@ echo "held_reference_mv = $&held_minus_mv"
 * has been seen, because the array settles further by the later decisions. With one shared
 * line, a die with a 20 mV load offset saw each c + k probe about 4 % short of its aim, and that
 * threshold narrowed from one side only.
-* The first line starts from the held pair's own current difference at a gain of 1 mV/nA.
-let lower = 0 * vector(3)
-let upper = 0 * vector(3)
-let lower[0] = 0
-let upper[0] = 0.018
-let lower[1] = -0.018
-let upper[1] = 0
-let lower[2] = -0.006
-let upper[2] = 0.006
+
+* search limits and first brackets
+* Every threshold must lie within the limits. The first brackets are 5 mV wide, around 0 for c
+* and around the reference plus 0.5 mV for c + k and c - k, because the read step rounds k up.
+let lower_limit = 0 * vector(3)
+let upper_limit = 0 * vector(3)
+let upper_limit[0] = 0.018
+let lower_limit[1] = -0.018
+let lower_limit[2] = -0.006
+let upper_limit[2] = 0.006
+let expected = 0 * vector(3)
+let expected[0] = 1e-3 * (vref_plus_mv + 0.5)
+let expected[1] = -1e-3 * (vref_minus_mv + 0.5)
+let half_bracket = 2.5e-3
+let outward = 0 * vector(3) + 2.5e-3
+let lower = expected - half_bracket
+let upper = expected + half_bracket
+let code_index = 0
+while code_index lt 3
+  if lower[code_index] lt lower_limit[code_index]
+    let lower[code_index] = lower_limit[code_index]
+  end
+  if upper[code_index] gt upper_limit[code_index]
+    let upper[code_index] = upper_limit[code_index]
+  end
+  let code_index = code_index + 1
+end
 let lower_moved = 0 * vector(3)
 let upper_moved = 0 * vector(3)
 let steps = 3 * vector(3) + 2
+
+* The first line starts from the held pair's own current difference at 1.2 mV/nA, the output
+* resistance of the array bench at tt. At 1 mV/nA the first c - k probe of a tt die with a
+* fitted gain of 1.18 mV/nA landed 2.6 mV beyond its aim and outside its bracket.
 let count = 0
 let sum_current = 0
 let sum_seen = 0
 let sum_current_squared = 0
 let sum_product = 0
-let slope = 1e6
+let slope = 1.2e6
 let intercept = slope * (left_current - right_current)
 let own_count = 0 * vector(3)
 let own_current = 0 * vector(3)
 let own_seen = 0 * vector(3)
 let own_current_squared = 0 * vector(3)
 let own_product = 0 * vector(3)
-let own_slope = 0 * vector(3) + 1e6
+let own_slope = 0 * vector(3) + 1.2e6
 let own_intercept = 0 * vector(3)
 
 * each output keeps at least a fifth of its cell's current, so neither load is starved
@@ -231,9 +254,29 @@ let largest_cut = 1.6 * left_current
 let bit_index = 0
 let decisions = 0
 let narrowed = 0
-while bit_index lt 8 and narrowed eq 0
+while bit_index lt 10 and narrowed eq 0
   let code_index = 0
   while code_index lt 3 and narrowed eq 0
+
+    * outward step for a bound that no decision has moved, doubled at each use on that code
+    if upper[code_index] - lower[code_index] lt 1.01e-3
+      if upper_moved[code_index] eq 0
+        let upper[code_index] = upper[code_index] + outward[code_index]
+        if upper[code_index] gt upper_limit[code_index]
+          let upper[code_index] = upper_limit[code_index]
+        end
+        let outward[code_index] = 2 * outward[code_index]
+      end
+      if lower_moved[code_index] eq 0
+        let lower[code_index] = lower[code_index] - outward[code_index]
+        if lower[code_index] lt lower_limit[code_index]
+          let lower[code_index] = lower_limit[code_index]
+        end
+        let outward[code_index] = 2 * outward[code_index]
+      end
+    end
+
+    * bench current for the probe
     let probe = (lower[code_index] + upper[code_index]) / 2
     if own_count[code_index] gt 0
       let delta = (probe - own_intercept[code_index]) / own_slope[code_index]
@@ -249,7 +292,10 @@ while bit_index lt 8 and narrowed eq 0
     let half = delta / 2
     alter idelta_left dc=$&half
     alter idelta_right dc=$&half
-    let evaluate_time = reference + period * (1 + 10 * bit_index + steps[code_index]) + 49n
+    let trim_edge = reference + period * (1 + 10 * bit_index + steps[code_index])
+
+    * decision
+    let evaluate_time = trim_edge + 49n
     let stop_time = evaluate_time + 46n
     delete all
     stop when time > $&stop_time
@@ -265,18 +311,37 @@ while bit_index lt 8 and narrowed eq 0
     let input = v(xtop.inp) - v(xtop.inn)
     let fraction = (evaluate_time - time[index]) / (time[index + 1] - time[index])
     let seen = input[index] + fraction * (input[index + 1] - input[index])
+
+    * narrowing, and a bracket moved outward where the decision lies beyond a bound no decision has moved
     if level gt 0.5
       if seen lt upper[code_index]
         let upper[code_index] = seen
         let upper_moved[code_index] = 1
+        if lower_moved[code_index] eq 0 and lower[code_index] ge seen
+          let lower[code_index] = seen - outward[code_index]
+          if lower[code_index] lt lower_limit[code_index]
+            let lower[code_index] = lower_limit[code_index]
+          end
+        end
       end
     else
       if seen gt lower[code_index]
         let lower[code_index] = seen
         let lower_moved[code_index] = 1
+        if upper_moved[code_index] eq 0 and upper[code_index] le seen
+          let upper[code_index] = seen + outward[code_index]
+          if upper[code_index] gt upper_limit[code_index]
+            let upper[code_index] = upper_limit[code_index]
+          end
+        end
       end
     end
+    let seen_mv = 1000 * seen
+    let probe_mv = 1000 * probe
+    let decided = level gt 0.5
+    echo "read bit $&bit_index code $&code_index: probe $&probe_mv mV, seen $&seen_mv mV, decision $&decided"
 
+    * shared line
     let count = count + 1
     let sum_current = sum_current + delta
     let sum_seen = sum_seen + seen
@@ -291,6 +356,7 @@ while bit_index lt 8 and narrowed eq 0
     end
     let intercept = (sum_seen - slope * sum_current) / count
 
+    * line of this code
     let own_count[code_index] = own_count[code_index] + 1
     let own_current[code_index] = own_current[code_index] + delta
     let own_seen[code_index] = own_seen[code_index] + seen
@@ -307,7 +373,14 @@ while bit_index lt 8 and narrowed eq 0
     end
     let own_intercept[code_index] = (own_seen[code_index] - own_slope[code_index] * own_current[code_index]) / points
     let decisions = decisions + 1
-    let narrowed = vecmax(upper - lower) lt 0.49e-3
+
+    * done once every interval is narrow with both bounds moved, or one can widen no further
+    let narrow = (upper - lower) lt 0.49e-3
+    let complete = narrow * lower_moved * upper_moved
+    let lower_stuck = (1 - lower_moved) * (lower le lower_limit)
+    let upper_stuck = (1 - upper_moved) * (upper ge upper_limit)
+    let stuck = narrow * (lower_stuck + upper_stuck)
+    let narrowed = vecmin(complete) gt 0 or vecmax(stuck) gt 0
     let code_index = code_index + 1
   end
   let bit_index = bit_index + 1
@@ -322,7 +395,9 @@ let residual_mv = threshold[2]
 let width = 1000 * (upper - lower)
 let widest_mv = vecmax(width)
 let address_offset_mv = 1000 * intercept
+let read_gain_mv_per_na = 1e-6 * slope
 echo "address_offset_mv = $&address_offset_mv"
+echo "read_gain_mv_per_na = $&read_gain_mv_per_na"
 echo "interval_mv = $&widest_mv"
 echo "read_bits = $&bit_index"
 if vecmin(lower_moved * upper_moved) lt 1
