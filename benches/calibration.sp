@@ -244,8 +244,10 @@ let own_current = 0 * vector(3)
 let own_seen = 0 * vector(3)
 let own_current_squared = 0 * vector(3)
 let own_product = 0 * vector(3)
-let own_slope = 0 * vector(3) + 1.2e6
-let own_intercept = 0 * vector(3)
+let own_slope = 0 * vector(3)
+let own_fitted = 0 * vector(3)
+let last_current = 0 * vector(3)
+let last_seen = 0 * vector(3)
 
 * each output keeps at least a fifth of its cell's current, so neither load is starved
 let largest_raise = 1.6 * right_current
@@ -279,7 +281,11 @@ while bit_index lt 10 and narrowed eq 0
     * bench current for the probe
     let probe = (lower[code_index] + upper[code_index]) / 2
     if own_count[code_index] gt 0
-      let delta = (probe - own_intercept[code_index]) / own_slope[code_index]
+      let line_slope = slope
+      if own_fitted[code_index] gt 0
+        let line_slope = own_slope[code_index]
+      end
+      let delta = last_current[code_index] + (probe - last_seen[code_index]) / line_slope
     else
       let delta = (probe - intercept) / slope
     end
@@ -357,21 +363,26 @@ while bit_index lt 10 and narrowed eq 0
     let intercept = (sum_seen - slope * sum_current) / count
 
     * line of this code
+    * It passes through the latest decision of the code, because its next probe lies a fraction of
+    * a millivolt away, with the shared slope until it has a slope of its own. A line through the
+    * mean of the points left every c + k probe of a tt die 0.1 to 0.16 mV short of its aim, so
+    * that interval closed from its lower end only.
     let own_count[code_index] = own_count[code_index] + 1
     let own_current[code_index] = own_current[code_index] + delta
     let own_seen[code_index] = own_seen[code_index] + seen
     let own_current_squared[code_index] = own_current_squared[code_index] + delta * delta
     let own_product[code_index] = own_product[code_index] + delta * seen
     let points = own_count[code_index]
-    let own_slope[code_index] = slope
     let spread = points * own_current_squared[code_index] - own_current[code_index] * own_current[code_index]
     if points gt 1 and spread gt 1e-20 * points * points
       let fitted = (points * own_product[code_index] - own_current[code_index] * own_seen[code_index]) / spread
       if fitted gt 2e5 and fitted lt 2e7
         let own_slope[code_index] = fitted
+        let own_fitted[code_index] = 1
       end
     end
-    let own_intercept[code_index] = (own_seen[code_index] - own_slope[code_index] * own_current[code_index]) / points
+    let last_current[code_index] = delta
+    let last_seen[code_index] = seen
     let decisions = decisions + 1
 
     * done once every interval is narrow with both bounds moved, or one can widen no further
