@@ -48,23 +48,20 @@ Cload_col3 logic_col3 0 5f
 * macro with bias, regulator, array, switch block and comparator
 * Mismatch is drawn per device in netlist order. Every device up to and including the macro
 * stands in the same order as in the key bench, so a sample here is the same die as there.
-* The bench's own drivers therefore come after the macro.
 Xtop vdda vddd 0 ibias clk row0 row1 row2 row3 col0 col1 col2 col3 read eq
 + ref sign trim0 trim1 trim2 trim3 trim4 trim5 centre en dec secmask_top
 
 * address 0 held
-Vhigh high_source 0 pwl(0 0 1u {vddd})
-Rhigh high_source high_in 1k
-Vlow low_source 0 0
-Rlow low_source low_in 1k
-Xdrive_row0 row0 high_in vddd 0 sg13g2_buf_1
-Xdrive_row1 row1 low_in vddd 0 sg13g2_buf_1
-Xdrive_row2 row2 low_in vddd 0 sg13g2_buf_1
-Xdrive_row3 row3 low_in vddd 0 sg13g2_buf_1
-Xdrive_column0 col0 high_in vddd 0 sg13g2_buf_1
-Xdrive_column1 col1 low_in vddd 0 sg13g2_buf_1
-Xdrive_column2 col2 low_in vddd 0 sg13g2_buf_1
-Xdrive_column3 col3 low_in vddd 0 sg13g2_buf_1
+* The lines never switch here, so each is tied through 1 kOhm to the logic supply or to ground;
+* kit buffers would add 32 devices that cost run time and do nothing.
+Rhold_row0 logic_source row0 1k
+Rhold_row1 row1 0 1k
+Rhold_row2 row2 0 1k
+Rhold_row3 row3 0 1k
+Rhold_column0 logic_source col0 1k
+Rhold_column1 col1 0 1k
+Rhold_column2 col2 0 1k
+Rhold_column3 col3 0 1k
 
 * current difference that the control script sets, added to one output and taken from the other
 * a top-level element on a net named xtop.outl joins the flattened net inside the macro

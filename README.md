@@ -115,7 +115,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | Bench | Deck | Contents | Figures |
 |---|---|---|---|
 | array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
-| calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Bench drivers hold address 0, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (eight bits at most), each step judged at the input seen 1 ns before the decision. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv and reference_cm_shift_mv |
+| calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Address 0 is held, its lines tied through 1 kΩ to the logic supply or ground, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (ten bits at most), each step judged at the input seen 1 ns before the decision. The brackets start 5 mV wide around 0 at c and around ±(vref_mv + 0.5 mV) at c ± k and step outward while a bound has not moved. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv, reference_cm_shift_mv, read_bits and read_gain_mv_per_na |
 | calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. The deck's own loop runs the controller's six-trial search in equalize mode, one evaluation a trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
@@ -123,7 +123,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
 | logic | `scripts/logic_bench.py` (command) | The controller testbenches around the behavioural die and around the model, and the reset test, in Icarus | failures (logic_bench), unknown_outputs (logic_reset) |
 | flow | `scripts/flow_bench.py` (command) | The controller through the stock OpenROAD flow, timed at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, controller_area_um2 |
-| model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step and kick |
+| model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus. Each decision ends once DEC has followed the latch, at most 30 ns after the clock edge | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step, kick and slowest_decision_ns |
 | reliability | `scripts/reliability_bench.py` (command) | The model with the controller over 1000 dies, supplies and temperatures, in Icarus | ber, masked_fraction, ones_fraction, inter_die_hd, the same at a 14 mV window, and ber at each supply and temperature |
 
 The key and calibration benches drive every analog control pin from the controller through a kit buffer (sg13g2_buf_1 on VDDD, in `benches/secmask_logic.inc`) and take their clock from a pulse source behind 100 Ω through another kit buffer. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
