@@ -16,12 +16,12 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit e19495f with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 3407 s on 8 cores, and no ngspice run stopped with an error.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit ae5f07d with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 3601 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | −1.42 to +1.52 mV, met (tt −0.69 to −0.02, slow −1.42 to +1.52, fast −0.54 to −0.06) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold | 5 to 9 mV each sign | 6.87 to 8.89 mV, met (tt 6.87 to 8.09, slow 7.78 to 8.89, fast 6.92 to 7.61) | tt, slow, fast, 6 samples each | extracted core |
+| residual_offset | ±2 mV | −1.49 to +1.49 mV, met (tt −0.46 to −0.07, slow −1.49 to +1.49, fast −0.61 to +0.13) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.88 mV, met (tt 6.79 to 7.99, slow 7.78 to 8.88, fast 6.67 to 7.58) | tt, slow, fast, 6 samples each | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
@@ -34,16 +34,16 @@ Beside the rows, the calibration bench of the same run gives the following (extr
 |---|---|---|---|---|
 | V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.64 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
 | k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 11 to 13 | 6 to 8 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 0.68 to 0.73 mV | 0.64 to 0.73 mV | 0.89 to 0.93 mV | 1.0 to 1.6 mV |
+| mean trim step over c ± k (trim_step_mv) | 0.69 to 0.73 mV | 0.65 to 0.73 mV | 0.89 to 0.93 mV | 1.0 to 1.6 mV |
 | calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 41 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | −8.7 to +13.1 mV | −12.2 to +12.2 mV | −8.6 to +14.4 mV | 5.5 mV sigma |
-| residual against the ±0.75 mV budget | −0.69 to −0.02 mV | −1.42 to +1.52 mV | −0.54 to −0.06 mV | ±0.75 mV |
+| comparator offset (comparator_offset_mv) | −8.6 to +13.4 mV | −12.4 to +12.2 mV | −8.6 to +14.5 mV | 5.5 mV sigma |
+| residual against the ±0.75 mV budget | −0.46 to −0.07 mV | −1.49 to +1.49 mV | −0.61 to +0.13 mV | ±0.75 mV |
 | held cell currents (cell_current_na) | 35 to 128 nA | 26 to 106 nA | 48 to 151 nA | |
 | reference against equalize common mode (reference_cm_shift_mv) | 1.1 to 3.4 mV | 0.2 to 2.5 mV | 3.3 to 8.1 mV | within 10 mV |
 | input common mode in equalize mode (equalize_cm_mv) | 161 to 186 mV | 237 to 261 mV | 74 to 99 mV | 50 to 450 mV |
 | VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | −3.6 to +3.4 mV | −0.8 to +3.2 mV | −2.3 to +3.7 mV | within 5 mV |
 
-At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.42 to +1.52 mV with steps of 0.64 to 0.73 mV), against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.7 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
+At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.49 mV with steps of 0.65 to 0.73 mV), against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.7 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
 
 The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
 
@@ -65,23 +65,23 @@ Four faults are planted by signoff in copies of the project, and the same `.ci/r
 
 ### Run time
 
-`.ci/run` took 5255 s (88 minutes) on 8 cores, against the 30 minute aim and the 60 minute budget, with one calibration run and one reliability run of other work beside it for its first 30 minutes. signoff/secmask.toml took 3407 s for its spec stage and 1678 s for its faults, and signoff/secmask_core.toml about 3 minutes. The CPU time of a calibration or key run is ngspice's total analysis time from its log, and that of the other runs the time between the first and last file of its run folder, which with 8 runs on 8 cores is close to its CPU time.
+`.ci/run` took 5054 s (84 minutes) on 8 cores with nothing else on the machine, against the 30 minute aim and the 60 minute budget. signoff/secmask.toml took 3601 s for its spec stage and 1216 s for its faults, and signoff/secmask_core.toml about 4 minutes. The CPU time of a calibration or key run is ngspice's total analysis time from its log, and that of the other runs the time between the first and last file of its run folder, which with 8 runs on 8 cores is close to its CPU time.
 
 | Bench or fault | Runs | Time a run | CPU minutes |
 |---|---|---|---|
-| calibration | 18 | 11.5 to 16.0 min | 217 |
-| key | 8 | 17.4 to 18.1 min | 141 |
-| model | 6 | 4.1 to 4.5 min | 26 |
-| array | 40 | 19 to 31 s | 16 |
-| flow | 1 | 4.1 min | 4 |
-| reliability | 1 | 1.2 min | 1 |
-| logic | 1 | under 1 min | 1 |
-| core calibration (`signoff/secmask_core.toml`) | 18 | 49 to 69 s | 16 |
-| fault trim_select_crossed (model bench, about 164 evaluations a die) | 6 | 7.7 to 11.8 min | 54 |
-| fault array_cells_wide (array bench) | 40 | 17 to 28 s | 14 |
-| fault reset_single_flop (logic bench) | 1 | under 1 min | 1 |
+| calibration | 18 | 11.6 to 13.7 min | 229 |
+| key | 8 | 21.3 to 23.7 min | 184 |
+| model | 6 | 3.0 to 3.5 min | 20 |
+| array | 40 | 22 to 34 s | 18 |
+| flow | 1 | 4.7 min | 5 |
+| reliability | 1 | 1.9 min | 2 |
+| logic | 1 | under 1 min | under 1 |
+| core calibration (`signoff/secmask_core.toml`) | 18 | 62 to 87 s | 21 |
+| fault trim_select_crossed (model bench) | 6 | 5.6 to 8.4 min | 38 |
+| fault array_cells_wide (array bench) | 40 | 18 to 29 s | 16 |
+| fault reset_single_flop (logic bench) | 1 | 2 s | under 1 |
 
-The calibration and key runs take nearly four fifths of the time. With the dummies drawn as poly over field oxide, a calibration run without mismatch fell from 984 to 861 CPU seconds and a key run from 1390 to 1178 s, against targets of 480 and 720 s (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
+The key deck differs from that of the sign-off run of commit e19495f only by the KLU solver, yet its runs took 1278 to 1420 s against 1041 to 1083 s, so the machine ran about a quarter slower than on that day. Against that, the calibration runs (693 to 823 s against 692 to 957 s) and the model runs (3.0 to 3.5 against 4.1 to 4.5 minutes) are cheaper by a fifth and by about half, and the faults stage fell from 1678 to 1216 s. The search and reference phase, the first 9.8 us of every calibration and key run, holds most of the time, and the 192 trim-unit devices cost about 30 % of it (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
 
 ## Layout
 
@@ -206,9 +206,9 @@ The model works as follows, with V and T the operating point.
 
 ### Model against the transistors
 
-The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device (the first pmos gated by INP on fia_left, found by its nets) after the search and after the curve and fails if they differ. Every decision is one evaluation of 30 ns from the operating point, read 29.4 ns after the falling clock edge. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. A span of the bisection whose decisions all came out alike is followed by single probes stepping outward until a decision turns, and the bracket is then halved. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 80 decisions on a sound die.
+The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device (the first pmos gated by INP on fia_left, found by its nets) after the search and after the curve and fails if they differ. Every decision is one evaluation from the operating point. It stops once a latch node passes three quarters of the supply and DEC has followed it to within a tenth of the supply of its rail, at most 2 ns later, and the latch must trip within 30 ns of the start. The decisions of the threshold at code 32 run on to 29.9 ns, where the kick is read. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 77 or 78 decisions on a sound die (`doc/notes/model-bench-run-time.md`).
 
-The figures below are from the sign-off run of commit e19495f (model against the extracted core).
+The figures below are from the sign-off run of commit ae5f07d (model against the extracted core).
 
 | Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | V_REF |
 |---|---|---|---|---|---|---|---|
@@ -216,12 +216,12 @@ The figures below are from the sign-off run of commit e19495f (model against the
 | tt | 2 | 50 | 50 | 0 | 7, 7 | 7, 7 | 6.88 mV |
 | slow | 1 | 24 | 24 | 0 | 6, 6 | 7, 6 | 7.09 mV |
 | slow | 2 | 57 | 57 | 0 | 15, 15 | 7, 6 | 7.24 mV |
-| fast | 1 | 24 | 24 | 0 | 8, 6 | 6, 5 | 6.05 mV |
-| fast | 2 | 45 | 45 | 0 | 7, 6 | 5, 6 | 6.12 mV |
+| fast | 1 | 24 | 24 | 0 | 8, 7 | 6, 5 | 6.05 mV |
+| fast | 2 | 45 | 45 | 0 | 7, 6 | 5, 5 | 6.12 mV |
 
-model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by up to two codes (fast sample 1). The model's reference searches work on a curve interpolated between codes eight apart, and that cause of the difference has not been checked. On slow sample 2 the k+ search saturates at code 63. The drawn threshold shift of the FIA device agreed between the search and the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array, so its trim step (about 0.9 mV at tt over codes 32 to 40) and its k are not those of the calibration bench.
+model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by at most one code. The model's reference searches work on a curve interpolated between codes eight apart, and that cause of the difference has not been checked. On slow sample 2 the k+ search saturates at code 63. The drawn threshold shift of the FIA device agreed between the search and the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array, so its trim step (about 0.9 mV at tt over codes 32 to 40) and its k are not those of the calibration bench.
 
-The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. On a copy with the patch applied, the same command gave trim_code_error of 4 and 2 codes at tt and 4 and 2 codes at slow (transistor code 31 on each die, model 27 and 29), so model_trim_code fails. The fast corner was not run on the patched copy.
+The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. In the faults stage of the sign-off run of commit ae5f07d, the patched copy gave trim_code_error of 4 codes on sample 1 at tt, slow and fast (transistor code 31, model 27) and 0 on sample 2 (code 63 both), so model_trim_code fails.
 
 ### Reliability
 
@@ -252,7 +252,7 @@ The figures below are from `signoff sim signoff/secmask.toml reliability --corne
 | 1.32 V | 27 °C | 2.1 × 10⁻⁴ | 0 |
 | 1.32 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
 
-With the extracted core's step of about 0.7 mV and k of about 10, the calibrated code must lie within about 10 to 53, about ±15 mV of comparator offset, and 8.5 % of the dies end with cal_error (signoff/pending). The sign-off run of commit e19495f itself printed ber 1.0 × 10⁻⁴, inter_die_hd 0.500 and cal_error_fraction 0.016 from the schematic figures of an older tree that the testbench then held. The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
+With the extracted core's step of about 0.7 mV and k of about 10, the calibrated code must lie within about 10 to 53, about ±15 mV of comparator offset, and 8.5 % of the dies end with cal_error (signoff/pending). The sign-off run of commit ae5f07d printed the same ber, inter_die_hd and cal_error_fraction. The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
 
 ## Tools and commands
 

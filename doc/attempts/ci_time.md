@@ -22,6 +22,17 @@ With the buffers back, reltol 1e-3 and a 5 ns step limit, three of the first twe
 
 With the extracted comparator and switch block in every row, a calibration run at tt took 984 CPU seconds and a key run 1390 s. The comparator's dummies are now poly over field oxide and extract to no device (451 to 339 devices), which gave 861 s and 1178 s with unchanged figures. Leakage of 100 MOhm on every floating node of the comparator and switch block left the rejected time points unchanged, since the rejections come from the switching edges at each clock edge (doc/notes/extracted-run-time.md).
 
+## Attempt 6: fewer decisions, fewer read bits and KLU
+
+Four changes leave the circuit and the tolerances as they were.
+
+- The model bench ends each decision once DEC has followed the latch, starts every operating point with gmin stepping, and finds a missed span after three decisions. A tt run fell from 204 to 146 CPU seconds, and a run under the crossed trim-select fault from about 480 to 275 s (`doc/notes/model-bench-run-time.md`).
+- The calibration bench starts its read brackets 5 mV wide around the thresholds it expects and needs 4 or 5 read bits instead of 6 to 8 (`doc/notes/calibration-read-time.md`).
+- The held address lines of the calibration bench are tied through 1 kOhm, which removes 32 kit devices that never switch.
+- The decks factor with KLU, for the same time points and figures and 3 to 12 % less time side by side (`doc/notes/extracted-run-time.md`).
+
+The search and reference phase, about 9.8 us of every calibration and key run, is untouched by any of them. It took 418 to 537 CPU seconds with four to six simulations on the machine and about 670 s with six calibration runs at once (`signoff sim signoff/secmask.toml calibration --corner slow --samples 6 -j 6`, commit ae5f07d), and whole slow runs took 918 to 963 s there against 724 to 957 s in the sign-off run of commit e19495f. A run's time grows by about half when eight simulations share the machine, so the saving per run stays near a tenth in CI. A hand rerun of a key run without the 192 trim-unit devices took 30 % less time for the same time points, and the device count of the drawn core remains the lever.
+
 ## Result
 
 The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
@@ -33,3 +44,7 @@ The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 
 ## Sign-off run of commit e19495f
 
 `.ci/run` on a clean clone of commit e19495f, with an empty HOME, took 5255 s (88 minutes) on 8 cores, with a calibration run and a reliability run of other work beside it for its first 30 minutes. Every row of both configurations now simulates the extracted comparator and switch block. The spec stage of `signoff/secmask.toml` took 3407 s and met all 13 rows with no voided run: 18 calibration runs of 692 to 957 CPU seconds (13,026 s in all) and 8 key runs of 1041 to 1083 s. Its three planted faults took 1678 s, most of it the crossed trim-select fault, whose six model bench runs of 462 to 706 s ran two at a time. `signoff/secmask_core.toml`, with its 18 core calibration runs of 49 to 69 s, took about 3 minutes.
+
+## Sign-off run of commit ae5f07d
+
+`.ci/run` on a clean clone of commit ae5f07d, with an empty HOME and nothing else on the machine, took 5054 s (84 minutes) on 8 cores and ended SIGNOFF PASS for both configurations. The spec stage of `signoff/secmask.toml` took 3601 s and met all 13 rows with no voided run: 18 calibration runs of 693 to 823 CPU seconds (13,737 s in all, read_bits 4 to 6) and 8 key runs of 1278 to 1420 s. Its three planted faults took 1216 s, of which the crossed trim-select fault's six model runs took 337 to 506 s each, two at a time. `signoff/secmask_core.toml` took about 4 minutes, with core calibration runs of 62 to 87 s against 49 to 69 s before and the same residuals. The key deck differs from that of commit e19495f only by the solver, and its runs took about a quarter longer, so the machine was slower than on that day and the two totals cannot be compared directly. Against the key runs of the same day, the calibration runs are about a fifth cheaper and the model runs about half. The time stays over its budget, and signoff/pending keeps it.
