@@ -6,7 +6,7 @@ The calibration bench fed the array's loads from two ideal 57 nA sources with ev
 
 ## Fix
 
-The bench holds address 0. Its row and column lines are driven by kit buffers from bench sources, placed after the macro so that every device up to and including the macro keeps the order of the key bench, and the controller's row and column outputs end on 5 fF. The two cells of that address carry their own current at every corner and sample, and the bench sources set only the current difference that the read bisection needs. The bisection's first line starts from the measured difference of the two cell currents, and the difference is limited so that each output keeps a fifth of its cell's current.
+The bench holds address 0. Its row and column lines are tied through 1 kOhm to the logic supply or to ground, after the macro, so that every device up to and including the macro keeps the order of the key bench, and the controller's row and column outputs end on 5 fF. Kit buffers drove these lines at first; they never switch, so the ties replaced them to save 32 devices of run time, with the same search figures on the dies of the sign-off runs of commits e19495f and ae5f07d. The two cells of that address carry their own current at every corner and sample, and the bench sources set only the current difference that the read bisection needs. The bisection's first line starts from the measured difference of the two cell currents, and the difference is limited so that each output keeps a fifth of its cell's current.
 
 On the extracted comparator and switch block, `signoff sim signoff/secmask.toml calibration --corner tt --samples 6 -j 2` (commit d5afba4, seeds 1 to 6) met both rows on the held address.
 
