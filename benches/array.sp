@@ -84,7 +84,7 @@ Ikick_right xtop.outr 0 pulse(0 2n 10n 1n 1n 30n 4u)
 
 .control
 save v(xtop.outl) v(xtop.outr) v(xtop.vx) v(xtop.vg) v(xtop.vsel) v(thermal) v(vdda) v(analog_source) v(reference_supply)
-save v(xtop.xarray.left0_1) v(xtop.xarray.left0_3) v(xtop.xarray.left0_4) i(Vanalog) i(Vreference_supply)
+save v(xtop.xarray.left0_1) v(xtop.xarray.left0_3) v(xtop.xarray.left0_4) i(Vanalog) i(Vreference_supply) v(ibias)
 
 * a failed operating point leaves its vectors out, so each one is checked
 let solved = 0
@@ -101,6 +101,7 @@ let outcm_mv = 500*(v(xtop.outl) + v(xtop.outr))
 let vx_mv = 1000*v(xtop.vx)
 let vg_mv = 1000*v(xtop.vg)
 let vsel_mv = 1000*v(xtop.vsel)
+let ibias_mv = 1000*v(ibias)
 let vsd_row0_mv = 1000*(v(xtop.vx) - v(xtop.xarray.left0_1))
 let headroom_row0_mv = vsd_row0_mv - 100
 let vg_limit_mv = 1000*(v(vdda) - 4*v(thermal) - 0.03)
@@ -140,6 +141,7 @@ echo "vx_mv = $&vx_mv"
 echo "vg_mv = $&vg_mv"
 echo "vg_margin_mv = $&vg_margin_mv"
 echo "vsel_mv = $&vsel_mv"
+echo "ibias_mv = $&ibias_mv"
 echo "vsd_row0_mv = $&vsd_row0_mv"
 echo "headroom_row0_mv = $&headroom_row0_mv"
 echo "cell_current_na = $&cell_current_na"

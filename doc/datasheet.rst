@@ -36,7 +36,7 @@ Pins
      - Analog and logic supplies, 1.08 to 1.32 V, and one ground
    * - IBIAS
      - input
-     - Reference current, 1 µA into an NMOS diode (about 0.55 V)
+     - Reference current, 1 µA into an NMOS diode in weak inversion (0.27 V at tt, 0.33 V at slow, 0.21 V at fast)
    * - CLK
      - input
      - Clock, 10 MHz, 50 % duty
@@ -64,6 +64,8 @@ Pins
    * - mask_step_plus[3:0], mask_step_minus[3:0]
      - output
      - Reference search results k+ and k−
+
+The IBIAS voltages are ibias_mv of the array bench's operating point without mismatch (``signoff sim signoff/secmask.toml array --corner tt,slow,fast --samples 0``, schematic bias block): 271 mV at tt, 327 mV at slow and 205 mV at fast.
 
 Operation
 ---------
@@ -98,7 +100,7 @@ The controller changes its outputs on the rising edge of CLK, while the comparat
      - from 248
      - Switches off and comparator idle, results held until reset
 
-Each reference search finds the last code below V_REF, so each truncates by up to one step. The reads use one step for both signs, which cancels the residual offset between them, and the threshold at c ± k lands between V_REF and V_REF plus one step. A reset at any point returns to the settle phase. One bit takes 1 µs.
+Each reference search finds the last code below V_REF, so each truncates by up to one step. The reads use one step for both signs, which cancels the residual offset between them, and the threshold at c ± k lands between V_REF and V_REF plus one step where k+ equals k−. Where they differ, one sign lands up to a step below V_REF and the other correspondingly higher, and the hold error of the reference adds to both. A reset at any point returns to the settle phase. One bit takes 1 µs.
 
 Electrical characteristics
 --------------------------

@@ -114,7 +114,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 
 | Bench | Deck | Contents | Figures |
 |---|---|---|---|
-| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3 |
+| array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3, IBIAS pin voltage (ibias_mv) |
 | calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Address 0 is held, its lines tied through 1 kΩ to the logic supply or ground, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (ten bits at most), each step judged at the input seen 1 ns before the decision. The brackets start 5 mV wide around 0 at c and around ±(vref_mv + 0.5 mV) at c ± k and step outward while a bound has not moved. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv, reference_cm_shift_mv, read_bits and read_gain_mv_per_na |
 | calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. The deck's own loop runs the controller's six-trial search in equalize mode, one evaluation a trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
