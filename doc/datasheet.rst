@@ -376,14 +376,14 @@ Trim curve
 .. image:: trim_curve.png
    :alt: input-referred threshold against trim code at tt, slow and fast
 
-The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench in the sign-off run of commit 75a0fdd (schematic). Each curve carries its own die's comparator offset. The step grows from slow to fast, as n·Ut and the pair's gain do, and rises towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reads, and each threshold is the input held as an evaluation starts. Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
 
 Model
 -----
 
-``model/secmask_model.sv`` is a real-number model of the analog top with the controller's own ports, so the controller RTL runs against it unchanged. It carries the pair differences with the loads' gain, linear range and railing, the die-level offset, first-order settling, the comparator offset and its read-mode kick, the trim curve as a table, the centring unit, V_REF, the noise estimate from ``.noise``, and supply and temperature coefficients. The model bench takes each die's curve, V_REF, centring step and kick from one ngspice run that also holds that die's transistor search, and then runs the controller against the model.
+``model/secmask_model.sv`` is a real-number model of the analog top with the controller's own ports, so the controller RTL runs against it unchanged. It carries the pair differences with the loads' gain, linear range and railing, the die-level offset, first-order settling, the comparator offset and its read-mode kick, the trim curve as a table, the centring unit, V_REF, the noise estimate from ``.noise``, and supply and temperature coefficients. The model bench takes each die's curve, V_REF, centring step and kick from one ngspice run that also holds that die's transistor search, all from evaluations on consecutive clocks as the controller makes them, and then runs the controller against the model.
 
-.. list-table:: Model against transistors (model bench of the sign-off run of commit 75a0fdd, model and schematic)
+.. list-table:: Model against transistors (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, model against the extracted core)
    :header-rows: 1
 
    * - Die
@@ -391,43 +391,43 @@ Model
      - Model code
      - Code error
      - k+ and k− difference
-     - V_REF
+     - Held V_REF, INP raised
    * - tt 1
-     - 26
-     - 26
+     - 24
+     - 24
      - 0
-     - 0, 0
-     - 6.73 mV
+     - +1, 0
+     - 7.47 mV
    * - tt 2
-     - 33
-     - 33
-     - 0
-     - 0, 0
-     - 6.80 mV
-   * - slow 1
-     - 23
-     - 22
+     - 49
+     - 48
      - 1
      - +1, −1
-     - 7.09 mV
+     - 7.71 mV
+   * - slow 1
+     - 26
+     - 26
+     - 0
+     - 0, 0
+     - 7.27 mV
    * - slow 2
-     - 33
-     - 33
+     - 51
+     - 51
      - 0
-     - 0, 0
-     - 7.17 mV
+     - −1, +1
+     - 7.09 mV
    * - fast 1
-     - 27
-     - 27
+     - 24
+     - 24
      - 0
      - 0, 0
-     - 6.04 mV
+     - 7.48 mV
    * - fast 2
-     - 33
-     - 33
-     - 0
-     - −1, 0
-     - 6.05 mV
+     - 45
+     - 44
+     - 1
+     - 0, 0
+     - 7.68 mV
 
 The limit is one code. The model bench's deck holds only the comparator and switch block, so its mismatch draws are other dies than those of the calibration and key benches.
 

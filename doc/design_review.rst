@@ -152,3 +152,8 @@ The layout by halves, the budgets on the extracted core and the CI time were rev
      - A calibration run took about 15 CPU minutes on the extracted core and a key run more, so the rows alone would take over 500 CPU minutes, and a planted fault on a calibration row 108 to 184 more.
      - Per-run targets of 8 CPU minutes for a calibration run, 12 for a key run and 2 for a core calibration run, and circuit faults kept off the calibration and key rows.
      - The time of each run in the sign-off log of ``.ci/run``, recorded in the README. The planted circuit faults aim at array_sigma and model_trim_code.
+   * - 23
+     - major
+     - The model bench took every decision from rest, which the chip never does. At slow the clocked search ended 2 to 6 codes from the model's code.
+     - Search, curve, centring step and held V_REF from clocked evaluations.
+     - model_trim_code at every corner.

@@ -33,11 +33,20 @@ DRAW_GATE = "inp"
 DRAW_DRAIN = "fia_left"
 DRAW_MODEL = "sg13_lv_pmos"
 
-# evaluation window and the settling of the hold latch and DEC after the latch trips
-WINDOW = "30n"
-SETTLE = "2n"
-KICK_TIME = "29.9n"
+# clock of the bench: it falls at 0.5 ns and every 100 ns after, and rises 50 ns later. The
+# controller's flops change the code and mode just after the rising edge, so the search reads each
+# decision 0.4 ns after it. A threshold probe reads its decision and the kick 29.4 ns after the
+# falling edge, where the latch has long tripped, and sets the next input there so that the
+# source has 70 ns to settle before the hold opens.
 CLOCK_EDGE_NS = 0.5
+CLOCK_PERIOD_NS = 100
+CLOCK_READ = "50.4n"
+PROBE_READ = "29.4n"
+SEEN_DELAY = "0.5n"
+SEARCH_CLOCKS = 2 + 6 * 5 + 2 * 4 * 5
+# the step limit only acts between the clock edges, where every node settles smoothly
+STEP_LIMIT = "5n"
+RUN_LENGTH = "60u"
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -143,7 +152,7 @@ def check_draw(figures):
 def check_decision_time(figures):
     """Latest trip of the latch after the falling clock edge, which must fall inside the window."""
     (slowest,) = require(figures, ["slowest_decision_ns"], "the ngspice log")
-    window = float(WINDOW.rstrip("n")) - CLOCK_EDGE_NS
+    window = float(PROBE_READ.rstrip("n")) - 1
     if not 0 < slowest < window:
         raise BenchError(f"slowest decision {slowest} ns after the clock edge, outside the {window:g} ns window")
     return slowest
@@ -169,104 +178,157 @@ def set_mode(read, equalize, reference, sign):
     return lines
 
 
-def decide(where, kick=False):
-    """One evaluation from the operating point; leaves decision, seen and after."""
-    # The latch nodes rest low, and one of them rises as the latch resolves, 5 to 7 ns after the
-    # falling clock edge at tt and up to 15 ns at slow. The transient stops when either node passes
-    # three quarters of the supply, then resumes until DEC is within a tenth of the supply of the
-    # rail that the latch drives it to (about 1 ns at slow), for SETTLE at most. DEC may already sit
-    # on that rail from the operating point. A latch that has not tripped within the window is no
-    # decision. A 100 ps step limit moved the firing time of one tt die by 15 ps against 20 ps.
-    # The held input difference still creeps by a few mV after the decision, so an evaluation that
-    # measures the kick runs on to KICK_TIME, 29.4 ns after the falling edge, and reads it there.
-    lines = [
-        "stop when xcomparator.latch_left gt $&latch_trip",
-        "stop when xcomparator.latch_right gt $&latch_trip",
-        f"tran 100p {WINDOW}",
+def clocked_decision(where, read_delay):
+    """The decision of the clock whose evaluation began at edge_time, read at the paused instant.
+
+    The latch must have tripped within the evaluation and stayed tripped up to the read, and DEC
+    must sit on the rail that the latch drove it to. The output latch holds DEC through the reset
+    phase, so the search can read it after the rising edge.
+    """
+    return [
         "delete all",
         "let last = length(time) - 1",
-        "let fired = time[last]",
-        f"if fired gt {WINDOW} - 1p",
-        f'  echo "error: no decision {where}"',
+        f"let in_window = (time gt edge_time) * (time lt edge_time + {read_delay})",
+        "let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)",
+        "let undecided = in_window * time * (abs(spread) lt half_supply)",
+        "let fired = vecmax(undecided) - edge_time",
+        "let left_won = vecmax(in_window * spread) gt half_supply",
+        "let right_won = vecmin(in_window * spread) lt -half_supply",
+        f"if (fired gt {read_delay} - 1n) + (left_won eq right_won) gt 0",
+        f'  echo "error: no decision at clock $&cycle {where}"',
+        "  quit 1",
+        "end",
+        "let level_decision = v(dec)[last]",
+        "if left_won * (level_decision lt dec_high) + right_won * (level_decision gt dec_low) gt 0",
+        f'  echo "error: DEC does not follow the latch at clock $&cycle {where}"',
         "  quit 1",
         "end",
         "if fired gt slowest_decision",
         "  let slowest_decision = fired",
         "end",
+        "let decision = left_won",
+        "let decisions = decisions + 1",
+        "* input held at the start of the evaluation, and at the read",
+        "let difference = v(inp) - v(inn)",
+        f"let seen_time = edge_time + {SEEN_DELAY}",
+        "let before = time lt seen_time",
+        "let index = mean(before) * length(before) - 1",
+        "let fraction = (seen_time - time[index]) / (time[index + 1] - time[index])",
+        "let seen = difference[index] + fraction * (difference[index + 1] - difference[index])",
+        "let after = difference[last]",
+        "if abs(seen) gt 0.5",
+        f'  echo "error: input of $&seen V at clock $&cycle {where}"',
+        "  quit 1",
+        "end",
     ]
-    if kick:
-        lines += [f"let settled = {KICK_TIME}", "stop when time ge $&settled"]
-    else:
+
+
+def next_clock(read_delay):
+    """Run on to the read of the next clock's decision."""
+    return [
+        "let cycle = cycle + 1",
+        "let edge_time = first_edge + cycle * clock_period",
+        f"let stop_time = edge_time + {read_delay}",
+        "stop when time ge $&stop_time",
+        "resume",
+    ]
+
+
+def to_rising_edge():
+    """Run on to just after the rising edge that ends the present clock, unless already there."""
+    return [
+        "let stop_time = first_edge + cycle * clock_period + clock_read",
+        "let last = length(time) - 1",
+        "if time[last] lt stop_time - 1p",
+        "  stop when time ge $&stop_time",
+        "  resume",
+        "  delete all",
+        "end",
+    ]
+
+
+def clocked_trial(where, code_expression, centre, reference=False):
+    """Five decisions at one code on five clocks, the code set just after the previous rising edge."""
+    lines = set_code(code_expression, centre)
+    lines += ["let ones = 0", "let vote = 0", "while vote lt 5"]
+    lines += ["  " + line for line in next_clock("clock_read") + clocked_decision(where, "clock_read")]
+    lines += [
+        "  if vote eq 0",
+        "    let first = decision",
+        "  end",
+    ]
+    if reference:
         lines += [
-            f"let settled = fired + {SETTLE}",
-            "stop when time ge $&settled",
-            "if v(xcomparator.latch_left)[last] gt v(xcomparator.latch_right)[last]",
-            "  stop when dec gt $&dec_high",
-            "else",
-            "  stop when dec lt $&dec_low",
-            "end",
+            "  if vote gt 0",
+            "    let held_sum = held_sum + seen",
+            "    let held_count = held_count + 1",
+            "  end",
         ]
     lines += [
-        "resume",
-        "delete all",
-        "let last = length(time) - 1",
-        "let level_decision = v(dec)[last]",
-        "let margin = v(xcomparator.latch_left)[last] - v(xcomparator.latch_right)[last]",
-        "let after = v(inp)[last] - v(inn)[last]",
-        "let seen = 1",
-        "let difference = v(inp) - v(inn)",
-        "meas tran seen find difference at=0.5n",
-        "if abs(margin) lt half_supply | abs(seen) gt 0.5",
-        f'  echo "error: no decision {where}"',
-        "  quit 1",
+        "  let ones = ones + decision",
+        "  let vote = vote + 1",
         "end",
-        "if abs(level_decision - half_supply) lt 0.8 * half_supply | (level_decision gt half_supply) ne (margin gt 0)",
-        f'  echo "error: DEC does not follow the latch {where}"',
-        "  quit 1",
+        "let majority = ones ge 3",
+        'echo "trial at code $&code_now: $&ones of 5 decisions 1, the first $&first"',
+        "if first ne majority",
+        "  let search_first_disagree = search_first_disagree + 1",
         "end",
-        "let decision = level_decision gt half_supply",
-        "let decisions = decisions + 1",
     ]
     return lines
 
 
 def search_block():
-    """The controller's search: six trials in equalize mode, then k+ and k- in reference mode."""
-    lines = ["* offset search in equalize mode, a trial bit kept on a decision of 1"]
+    """The controller's search with comp_en high throughout, one evaluation a clock.
+
+    Two clocks at code 32 in equalize mode stand for the last two clocks of the settle phase, in
+    which the controller has already raised comp_en. Then six trials of five decisions in equalize
+    mode, and the k+ and k- searches in reference mode with the centring unit in, a trial bit kept
+    on a majority of five. The held reference is the mean input seen by the later four
+    evaluations of each reference trial.
+    """
+    lines = ["* settle clocks with comp_en high, equalize mode at code 32"]
     lines += set_mode(0, 1, 0, 0)
+    lines += set_code("32", "0")
+    lines += [
+        "let cycle = 0",
+        "let edge_time = first_edge",
+        "let stop_time = edge_time + clock_read",
+        "stop when time ge $&stop_time",
+        f"tran 100p {RUN_LENGTH} 0 {STEP_LIMIT}",
+    ]
+    lines += clocked_decision("before the search", "clock_read")
+    lines += next_clock("clock_read") + clocked_decision("before the search", "clock_read")
+
+    lines.append("* offset search in equalize mode, a trial bit kept on a majority of 1")
     lines.append("let found = 0")
     for bit in range(5, -1, -1):
         lines.append(f"let trial = found + {2 ** bit}")
-        lines += set_code("trial", "0")
-        lines += decide("in the offset search")
-        lines.append("if decision eq 1")
+        lines += clocked_trial("in the offset search", "trial", "0")
+        lines.append("if majority eq 1")
         lines.append("  let found = trial")
         lines.append("end")
     lines.append("let transistor_trim_code = found")
 
-    lines.append("* k+ with INP raised and the centring unit in, a trial bit kept on a 1")
-    lines += set_mode(0, 0, 1, 1)
-    lines.append("let found = 0")
-    for bit in (8, 4, 2, 1):
-        lines.append(f"let trial = found + {bit}")
-        lines += set_code("min(transistor_trim_code + trial, 63)", "1")
-        lines += decide("in the k+ search")
-        lines.append("if decision eq 1")
-        lines.append("  let found = trial")
-        lines.append("end")
-    lines.append("let transistor_step_plus = found")
-
-    lines.append("* k- with INN raised, a trial bit kept on a 0")
-    lines += set_mode(0, 0, 1, 0)
-    lines.append("let found = 0")
-    for bit in (8, 4, 2, 1):
-        lines.append(f"let trial = found + {bit}")
-        lines += set_code("max(transistor_trim_code - trial, 0)", "1")
-        lines += decide("in the k- search")
-        lines.append("if decision eq 0")
-        lines.append("  let found = trial")
-        lines.append("end")
-    lines.append("let transistor_step_minus = found")
+    for name, sign, keep, code in (("k+", 1, 1, "min(transistor_trim_code + trial, 63)"),
+                                   ("k-", 0, 0, "max(transistor_trim_code - trial, 0)")):
+        raised = "INP" if sign else "INN"
+        lines.append(f"* {name} with {raised} raised and the centring unit in, a trial bit kept on a majority of {keep}")
+        lines += set_mode(0, 0, 1, sign)
+        lines += ["let found = 0", "let held_sum = 0", "let held_count = 0"]
+        for bit in (8, 4, 2, 1):
+            lines.append(f"let trial = found + {bit}")
+            lines += clocked_trial(f"in the {name} search", code, "1", reference=True)
+            lines.append(f"if majority eq {keep}")
+            lines.append("  let found = trial")
+            lines.append("end")
+        figure = "plus" if sign else "minus"
+        polarity = "" if sign else "-"
+        lines += [
+            f"let transistor_step_{figure} = found",
+            f"let vref_{figure}_mv = {polarity}1000 * held_sum / held_count",
+        ]
+    lines += ["if cycle ne {}".format(SEARCH_CLOCKS - 1),
+              '  echo "error: the search ended at clock $&cycle"', "  quit 1", "end"]
     return lines
 
 
@@ -287,7 +349,7 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False, check=2)
             "alter vhalf_left dc = $&half",
             "alter vhalf_right dc = $&half",
         ]
-        lines += decide(f"at code {code}", kick)
+        lines += next_clock("probe_read") + clocked_decision(f"at code {code}", "probe_read")
         return [indent + line for line in lines]
 
     def narrow_lines(indent):
@@ -306,7 +368,13 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False, check=2)
         return [indent + line for line in lines]
 
     lines = [f"* {name}"]
+    lines += to_rising_edge()
     lines += set_code(str(code), str(centre))
+    lines += [
+        "* one clock at the new code and the first input before the first probe",
+        f"let probe = {guess}",
+    ]
+    lines += probe_lines("")
     lines += [
         f"let low = {guess} - {span}",
         f"let high = {guess} + {span}",
@@ -379,14 +447,16 @@ def bisect_block(name, code, centre, guess, span, halvings, kick=False, check=2)
 
 
 def curve_block():
-    lines = ["* trim curve in read mode"]
+    lines = ["* trim curve in read mode, on the clocks after the search"]
     lines += set_mode(1, 0, 0, 0)
     lines += ["let kick_sum = 0", "let kick_count = 0"]
-    # the kick is averaged over the decisions at code 32, so its edge check waits for three alike
-    lines += bisect_block("threshold_code32_mv", 32, 0, "0", "0.04", 11, kick=True, check=3)
-    # eight trim steps of 0.9 to 1.1 mV behind the bench's source
-    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.008", "0.002", 6)
-    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.008", "0.002", 6)
+    # The calibrated code nulls the threshold, so code 32 is guessed 0.8 mV a code from it. The
+    # kick is averaged over the decisions at code 32, so its edge check waits for three alike.
+    lines += bisect_block("threshold_code32_mv", 32, 0, "(32 - transistor_trim_code) * 0.0008", "0.008", 8,
+                          kick=True, check=3)
+    # eight steps of 0.55 to 1.05 mV
+    lines += bisect_block("threshold_code40_mv", 40, 0, "threshold_code32_mv / 1000 + 0.0064", "0.002", 6)
+    lines += bisect_block("threshold_code24_mv", 24, 0, "threshold_code32_mv / 1000 - 0.0064", "0.002", 6)
     for code, near, far in ((48, 40, 32), (16, 24, 32), (56, 48, 40), (8, 16, 24)):
         guess = f"(2 * threshold_code{near}_mv - threshold_code{far}_mv) / 1000"
         lines += bisect_block(f"threshold_code{code}_mv", code, 0, guess, "0.0015", 6)
@@ -408,12 +478,14 @@ def curve_block():
 
 def deck(header, netlist, common_mode, resistance, probe):
     # vectors that outlive an analysis are made before the first one, in the constant plot
-    kept = ["logic_high", "half_supply", "latch_trip", "dec_high", "dec_low", "fired", "settled", "last",
-            "slowest_decision", "decisions", "decision", "level_decision", "margin", "seen", "after", "level",
+    kept = ["logic_high", "half_supply", "dec_high", "dec_low", "fired", "last",
+            "slowest_decision", "decisions", "decision", "level_decision", "seen", "after", "level",
             "code_now", "found", "trial", "edge", "ones", "low", "high", "count", "inside", "reach", "steps",
             "probe", "half", "kick_sum", "kick_count", "kick_mv", "centre_step_mv", "threshold_centre_mv",
             "vref_plus_mv", "vref_minus_mv", "transistor_trim_code", "transistor_step_plus",
-            "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns"]
+            "transistor_step_minus", "draw_search_mv", "draw_curve_mv", "slowest_decision_ns",
+            "first_edge", "clock_period", "clock_read", "probe_read", "cycle", "stop_time", "edge_time", "left_won", "right_won", "vote", "first", "majority",
+            "search_first_disagree", "held_sum", "held_count"]
     kept += [f"threshold_code{code}_mv" for code in GRID]
     # Newton from the initial guess never converges on this circuit and spends its itl1 iterations,
     # about half the time of each operating point, before dynamic gmin stepping finds it, so every
@@ -423,37 +495,36 @@ def deck(header, netlist, common_mode, resistance, probe):
         "op",
         "let logic_high = v(vddd)",
         "let half_supply = v(vdda) / 2",
-        "let latch_trip = 0.75 * v(vdda)",
         "let dec_high = 0.9 * v(vdda)",
         "let dec_low = 0.1 * v(vdda)",
+        f"let first_edge = {CLOCK_EDGE_NS}n",
+        f"let clock_period = {CLOCK_PERIOD_NS}n",
+        f"let clock_read = {CLOCK_READ}",
+        f"let probe_read = {PROBE_READ}",
         "if logic_high lt 0.5 | half_supply lt 0.25",
         '  echo "error: supplies missing from the operating point"',
         "  quit 1",
         "end",
-        "* V_REF between evaluations, each sign",
     ]
-    control += set_mode(0, 0, 1, 1)
-    control += ["op", "let vref_plus_mv = 1000 * (v(inp) - v(inn))", 'echo "vref_plus_mv = $&vref_plus_mv"']
-    control += set_mode(0, 0, 1, 0)
-    control += ["op", "let vref_minus_mv = 1000 * (v(inn) - v(inp))", 'echo "vref_minus_mv = $&vref_minus_mv"']
     control += search_block()
     control += [
         'echo "transistor_trim_code = $&transistor_trim_code"',
         'echo "transistor_step_plus = $&transistor_step_plus"',
         'echo "transistor_step_minus = $&transistor_step_minus"',
+        'echo "search_first_disagree = $&search_first_disagree"',
+        'echo "vref_plus_mv = $&vref_plus_mv"',
+        'echo "vref_minus_mv = $&vref_minus_mv"',
         f"let draw_search_mv = 1000 * {probe}",
         'echo "draw_search_mv = $&draw_search_mv"',
-        "* analysis time of the search, which reset clears",
+        "* analysis time of the search",
         "rusage time accept rejected",
-        "* the draw is kept over reset",
-        "reset",
     ]
     control += curve_block()
     control += [
         f"let draw_curve_mv = 1000 * {probe}",
         'echo "draw_curve_mv = $&draw_curve_mv"',
         'echo "decisions = $&decisions"',
-        f"let slowest_decision_ns = 1e9 * slowest_decision - {CLOCK_EDGE_NS}",
+        "let slowest_decision_ns = 1e9 * slowest_decision",
         'echo "slowest_decision_ns = $&slowest_decision_ns"',
         "rusage time accept rejected",
     ]
@@ -532,9 +603,15 @@ Cload_dec dec 0 2f
 """
 
 
-def run(command, log_path, cwd, environment=None):
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, env=environment)
+def run(command, log_path, cwd, environment=None, error_path=None):
+    """Output of a command; with error_path, its error stream goes to a file of its own.
+
+    ngspice writes a line to its error stream at every paused transient, and one of these landed
+    inside a figure line of a shared log, so the figures are read from the output stream alone.
+    """
+    with open(log_path, "w") as log, open(error_path or os.devnull, "w") as errors:
+        result = subprocess.run(command, cwd=cwd, stdout=log, env=environment,
+                                stderr=errors if error_path else subprocess.STDOUT)
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0:
@@ -568,9 +645,12 @@ def main():
         if not environment.get("SPICE_USERINIT_DIR"):
             init = os.path.join(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
             shutil.copy(init, os.path.join(folder, ".spiceinit"))
-        text = run(["ngspice", "-b", deck_path], os.path.join(folder, "ngspice.log"), folder, environment)
-        if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-            raise BenchError("ngspice reported an error, see ngspice.log")
+        error_path = os.path.join(folder, "ngspice.err")
+        text = run(["ngspice", "-b", deck_path], os.path.join(folder, "ngspice.log"), folder, environment, error_path)
+        with open(error_path) as handle:
+            errors = handle.read()
+        if re.search(r"^\s*error", text + "\n" + errors, re.IGNORECASE | re.MULTILINE):
+            raise BenchError("ngspice reported an error, see ngspice.log and ngspice.err")
         figures = read_figures(text.splitlines())
         draw = check_draw(figures)
         slowest = check_decision_time(figures)

@@ -60,13 +60,13 @@ class DecisionTime(unittest.TestCase):
             model_bench.check_decision_time(model_bench.read_figures(lines))
 
     def test_past_the_window_fails(self):
-        # 30 ns window, clock edge at 0.5 ns
-        for value in ("29.6", "0", "-3"):
+        # read 29.4 ns after the falling edge, with 1 ns left for DEC
+        for value in ("28.5", "29.4", "0", "-3"):
             figures = model_bench.read_figures(case_lines() + [f"slowest_decision_ns = {value}"])
             with self.assertRaises(model_bench.BenchError):
                 model_bench.check_decision_time(figures)
-        figures = model_bench.read_figures(case_lines() + ["slowest_decision_ns = 29.4"])
-        self.assertEqual(model_bench.check_decision_time(figures), 29.4)
+        figures = model_bench.read_figures(case_lines() + ["slowest_decision_ns = 28.3"])
+        self.assertEqual(model_bench.check_decision_time(figures), 28.3)
 
 
 class Compare(unittest.TestCase):
@@ -96,23 +96,36 @@ class Deck(unittest.TestCase):
         self.search = "\n".join(model_bench.search_block())
 
     def test_search_as_the_controller(self):
-        self.assertEqual(self.search.count("tran 100p 30n"), 14)
+        self.assertEqual(self.search.count("tran 100p"), 1)
+        self.assertNotIn("tran 100p 30n", self.search)
         trials = [line.split("+ ")[1] for line in self.search.splitlines() if line.startswith("let trial = found +")]
         self.assertEqual(trials, ["32", "16", "8", "4", "2", "1", "8", "4", "2", "1", "8", "4", "2", "1"])
 
+    def test_five_clocks_a_trial_and_a_majority(self):
+        self.assertEqual(self.search.count("while vote lt 5"), 14)
+        self.assertEqual(self.search.count("let majority = ones ge 3"), 14)
+        # two settle clocks, then one clock a decision: 72 clocks from clock 0
+        self.assertEqual(model_bench.SEARCH_CLOCKS, 72)
+        self.assertIn("if cycle ne 71", self.search)
+
+    def test_code_set_after_the_rising_edge(self):
+        # 0.5 ns falling edge, 100 ns period, read 0.4 ns after the rising edge at 50.5 ns
+        self.assertEqual(model_bench.CLOCK_READ, "50.4n")
+        lines = model_bench.clocked_trial("here", "trial", "0")
+        self.assertLess(lines.index("alter vtrim5 dc = $&level"), lines.index("  resume"))
+
     def test_reference_signs(self):
         plus, minus = self.search.split("* k- with INN raised")
-        self.assertIn("if decision eq 1", plus.split("* k+ with INP raised")[1])
-        self.assertIn("if decision eq 0", minus)
-        self.assertNotIn("if decision eq 1", minus)
+        self.assertIn("if majority eq 1", plus.split("* k+ with INP raised")[1])
+        self.assertIn("if majority eq 0", minus)
+        self.assertNotIn("if majority eq 1", minus)
         self.assertIn("min(transistor_trim_code + trial, 63)", plus)
         self.assertIn("max(transistor_trim_code - trial, 0)", minus)
 
-    def test_one_run_with_both_draws(self):
+    def test_draw_read_after_the_search_and_after_the_curve(self):
         self.assertEqual(self.text.count(self.probe), 2)
-        self.assertEqual(self.text.count("\nreset\n"), 1)
-        self.assertLess(self.text.index("draw_search_mv = 1000"), self.text.index("\nreset\n"))
-        self.assertGreater(self.text.index("draw_curve_mv = 1000"), self.text.index("\nreset\n"))
+        self.assertLess(self.text.index("draw_search_mv = 1000"), self.text.index("* threshold_code32_mv"))
+        self.assertGreater(self.text.index("draw_curve_mv = 1000"), self.text.index("* threshold_centre_mv"))
 
     def test_missed_span_is_bracketed_by_count(self):
         block = "\n".join(model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6))
@@ -138,71 +151,83 @@ class Deck(unittest.TestCase):
         self.assertEqual(curve.count("if count eq 2 & (ones eq 0 | ones eq 2)"), 9)
 
     def test_resolution_of_each_threshold(self):
-        # 2 span / 2^halvings: 80 mV / 2048, 4 mV / 64, 3 mV / 64 and 0.5 mV / 16
+        # 2 span / 2^halvings: 16 mV / 256, 4 mV / 64, 3 mV / 64 and 0.5 mV / 16
         curve = model_bench.curve_block()
         limits = [line.split(" gt ")[1].split(" and ")[0] for line in curve if "while high - low gt" in line]
         self.assertEqual([float(limit) for limit in limits],
-                         [3.90625e-05, 6.25e-05, 6.25e-05] + [4.6875e-05] * 6 + [3.125e-05])
+                         [6.25e-05, 6.25e-05, 6.25e-05] + [4.6875e-05] * 6 + [3.125e-05])
 
     def test_every_grid_code_measured(self):
         for code in model_bench.GRID:
             self.assertIn(f'echo "threshold_code{code}_mv = $&threshold_code{code}_mv"', self.text)
 
 
-class Decide(unittest.TestCase):
+class Clocked(unittest.TestCase):
     def setUp(self):
-        self.lines = model_bench.decide("in a test")
-        self.kick_lines = model_bench.decide("in a test", kick=True)
+        self.text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6, "@probe")
+        self.lines = [line.strip() for line in self.text.splitlines()]
 
-    def test_stops_on_either_latch_node_then_settles(self):
-        tran = self.lines.index("tran 100p 30n")
-        self.assertEqual(self.lines[:tran], ["stop when xcomparator.latch_left gt $&latch_trip",
-                                             "stop when xcomparator.latch_right gt $&latch_trip"])
-        self.assertEqual(self.lines[tran + 1], "delete all")
-        resume = self.lines.index("resume")
-        self.assertEqual(self.lines[resume + 1], "delete all")
-        self.assertLess(self.lines.index("if fired gt 30n - 1p"), resume)
-        settle = self.lines[self.lines.index("let settled = fired + 2n"):resume]
-        self.assertEqual(settle, [
-            "let settled = fired + 2n",
-            "stop when time ge $&settled",
-            "if v(xcomparator.latch_left)[last] gt v(xcomparator.latch_right)[last]",
-            "  stop when dec gt $&dec_high",
-            "else",
-            "  stop when dec lt $&dec_low",
-            "end",
+    def test_one_transient_for_the_whole_die(self):
+        self.assertEqual(sum(line.startswith("tran ") for line in self.lines), 1)
+        self.assertIn("tran 100p 60u 0 5n", self.lines)
+        self.assertNotIn("reset", self.lines)
+        self.assertLess(self.text.index("option noopiter"), self.text.index("\nop\n"))
+
+    def test_every_stop_resumes(self):
+        stops = sum(line.startswith("stop when time ge") for line in self.lines)
+        self.assertEqual(self.lines.count("resume"), stops - 1)
+        self.assertNotIn("stop when xcomparator", self.text)
+
+    def test_decision_needs_one_latch_side_and_dec_on_its_rail(self):
+        lines = model_bench.clocked_decision("here", "probe_read")
+        self.assertIn("let left_won = vecmax(in_window * spread) gt half_supply", lines)
+        self.assertIn("let right_won = vecmin(in_window * spread) lt -half_supply", lines)
+        self.assertIn("if (fired gt probe_read - 1n) + (left_won eq right_won) gt 0", lines)
+        self.assertIn("if left_won * (level_decision lt dec_high) + right_won * (level_decision gt dec_low) gt 0", lines)
+        self.assertEqual(sum(line.strip() == "quit 1" for line in lines), 3)
+
+    def test_seen_half_a_nanosecond_after_the_falling_edge(self):
+        lines = model_bench.clocked_decision("here", "clock_read")
+        self.assertIn("let seen_time = edge_time + 0.5n", lines)
+        self.assertIn("let after = difference[last]", lines)
+
+    def test_probe_input_set_at_the_read_of_the_clock_before(self):
+        block = model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6)
+        alter = block.index("  alter vhalf_right dc = $&half")
+        self.assertEqual(block[alter + 1:alter + 6], [
+            "  let cycle = cycle + 1",
+            "  let edge_time = first_edge + cycle * clock_period",
+            "  let stop_time = edge_time + probe_read",
+            "  stop when time ge $&stop_time",
+            "  resume",
         ])
+        self.assertEqual(model_bench.PROBE_READ, "29.4n")
 
-    def test_dec_must_follow_the_latch(self):
-        check = [line for line in self.lines if "(margin gt 0)" in line]
-        self.assertEqual(check, ["if abs(level_decision - half_supply) lt 0.8 * half_supply"
-                                 " | (level_decision gt half_supply) ne (margin gt 0)"])
+    def test_each_code_warmed_by_one_clock_at_its_first_input(self):
+        curve = model_bench.curve_block()
+        self.assertEqual(curve.count("* one clock at the new code and the first input before the first probe"), 10)
+        block = model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6)
+        warm = block.index("let probe = 0.02")
+        self.assertLess(block.index("alter vtrim5 dc = $&level"), warm)
+        self.assertIn("  let probe = (low + high) / 2", block[warm:])
 
-    def test_figures_read_at_the_end_of_the_settle(self):
-        text = "\n".join(self.lines)
-        self.assertNotIn("29.9n", text)
-        self.assertIn("let after = v(inp)[last] - v(inn)[last]", self.lines)
-        self.assertIn("meas tran seen find difference at=0.5n", self.lines)
+    def test_code_changes_after_a_rising_edge(self):
+        block = model_bench.bisect_block("threshold_code48_mv", 48, 0, "0.02", "0.0015", 6)
+        self.assertEqual(block[1], "let stop_time = first_edge + cycle * clock_period + clock_read")
+        self.assertLess(block.index("  resume"), block.index("alter vtrim0 dc = $&level"))
 
-    def test_kick_read_at_a_fixed_instant(self):
-        resume = self.kick_lines.index("resume")
-        self.assertEqual(self.kick_lines[resume - 2:resume], ["let settled = 29.9n", "stop when time ge $&settled"])
-        self.assertNotIn("stop when dec gt $&dec_high", self.kick_lines)
+    def test_held_reference_from_the_later_four_of_each_trial(self):
+        search = "\n".join(model_bench.search_block())
+        self.assertEqual(search.count("let held_sum = held_sum + seen"), 8)
+        self.assertEqual(search.count("  if vote gt 0\n    let held_sum"), 8)
+        self.assertIn("let vref_plus_mv = 1000 * held_sum / held_count", search)
+        self.assertIn("let vref_minus_mv = -1000 * held_sum / held_count", search)
 
     def test_only_code_32_measures_the_kick(self):
         curve = "\n".join(model_bench.curve_block())
         first, rest = curve.split("* threshold_code40_mv", 1)
-        self.assertEqual(first.count("let settled = 29.9n"), first.count("tran 100p 30n"))
-        self.assertEqual(rest.count("let settled = 29.9n"), 0)
-
-    def test_every_evaluation_of_the_deck_stops(self):
-        text = model_bench.deck("header.spice", "cells.spice", 0.175, 1.2e6, "@probe")
-        evaluations = text.count("tran 100p 30n")
-        self.assertEqual(text.count("stop when xcomparator.latch_left gt"), evaluations)
-        words = [line.strip() for line in text.splitlines()]
-        self.assertEqual(words.count("resume"), evaluations)
-        self.assertEqual(text.count("delete all"), 2 * evaluations)
-        self.assertLess(text.index("option noopiter"), text.index("\nop\n"))
+        self.assertGreater(first.count("let kick_sum = kick_sum + (after - seen)"), 0)
+        self.assertEqual(rest.count("kick_sum = kick_sum"), 0)
 
 
 class DrawDevice(unittest.TestCase):
@@ -231,14 +256,14 @@ class DrawDevice(unittest.TestCase):
 
 
 class Script(unittest.TestCase):
-    def run_script(self, log_name, status=0, environment_extra=None):
+    def run_script(self, log_name, status=0, environment_extra=None, error_line=""):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         fake = os.path.join(folder.name, "bin")
         os.mkdir(fake)
         ngspice = os.path.join(fake, "ngspice")
         with open(ngspice, "w") as handle:
-            handle.write(f"#!/bin/sh\ncat {os.path.join(CASES, log_name)}\nexit {status}\n")
+            handle.write(f"#!/bin/sh\ncat {os.path.join(CASES, log_name)}\necho '{error_line}' >&2\nexit {status}\n")
         os.chmod(ngspice, stat.S_IRWXU)
         environment = dict(os.environ)
         environment.update({
@@ -256,6 +281,15 @@ class Script(unittest.TestCase):
         self.assertIn("model_trim_code = 26", result.stdout)
         self.assertIn("mask_step_plus_difference = 0", result.stdout)
         self.assertIn("slowest_decision_ns = 6.910", result.stdout)
+
+    def test_error_on_the_error_stream_fails(self):
+        result = self.run_script("model_ngspice.log", error_line="Error: no such vector threshold_code56_mv")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("ngspice.err", result.stderr)
+
+    def test_pause_messages_on_the_error_stream_pass(self):
+        result = self.run_script("model_ngspice.log", error_line="12: condition met: stop  when time >= 5.09e-08")
+        self.assertEqual(result.returncode, 0, result.stderr)
 
     def test_ngspice_failure_fails(self):
         self.assertEqual(self.run_script("model_ngspice.log", status=1).returncode, 1)

@@ -59,7 +59,7 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 
 The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
 
-The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.41 to +0.03, slow +0.22 to +0.47, fast −0.41 to +0.40 mV, every die within 0.46 of a step of its null). Behind the model bench's source, that bench sees a trim step of 0.89 to 0.98 mV at tt, 1.02 to 1.11 mV at slow and 0.95 to 1.01 mV at fast, and the latch decides within 6.2 ns of the falling edge at tt, 15.5 ns at slow and 4.3 ns at fast. The step of the macro's calibration bench at slow (0.64 to 0.73 mV) is about two thirds of it, so the step depends on the source that the comparator sees, and that difference is not yet explained.
+The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.41 to +0.03, slow +0.22 to +0.47, fast −0.41 to +0.40 mV, every die within 0.46 of a step of its null). The model bench, whose comparator evaluates on every clock as the controller runs it, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
 
 Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
@@ -123,7 +123,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 | array_noise | `benches/array_noise.sp` | `.noise` of the differential output at address 0 | rms noise at the array output and the comparator input (an estimate from `.noise`) |
 | logic | `scripts/logic_bench.py` (command) | The controller testbenches around the behavioural die and around the model, and the reset test, in Icarus | failures (logic_bench), unknown_outputs (logic_reset) |
 | flow | `scripts/flow_bench.py` (command) | The controller through the stock OpenROAD flow, timed at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, controller_area_um2 |
-| model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one ngspice run a die, then the model with the controller in Icarus. Each decision ends once DEC has followed the latch, at most 30 ns after the clock edge | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step, kick and slowest_decision_ns |
+| model | `scripts/model_bench.py` (command) | Switch block and comparator behind the array's source, one clocked transient a die with one evaluation a clock as the controller runs the comparator, then the model with the controller in Icarus | trim_code_error, model and transistor trim codes, differences of k+ and k−, the trim curve, V_REF, centring step, kick and slowest_decision_ns |
 | reliability | `scripts/reliability_bench.py` (command) | The model with the controller over 1000 dies, supplies and temperatures, in Icarus | ber, masked_fraction, ones_fraction, inter_die_hd, the same at a 14 mV window, and ber at each supply and temperature |
 
 The key and calibration benches drive every analog control pin from the controller through a kit buffer (sg13g2_buf_1 on VDDD, in `benches/secmask_logic.inc`) and take their clock from a pulse source behind 100 Ω through another kit buffer. d_cosim does not survive a reset of the analysis, so the calibration bench pauses its one transient after each decision and moves its bench currents with `alter`. A sample is the same die in both benches, because every device up to the macro stands in the same order in the two decks. The calibration bench includes every block file of `circuits/`, so that the core configuration, which lists only the comparator and switch block as cells, still has the bias, regulator and array; signoff drops the copies of the cells that a configuration lists.
@@ -206,20 +206,22 @@ The model works as follows, with V and T the operating point.
 
 ### Model against the transistors
 
-The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic). In one run it measures V_REF, runs the controller's search (six trials in equalize mode, then the k+ and k− searches in reference mode with the centring unit in), and after a `reset`, which keeps the mismatch draw, bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in. It prints the drawn threshold shift of one FIA input device (the first pmos gated by INP on fia_left, found by its nets) after the search and after the curve and fails if they differ. Every decision is one evaluation from the operating point. It stops once a latch node passes three quarters of the supply and DEC has followed it to within a tenth of the supply of its rail, at most 2 ns later, and the latch must trip within 30 ns of the start. The decisions of the threshold at code 32 run on to 29.9 ns, where the kick is read. A noiseless transient from one operating point repeats its decision exactly, so each trial is evaluated once where the controller takes a majority of five. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 77 or 78 decisions on a sound die (`doc/notes/model-bench-run-time.md`).
+The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic).
 
-The figures below are from the sign-off run of commit ae5f07d (model against the extracted core).
+The comparator is evaluated as the controller runs it, on every clock of one transient with comp_en high, because its first evaluation after rest sees another threshold than the evaluations that follow on later clocks (`doc/notes/model-bench-clocked-evaluation.md`). The deck first runs the controller's search on the transistors: two clocks at code 32 in equalize mode, six trials of five decisions kept on a majority of 1, and the k+ and k− searches in reference mode with the centring unit in, each decision read just after the rising edge that ends its clock, where the next code is set. On the clocks that follow it bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in, one probe a clock. Each code is first held for one clock at the input of its first probe, and each probe's input is set 29.4 ns after the falling edge of the clock before, once that clock's decision and kick have been read. Every threshold is judged at the input held as the evaluation starts. V_REF for the model is the mean input held at the start of the later four evaluations of each reference trial. Every decision must trip the latch on one side and bring DEC to that side's rail, or the run stops with an error. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 149 to 151 clocks on a sound die, 72 of them in the search.
 
-| Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | V_REF |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 25 | 26 | 1 | 8, 7 | 7, 7 | 6.75 mV |
-| tt | 2 | 50 | 50 | 0 | 7, 7 | 7, 7 | 6.88 mV |
-| slow | 1 | 24 | 24 | 0 | 6, 6 | 7, 6 | 7.09 mV |
-| slow | 2 | 57 | 57 | 0 | 15, 15 | 7, 6 | 7.24 mV |
-| fast | 1 | 24 | 24 | 0 | 8, 7 | 6, 5 | 6.05 mV |
-| fast | 2 | 45 | 45 | 0 | 7, 6 | 5, 5 | 6.12 mV |
+The figures below are from `signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2` on the commit that made the bench clocked (model against the extracted core, signoff's default seed, the same dies as in the sign-off runs before it).
 
-model_trim_code (at most 1 code) is met on all six dies. The masking steps differ by at most one code. The model's reference searches work on a curve interpolated between codes eight apart, and that cause of the difference has not been checked. On slow sample 2 the k+ search saturates at code 63. The drawn threshold shift of the FIA device agreed between the search and the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array, so its trim step (about 0.9 mV at tt over codes 32 to 40) and its k are not those of the calibration bench.
+| Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | Held V_REF, + and − | Step, codes 24 to 40 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 24 | 24 | 0 | 10, 11 | 9, 9 | 7.47, 6.87 mV | 0.70 mV |
+| tt | 2 | 49 | 48 | 1 | 9, 10 | 9, 8 | 7.71, 6.69 mV | 0.72 mV |
+| slow | 1 | 26 | 26 | 0 | 12, 12 | 11, 11 | 7.27, 7.41 mV | 0.62 mV |
+| slow | 2 | 51 | 51 | 0 | 11, 10 | 11, 12 | 7.09, 7.75 mV | 0.64 mV |
+| fast | 1 | 24 | 24 | 0 | 8, 8 | 7, 7 | 7.48, 6.55 mV | 0.90 mV |
+| fast | 2 | 45 | 44 | 1 | 8, 8 | 6, 6 | 7.68, 6.27 mV | 0.91 mV |
+
+model_trim_code (at most 1 code) is met on all six dies, and the masking steps differ by at most one code. The step over codes 24 to 40 is that of the macro's calibration bench at the same corner (0.69 to 0.73 mV at tt, 0.65 to 0.73 mV at slow), and the centring step is 0.24 to 0.34 mV at tt and slow, about half a step. Evaluated once from the operating point, the same dies gave steps of 0.89 to 0.92 mV at tt and 1.04 to 1.06 mV at slow and put the threshold at code 32 of slow sample 2 at −27.5 mV against −12.6 mV clocked, so the transistor code of that die moved from 57 to 51. The drawn threshold shift of the FIA device is the same after the search and after the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array.
 
 The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. In the faults stage of the sign-off run of commit ae5f07d, the patched copy gave trim_code_error of 4 codes on sample 1 at tt, slow and fast (transistor code 31, model 27) and 0 on sample 2 (code 63 both), so model_trim_code fails.
 
