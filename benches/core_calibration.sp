@@ -1,4 +1,4 @@
-secmask core calibration bench: offset search and read thresholds of the switch block and comparator
+secmask core calibration bench: clocked offset search and read thresholds of the switch block and comparator
 
 * array source at this corner, picked by the corner's supply {vdd} (tt 1.20 V, slow 1.08 V, fast 1.32 V)
 * The common mode is equalize_cm_mv of the calibration bench in the sign-off run of commit 75a0fdd
@@ -37,7 +37,7 @@ Vread read_source 0 0
 Vequalize equalize_source 0 {vddd}
 Vreference reference_source 0 0
 Vsign sign_source 0 0
-Venable enable_source 0 {vddd}
+Venable enable_source 0 0
 Vtrim0 trim0_source 0 0
 Vtrim1 trim1_source 0 0
 Vtrim2 trim2_source 0 0
@@ -93,19 +93,31 @@ set num_threads=1
 let logic_high = 0
 let supply = 0
 let half_supply = 0
+let period = 100n
+let clock = 0
+let fall_time = 0
+let rise_time = 0
+let stop_time = 0
+let last = 0
+let stage = 0
 let code_now = 0
 let level = 0
 let weight = 0
 let decision = -1
 let level_decision = -1
 let margin = -1
+let latch_decision = -1
 let seen = 1
 let decision_ns = 0
 let slowest_decision_ns = 0
 let decisions = 0
 let found = 0
+let trial = 0
 let trial_weight = 0
-let last = 0
+let vote = 0
+let votes = 0 * vector(5)
+let majority = 0
+let search_first_disagree = 0
 let index = 0
 let fraction = 0
 let trim_code = -1
@@ -125,6 +137,7 @@ let high = 0
 let count = 0
 let probe = 0
 let shift = 0
+let code_applied = -1
 let half = 0
 let equalize_cm_mv = 0
 let source_common_mode_mv = 0
@@ -132,28 +145,46 @@ let source_resistance_mohm = 0
 
 save v(dec) v(inp) v(inn) v(vdda) v(vddd) v(xcomparator.latch_left) v(xcomparator.latch_right)
 
-* levels and the equalize-mode common mode at code 32
-op
-let logic_high = v(vddd)
-let supply = v(vdda)
+* One transient runs the whole bench, paused 0.5 ns after every rising clock edge, where the
+* controller's flops move. The clock falls at 0.5 ns + k x 100 ns and the comparator evaluates
+* while it is low. DEC is read at each pause, since its latch holds it through the reset phase,
+* and the lines for the next clock are set with alter, which takes effect on resume.
+
+* clocks 0 and 1 are the controller's clocks 16 and 17, at code 32 in equalize mode with comp_en low
+let clock = 1
+let stop_time = 51n + clock * period
+stop when time ge $&stop_time
+* Steps of up to 5 ns in the quiet phases cost little accuracy, since the clock edges and the
+* switching lines set the steps. A tt die gave the same code and thresholds at 2.5 ns.
+tran 5n 50u 0 5n
+let last = length(time) - 1
+if time[last] lt stop_time - 1p
+  echo "error: the transient ended before clock $&clock"
+  quit 1
+end
+
+* levels and the equalize-mode common mode at the operating point
+let logic_high = v(vddd)[0]
+let supply = v(vdda)[0]
 let half_supply = supply / 2
 if logic_high lt 0.5 | half_supply lt 0.25
   echo "error: supplies missing from the operating point"
   quit 1
 end
-let equalize_cm_mv = 500 * (v(inp) + v(inn))
+let equalize_cm_mv = 500 * (v(inp)[0] + v(inn)[0])
 let source_common_mode_mv = 1000 * @vcommon[dc]
 let source_resistance_mohm = 1e-6 * @rsource_left[resistance]
 echo "source_common_mode_mv = $&source_common_mode_mv"
 echo "source_resistance_mohm = $&source_resistance_mohm"
 echo "equalize_cm_mv = $&equalize_cm_mv"
 
-* offset search in equalize mode, centring unit out, MSB first, a trial bit kept on a decision of 1
-* Every decision is one evaluation from the operating point. The transient is noiseless, so
-* each trial is decided once where the controller takes a majority of five. Near its threshold
-* the extracted comparator fires DEC about 6 ns after the clock at tt and 10 ns at slow, so each
-* evaluation runs for 20 ns with steps of at most 100 ps.
+* offset search in equalize mode, centring unit out, MSB first
+* comp_en rises with the first trial, so its first decision is the only one after rest. Each trial
+* takes five decisions on consecutive clocks and keeps its bit on a majority of 1.
+alter venable dc = $&logic_high
+let clock = 2
 let found = 0
+let trial = 0
 let trial_weight = 32
 while trial_weight ge 1
   let code_now = found + trial_weight
@@ -164,36 +195,69 @@ while trial_weight ge 1
     let weight = 2 * weight
   end
 
-  tran 20p 20n 0 100p
-  let last = length(time) - 1
-  let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)
-  let level_decision = v(dec)[last]
-  let margin = spread[last]
-  if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply
-    echo "error: no decision in the search at code $&code_now, latch $&margin V, DEC $&level_decision V"
-    quit 1
-  end
-  let undecided = time * (abs(spread) lt half_supply)
-  let decision_ns = 1e9 * vecmax(undecided) - 0.5
-  if decision_ns gt slowest_decision_ns
-    let slowest_decision_ns = decision_ns
-  end
-  let decisions = decisions + 1
+  let ones = 0
+  let vote = 0
+  while vote lt 5
+    let fall_time = 0.5n + clock * period
+    let rise_time = fall_time + 50n
+    let stop_time = rise_time + 0.5n
+    delete all
+    stop when time ge $&stop_time
+    resume
+    let last = length(time) - 1
+    if time[last] lt stop_time - 1p
+      echo "error: the transient ended before clock $&clock"
+      quit 1
+    end
 
-  if level_decision gt half_supply
+    let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)
+    let before = time lt rise_time
+    let index = floor(mean(before) * length(before) + 0.5) - 1
+    let margin = spread[index]
+    let latch_decision = margin gt 0
+    let level_decision = v(dec)[last]
+    let decision = level_decision gt half_supply
+    if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply | latch_decision ne decision
+      echo "error: no decision in the search at code $&code_now, clock $&clock, latch $&margin V, DEC $&level_decision V"
+      quit 1
+    end
+    let undecided = time * (time ge fall_time) * (time lt rise_time) * (abs(spread) lt half_supply)
+    let decision_ns = 1e9 * (vecmax(undecided) - fall_time)
+    if decision_ns gt slowest_decision_ns
+      let slowest_decision_ns = decision_ns
+    end
+    let decisions = decisions + 1
+
+    let votes[vote] = decision
+    let ones = ones + decision
+    let vote = vote + 1
+    let clock = clock + 1
+  end
+
+  let majority = ones ge 3
+  echo search trial $&trial code $&code_now: $&votes
+  if votes[0] ne majority
+    let search_first_disagree = search_first_disagree + 1
+  end
+  if majority eq 1
     let found = code_now
   end
   let trial_weight = trial_weight / 2
+  let trial = trial + 1
 end
 let trim_code = found
 
+* analysis time and time points of the search
+rusage time accept rejected
+
 * read thresholds at c, c + 1 and c - 1, with the centring unit in as the controller reads
-* Each is a bisection of the input seen 0.5 ns into the run, before the hold opens. A span
+* Each is a bisection of the input seen as the clock falls, before the hold opens. A span
 * in which every decision came out alike is followed by one of twice its width beside it,
 * with one more halving, at most four times. Leakage at fast puts the seen input some 35 uV
 * off the source difference, so each probe is aimed by the shift of the decision before it.
-alter vequalize dc = 0
-alter vread dc = $&logic_high
+* Each probe runs as a read of the controller. comp_en stays low through one clock in equalize
+* mode, where the probe's difference is set, and one in read mode, then the code is set and
+* comp_en rises for one evaluation.
 alter vcentre dc = $&logic_high
 let codes[0] = trim_code
 let codes[1] = min(trim_code + 1, 63)
@@ -201,12 +265,6 @@ let codes[2] = max(trim_code - 1, 0)
 let target = 0
 while target lt 3
   let code_now = codes[target]
-  let weight = 1
-  foreach bit 0 1 2 3 4 5
-    let level = logic_high * (floor(code_now / weight) - 2 * floor(code_now / (2 * weight)))
-    alter vtrim$bit dc = $&level
-    let weight = 2 * weight
-  end
   if target eq 0
     let guess = 0
     let span = 0.004
@@ -227,32 +285,75 @@ while target lt 3
     while count lt halvings + tries
       let probe = (low + high) / 2 - shift
       let half = probe / 2
-      alter vhalf_left dc = $&half
-      alter vhalf_right dc = $&half
 
-      tran 20p 20n 0 100p
-      let last = length(time) - 1
+      * equalize clock, read clock, evaluation
+      let stage = 0
+      while stage lt 3
+        if stage eq 0
+          alter vhalf_left dc = $&half
+          alter vhalf_right dc = $&half
+          alter venable dc = 0
+          alter vread dc = 0
+          alter vequalize dc = $&logic_high
+        end
+        if stage eq 1
+          alter vequalize dc = 0
+          alter vread dc = $&logic_high
+        end
+        if stage eq 2
+          let weight = 1
+          foreach bit 0 1 2 3 4 5
+            let level = logic_high * (floor(code_now / weight) - 2 * floor(code_now / (2 * weight)))
+            alter vtrim$bit dc = $&level
+            let weight = 2 * weight
+          end
+          alter venable dc = $&logic_high
+        end
+        let fall_time = 0.5n + clock * period
+        let rise_time = fall_time + 50n
+        let stop_time = rise_time + 0.5n
+        delete all
+        stop when time ge $&stop_time
+        resume
+        let last = length(time) - 1
+        if time[last] lt stop_time - 1p
+          echo "error: the transient ended before clock $&clock"
+          quit 1
+        end
+        let clock = clock + 1
+        let stage = stage + 1
+      end
+
       let spread = v(xcomparator.latch_left) - v(xcomparator.latch_right)
+      let before = time lt rise_time
+      let index = floor(mean(before) * length(before) + 0.5) - 1
+      let margin = spread[index]
+      let latch_decision = margin gt 0
       let level_decision = v(dec)[last]
-      let margin = spread[last]
+      let decision = level_decision gt half_supply
       let difference = v(inp) - v(inn)
-      let before = time lt 0.5n
-      let index = mean(before) * length(before) - 1
-      let fraction = (0.5n - time[index]) / (time[index + 1] - time[index])
+      let before = time lt fall_time
+      let index = floor(mean(before) * length(before) + 0.5) - 1
+      let fraction = (fall_time - time[index]) / (time[index + 1] - time[index])
       let seen = difference[index] + fraction * (difference[index + 1] - difference[index])
-      if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply | abs(seen) gt 0.5
+      if abs(margin) lt half_supply | abs(level_decision - half_supply) lt 0.3 * supply | latch_decision ne decision | abs(seen) gt 0.5
         echo "error: no decision at code $&code_now with $&probe V, latch $&margin V, DEC $&level_decision V"
         quit 1
       end
-      let undecided = time * (abs(spread) lt half_supply)
-      let decision_ns = 1e9 * vecmax(undecided) - 0.5
+      let undecided = time * (time ge fall_time) * (time lt rise_time) * (abs(spread) lt half_supply)
+      let decision_ns = 1e9 * (vecmax(undecided) - fall_time)
       if decision_ns gt slowest_decision_ns
         let slowest_decision_ns = decision_ns
       end
       let decisions = decisions + 1
-      let shift = seen - probe
+      * The trim lines of a new code switch half a clock before its first evaluation and move
+      * the seen input by up to 0.7 mV, so that decision's shift does not aim the next probe.
+      if code_now eq code_applied
+        let shift = seen - probe
+      end
+      let code_applied = code_now
 
-      if level_decision gt half_supply
+      if decision eq 1
         let ones = ones + 1
         let high = min(high, seen)
       else
@@ -314,6 +415,7 @@ echo "threshold_below_mv = $&threshold_below_mv"
 echo "interval_mv = $&interval_mv"
 echo "slowest_decision_ns = $&slowest_decision_ns"
 echo "decisions = $&decisions"
+echo "search_first_disagree = $&search_first_disagree"
 rusage all
 .endc
 
