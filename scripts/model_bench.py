@@ -278,26 +278,27 @@ def clocked_trial(where, code_expression, centre, reference=False):
 
 
 def search_block():
-    """The controller's search with comp_en high throughout, one evaluation a clock.
+    """The controller's search, one evaluation a clock with comp_en high from its first trial.
 
-    Two clocks at code 32 in equalize mode stand for the last two clocks of the settle phase, in
-    which the controller has already raised comp_en. Then six trials of five decisions in equalize
-    mode, and the k+ and k- searches in reference mode with the centring unit in, a trial bit kept
-    on a majority of five. The held reference is the mean input seen by the later four
-    evaluations of each reference trial.
+    Two clocks at code 32 in equalize mode with comp_en low stand for the end of the settle phase,
+    and comp_en rises at the edge that starts the first trial, as the controller raises it. Then
+    six trials of five decisions in equalize mode, and the k+ and k- searches in reference mode
+    with the centring unit in, a trial bit kept on a majority of five. The held reference is the
+    mean input seen by the later four evaluations of each reference trial.
     """
-    lines = ["* settle clocks with comp_en high, equalize mode at code 32"]
+    lines = ["* settle clocks with comp_en low, equalize mode at code 32"]
     lines += set_mode(0, 1, 0, 0)
     lines += set_code("32", "0")
     lines += [
-        "let cycle = 0",
-        "let edge_time = first_edge",
+        "alter venable dc = 0",
+        "let cycle = 1",
+        "let edge_time = first_edge + cycle * clock_period",
         "let stop_time = edge_time + clock_read",
         "stop when time ge $&stop_time",
         f"tran 100p {RUN_LENGTH} 0 {STEP_LIMIT}",
+        "delete all",
+        "alter venable dc = $&logic_high",
     ]
-    lines += clocked_decision("before the search", "clock_read")
-    lines += next_clock("clock_read") + clocked_decision("before the search", "clock_read")
 
     lines.append("* offset search in equalize mode, a trial bit kept on a majority of 1")
     lines.append("let found = 0")

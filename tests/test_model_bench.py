@@ -108,6 +108,13 @@ class Deck(unittest.TestCase):
         self.assertEqual(model_bench.SEARCH_CLOCKS, 72)
         self.assertIn("if cycle ne 71", self.search)
 
+    def test_comp_en_rises_with_the_first_trial(self):
+        lines = model_bench.search_block()
+        tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+        self.assertIn("alter venable dc = 0", lines[:tran])
+        self.assertEqual(lines[tran + 2], "alter venable dc = $&logic_high")
+        self.assertLess(tran + 2, lines.index("let trial = found + 32"))
+
     def test_code_set_after_the_rising_edge(self):
         # 0.5 ns falling edge, 100 ns period, read 0.4 ns after the rising edge at 50.5 ns
         self.assertEqual(model_bench.CLOCK_READ, "50.4n")

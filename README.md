@@ -59,7 +59,7 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 
 The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
 
-The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.41 to +0.03, slow +0.22 to +0.47, fast −0.41 to +0.40 mV, every die within 0.46 of a step of its null). The model bench, whose comparator evaluates on every clock as the controller runs it, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
+The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) was met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` when its decisions were evaluated from rest. With the decisions clocked as the controller makes them, `signoff sim signoff/secmask_core.toml calibration --corner C --samples 6` on the extracted core gives −0.62 to +1.19 mV (tt −0.62 to +0.10, slow −0.47 to +1.19, fast −0.48 to +0.05 mV), with steps of 0.75 to 0.79 mV at tt, 0.67 to 0.73 mV at slow and 0.94 to 1.00 mV at fast. Slow sample 4 ends 1.78 steps from its null, so its search in equalize mode and its reads see thresholds nearly two steps apart (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator evaluates on every clock as the controller runs it, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
 
 Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
@@ -116,7 +116,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 |---|---|---|---|
 | array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3, IBIAS pin voltage (ibias_mv) |
 | calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Address 0 is held, its lines tied through 1 kΩ to the logic supply or ground, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (ten bits at most), each step judged at the input seen 1 ns before the decision. The brackets start 5 mV wide around 0 at c and around ±(vref_mv + 0.5 mV) at c ± k and step outward while a bound has not moved. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv, reference_cm_shift_mv, read_bits and read_gain_mv_per_na |
-| calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. The deck's own loop runs the controller's six-trial search in equalize mode, one evaluation a trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns |
+| calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. One clocked transient runs the controller's search in equalize mode, five decisions a trial on consecutive clocks with comp_en raised at the first trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in, each probe one evaluation after a clock in equalize mode and a clock in read mode with comp_en low | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns, search_first_disagree |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
@@ -208,7 +208,7 @@ The model works as follows, with V and T the operating point.
 
 The model bench (`scripts/model_bench.py`, a command bench on the switch block and comparator) runs one ngspice deck for each corner and sample, on the extracted netlists of both cells. The deck feeds the two blocks from the array's output resistance and equalize-mode common mode at that corner (1.2 MΩ and 175 mV at tt, 1.4 MΩ and 255 mV at slow, 1.0 MΩ and 80 mV at fast, from the calibration and array benches of the sign-off run of commit 75a0fdd and `make crossings` on commit 416d807, all schematic).
 
-The comparator is evaluated as the controller runs it, on every clock of one transient with comp_en high, because its first evaluation after rest sees another threshold than the evaluations that follow on later clocks (`doc/notes/model-bench-clocked-evaluation.md`). The deck first runs the controller's search on the transistors: two clocks at code 32 in equalize mode, six trials of five decisions kept on a majority of 1, and the k+ and k− searches in reference mode with the centring unit in, each decision read just after the rising edge that ends its clock, where the next code is set. On the clocks that follow it bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in, one probe a clock. Each code is first held for one clock at the input of its first probe, and each probe's input is set 29.4 ns after the falling edge of the clock before, once that clock's decision and kick have been read. Every threshold is judged at the input held as the evaluation starts. V_REF for the model is the mean input held at the start of the later four evaluations of each reference trial. Every decision must trip the latch on one side and bring DEC to that side's rail, or the run stops with an error. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 149 to 151 clocks on a sound die, 72 of them in the search.
+The comparator is evaluated as the controller runs it, on every clock of one transient with comp_en high, because its first evaluation after rest sees another threshold than the evaluations that follow on later clocks (`doc/notes/model-bench-clocked-evaluation.md`). The deck first runs the controller's search on the transistors: two clocks at code 32 in equalize mode with comp_en low, which rises with the first trial, six trials of five decisions kept on a majority of 1, and the k+ and k− searches in reference mode with the centring unit in, each decision read just after the rising edge that ends its clock, where the next code is set. On the clocks that follow it bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in, one probe a clock. Each code is first held for one clock at the input of its first probe, and each probe's input is set 29.4 ns after the falling edge of the clock before, once that clock's decision and kick have been read. Every threshold is judged at the input held as the evaluation starts. V_REF for the model is the mean input held at the start of the later four evaluations of each reference trial. Every decision must trip the latch on one side and bring DEC to that side's rail, or the run stops with an error. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 149 to 151 clocks on a sound die, 72 of them in the search.
 
 The figures below are from `signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2` on the commit that made the bench clocked (model against the extracted core, signoff's default seed, the same dies as in the sign-off runs before it).
 

@@ -19,11 +19,11 @@ On slow die 2 the rested curve puts the threshold at code 32 at −27.5 mV and i
 
 ## Fix
 
-The bench runs one transient for the whole die. The transistor search runs as the controller runs it: two clocks at code 32 in equalize mode, six trials of five clocked decisions with a majority vote, then the k+ and k− searches in reference mode, each decision read after the rising edge that ends its clock. The trim curve and the centring step are bisected on the clocks that follow, one probe a clock, each code first held for one clock at the input of its first probe. V_REF is the mean input held at the start of the later four evaluations of each reference trial, which is what the comparator sees in the reference searches. Every figure is judged at the input held as the evaluation starts, as before.
+The bench runs one transient for the whole die. The transistor search runs as the controller runs it: two clocks at code 32 in equalize mode with comp_en low, which rises with the first trial, six trials of five clocked decisions with a majority vote, then the k+ and k− searches in reference mode, each decision read after the rising edge that ends its clock. The trim curve and the centring step are bisected on the clocks that follow, one probe a clock, each code first held for one clock at the input of its first probe. V_REF is the mean input held at the start of the later four evaluations of each reference trial, which is what the comparator sees in the reference searches. Every figure is judged at the input held as the evaluation starts, as before.
 
 ## Result
 
-With the curve, the centring step and the held V_REF taken from clocked evaluations, model_trim_code is met on the same six dies (`signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2`, extracted core): trim_code_error is 0 on four dies and 1 on tt sample 2 and fast sample 2, and k+ and k− agree within one code. The step over codes 24 to 40 is 0.70 and 0.72 mV at tt, 0.62 and 0.64 mV at slow and 0.90 and 0.91 mV at fast. The first of the five decisions of a trial agreed with the majority in every trial of the six searches. One run at fast first failed because a pause message on ngspice's error stream landed inside a figure line of the shared log, so the script now keeps the error stream in a file of its own and checks both for errors.
+With the curve, the centring step and the held V_REF taken from clocked evaluations, model_trim_code is met on the same six dies (`signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2`, extracted core): trim_code_error is 0 on four dies and 1 on tt sample 2 and fast sample 2, and k+ and k− agree within one code. The step over codes 24 to 40 is 0.70 and 0.72 mV at tt, 0.62 and 0.64 mV at slow and 0.90 and 0.91 mV at fast. The first of the five decisions of a trial agreed with the majority in every trial of the six searches, which then held comp_en high on the two clocks before the first trial. The controller raises comp_en with the first trial, and the bench now does the same. One run at fast first failed because a pause message on ngspice's error stream landed inside a figure line of the shared log, so the script now keeps the error stream in a file of its own and checks both for errors.
 
 ## Run time
 
