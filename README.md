@@ -81,7 +81,7 @@ Four faults are planted by signoff in copies of the project, and the same `.ci/r
 | fault array_cells_wide (array bench) | 40 | 18 to 29 s | 16 |
 | fault reset_single_flop (logic bench) | 1 | 2 s | under 1 |
 
-Since that run the model bench and the core calibration bench evaluate the comparator on every clock as the controller does, which the table above does not yet show. Measured here beside other simulations, a model run takes 805 to 872 CPU seconds (311 s before, at slow), a model run under the crossed trim-select fault 1277 to 1380 s, and a core calibration run 278 to 409 s (112 to 120 s before, at tt). A `.ci/run` with these benches has not yet finished on this machine (signoff/pending, ci_time).
+Since that run the model bench and the core calibration bench evaluate the comparator on every clock as the controller does, which the table above does not yet show. Measured here beside other simulations, a model run takes 805 to 872 CPU seconds (311 s before, at slow), a model run under the crossed trim-select fault 1277 to 1380 s, and a core calibration run 278 to 409 s (112 to 120 s before, at tt). The `.ci/run` of commit d3030d0 on a clean clone passed all 13 rows of its spec stage in 6284 s on a machine about 1.6 times slower than in the run above, and had not finished its faults when last read (signoff/pending, ci_time).
 
 The key deck differs from that of the sign-off run of commit e19495f only by the KLU solver, yet its runs took 1278 to 1420 s against 1041 to 1083 s, so the machine ran about a quarter slower than on that day. Against that, the calibration runs (693 to 823 s against 692 to 957 s) and the model runs (3.0 to 3.5 against 4.1 to 4.5 minutes) are cheaper by a fifth and by about half, and the faults stage fell from 1678 to 1216 s. The search and reference phase, the first 9.8 us of every calibration and key run, holds most of the time, and the 192 trim-unit devices cost about 30 % of it (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
 
