@@ -35,10 +35,22 @@ key: rtl
 
 test: check signoff
 
+# signoff gives each planted fault an equal share of its -j, and signoff/secmask.toml plants
+# three, so at -j 8 the six model runs of the crossed trim-select fault went two at a time while
+# the other cores stood idle. At -j 18 each fault has six, one for each of its runs, and the spec
+# stage shares the cores among up to 18 runs. The other configurations run beside $(CONFIG), each
+# into its own log, which is printed once all have ended.
+SIGNOFF_JOBS ?= 18
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	@mkdir -p $(BUILD); set -o pipefail; status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log || status=1; \
+	@mkdir -p $(BUILD); set -o pipefail; status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	    signoff run $$config -j $(SIGNOFF_JOBS) > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) | tee $(BUILD)/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 railed-bit: rtl
