@@ -33,9 +33,25 @@ Four changes leave the circuit and the tolerances as they were.
 
 The search and reference phase, about 9.8 us of every calibration and key run, is untouched by any of them. It took 418 to 537 CPU seconds with four to six simulations on the machine and about 670 s with six calibration runs at once (`signoff sim signoff/secmask.toml calibration --corner slow --samples 6 -j 6`, commit ae5f07d), and whole slow runs took 918 to 963 s there against 724 to 957 s in the sign-off run of commit e19495f. A run's time grows by about half when eight simulations share the machine, so the saving per run stays near a tenth in CI. A hand rerun of a key run without the 192 trim-unit devices took 30 % less time for the same time points, and the device count of the drawn core remains the lever.
 
+## Attempt 7: trtol 7 with the 2 ns step limit, and the cores shared
+
+The clocked model and core calibration benches cost about 2.7 and 3 times as much as before, and the CI run of commit d3030d0 did not finish within 7200 s on a machine about 1.6 times slower than in the run of commit ae5f07d (`doc/notes/ci-time-out.md`). Attempt 3 had set trtol 7 with a 5 ns step limit. The calibration bench now keeps its 2 ns limit, the decks factor with KLU, and the comparator is extracted. With these, `set xtrtol=7` was rerun by hand on the run folders of that CI run (`ngspice -b run.sp` with the same models and draw), eight runs at a time on 8 cores. The trtol 1 figures are those of the CI run, which also ran eight at a time.
+
+| Run | CPU s, trtol 1 | CPU s, trtol 7 | Time points, trtol 1 | Time points, trtol 7 | Figures at trtol 7 |
+|---|---|---|---|---|---|
+| calibration tt 3 | 1250 | 889 | 61,460 | 35,532 | same code, steps and residual (−0.292 mV); masks within 0.01 mV |
+| calibration slow 4 | 1367 | 879 | 60,517 | 34,209 | same code, steps and residual (−1.051 mV); masks within 0.003 mV |
+| calibration fast 3 | 1276 | 893 | 57,729 | 35,803 | code 42 against 41, steps 7 and 7 against 8 and 6, residual +0.36 against −0.36 mV |
+| calibration fast 4 | 1360 | 900 | 61,448 | 36,325 | same code and steps, residual +0.110 against +0.133 mV, one mask 7.05 against 7.37 mV |
+| key, 8 dies | 2111 to 2202 (first to last file of each run folder; 2154 s of analysis on tt 1) | 1415 to 1444 | 104,533 on tt 1 | 59,963 to 61,895 | same trim codes, masking steps, cal_clocks, keys and stable flags on every die; analog power within 0.3 % |
+
+trtol 3 on tt 1, slow 4, fast 3 and fast 4 took 1032 to 1062 s, gave tt 1 its code and residual of trtol 1 (23, −0.069 mV), and gave the same code 42 on fast 3 and the same 7.05 mV mask on fast 4 as trtol 7. The shifts on those two dies therefore come from any trtol above 1. They do not grow between 3 and 7. Their reads resolve to 0.5 mV (`doc/notes/calibration-read-time.md`). No run stopped. tt 3, fast 3 and fast 4 are the sample numbers that stopped in attempt 3, though that was on the schematic, so their draws were not the same dies.
+
+The faults stage is also scheduled differently. signoff gives each of the three planted faults of `signoff/secmask.toml` an equal share of its `-j`. At `-j 8` that was two cores, so the six clocked model runs of the crossed trim-select fault went in three rounds. `make signoff` now runs signoff with `-j 18`, and runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`. `patience = 2` doubles the time-outs of both.
+
 ## Result
 
-The runs keep reltol 1e-4, trtol 1, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
+The runs keep reltol 1e-4, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The decks with XSPICE devices run at trtol 7 (attempt 7). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
 
 ## Sign-off run of commit 75a0fdd
 
