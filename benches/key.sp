@@ -40,7 +40,7 @@ save cal_done done cal_error code0 code1 code2 code3 code4 code5
 + stable0 stable1 stable2 stable3 stable4 stable5 stable6 stable7
 + stable8 stable9 stable10 stable11 stable12 stable13 stable14 stable15
 + xtop.outl xtop.outr vdda i(vanalog)
-* the step limit of the calibration bench, because a 5 ns limit let a slow die stop at 22 us
+* a 2 ns step limit, because a 5 ns limit let a slow die stop at 22 us
 tran 5n 26.2u 0 2n
 
 let difference = v(xtop.outl) - v(xtop.outr)
