@@ -49,9 +49,11 @@ trtol 3 on tt 1, slow 4, fast 3 and fast 4 took 1032 to 1062 s, gave tt 1 its co
 
 The faults stage is also scheduled differently. signoff gives each of the three planted faults of `signoff/secmask.toml` an equal share of its `-j`. At `-j 8` that was two cores, so the six clocked model runs of the crossed trim-select fault went in three rounds. `make signoff` now runs signoff with `-j 18`, and runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`. `patience = 2` doubles the time-outs of both.
 
+The first CI run with these settings, on commit 0bfdb42, stopped the calibration run of slow sample 3 at 7.36 us with a timestep collapse. The other 17 calibration dies and the core configuration (SIGNOFF PASS, 34 minutes) ran through, and that run was ended there. A 1 ns step limit took that die through in a hand rerun. The calibration bench now has it, at about 6 % more time to the read phase than 1.5 ns on that die (doc/notes/calibration-step-limit.md).
+
 ## Result
 
-The runs keep reltol 1e-4, `rshunt=1e12` and the calibration bench's 2 ns step limit, since a 5 ns limit also let a tt die stop (doc/notes/calibration-step-limit.md). The decks with XSPICE devices run at trtol 7 (attempt 7). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
+The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run at trtol 7 (attempt 7), with a step limit of 1 ns in the calibration bench and 2 ns in the key bench (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
 
 ## Sign-off run of commit 75a0fdd
 

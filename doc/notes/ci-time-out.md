@@ -15,6 +15,7 @@ The faults stage came next. signoff gives each planted fault an equal share of i
   - Hand reruns of the CI run folders, eight at a time on 8 cores, covered four calibration dies and all eight key dies.
   - These runs had about 42 % fewer time points and 29 to 36 % less CPU time.
   - No run stopped, including the sample numbers that had stopped at trtol 7 with a 5 ns step limit on the schematic.
+  - In the next CI run, one calibration die of the 18 stopped at trtol 7 with the 2 ns step limit. The calibration bench now has a 1 ns limit (`doc/notes/calibration-step-limit.md`).
   - The key figures were the same (`doc/attempts/ci_time.md`, attempt 7).
 - `make signoff` runs signoff with `-j 18`, which gives each fault six cores, one for each run of model_trim_code. The spec stage then shares the 8 cores among up to 18 runs.
 - `make signoff` runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`, so that its 18 core calibration runs share the cores with the spec stage. Before, they ran after the faults.
