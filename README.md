@@ -16,17 +16,17 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit ae5f07d with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The spec stage met all 13 rows in 3601 s on 8 cores, and no ngspice run stopped with an error.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 9977527 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7). The spec stage met all 13 rows in 5648 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | −1.49 to +1.49 mV, met (tt −0.46 to −0.07, slow −1.49 to +1.49, fast −0.61 to +0.13) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.88 mV, met (tt 6.79 to 7.99, slow 7.78 to 8.88, fast 6.67 to 7.58) | tt, slow, fast, 6 samples each | extracted core |
+| residual_offset | ±2 mV | −1.49 to +1.49 mV, met (tt −0.89 to −0.07, slow −1.49 to +1.49, fast −0.61 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.78 to 8.89, fast 6.67 to 7.58) | tt, slow, fast, 6 samples each | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
 | calibration_clocks | at most 128 | 88 clocks in every sample, met | tt, slow, fast, 2 samples each | extracted core |
-| analog_power | at most 20 uW | 6.67 to 7.16 uW, met (5.55 at slow and 8.20 at fast, not a row) | tt, 4 samples | extracted core |
+| analog_power | at most 20 uW | 6.65 to 7.15 uW, met (5.54 to 5.55 at slow and 8.19 at fast, not a row) | tt, 4 samples | extracted core |
 
 Beside the rows, the calibration bench of the same run gives the following (extracted core, six dies a corner, address 0 held with its own cells). No die ended with cal_error.
 
@@ -34,16 +34,16 @@ Beside the rows, the calibration bench of the same run gives the following (extr
 |---|---|---|---|---|
 | V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.64 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
 | k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 11 to 13 | 6 to 8 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 0.69 to 0.73 mV | 0.65 to 0.73 mV | 0.89 to 0.93 mV | 1.0 to 1.6 mV |
-| calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 41 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | −8.6 to +13.4 mV | −12.4 to +12.2 mV | −8.6 to +14.5 mV | 5.5 mV sigma |
-| residual against the ±0.75 mV budget | −0.46 to −0.07 mV | −1.49 to +1.49 mV | −0.61 to +0.13 mV | ±0.75 mV |
+| mean trim step over c ± k (trim_step_mv) | 0.69 to 0.73 mV | 0.65 to 0.73 mV | 0.88 to 0.93 mV | 1.0 to 1.6 mV |
+| calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 42 | 6 to 57 |
+| comparator offset (comparator_offset_mv) | −8.6 to +13.4 mV | −12.4 to +12.2 mV | −9.2 to +14.5 mV | 5.5 mV sigma |
+| residual against the ±0.75 mV budget | −0.89 to −0.07 mV | −1.49 to +1.49 mV | −0.61 to +0.36 mV | ±0.75 mV |
 | held cell currents (cell_current_na) | 35 to 128 nA | 26 to 106 nA | 48 to 151 nA | |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.1 to 3.4 mV | 0.2 to 2.5 mV | 3.3 to 8.1 mV | within 10 mV |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.0 to 3.4 mV | 0.2 to 2.5 mV | 3.3 to 8.1 mV | within 10 mV |
 | input common mode in equalize mode (equalize_cm_mv) | 161 to 186 mV | 237 to 261 mV | 74 to 99 mV | 50 to 450 mV |
 | VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | −3.6 to +3.4 mV | −0.8 to +3.2 mV | −2.3 to +3.7 mV | within 5 mV |
 
-At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.49 mV with steps of 0.65 to 0.73 mV), against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.7 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
+At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.49 mV with steps of 0.65 to 0.73 mV), and one tt die ends at −0.89 mV, against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
 
 The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
 
@@ -59,7 +59,7 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 
 The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
 
-The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) was met at −0.41 to +0.47 mV over the 18 dies of `benches/core_calibration.sp` when its decisions were evaluated from rest. With the decisions clocked as the controller makes them, `signoff sim signoff/secmask_core.toml calibration --corner C --samples 6` on the extracted core gives −0.62 to +1.19 mV (tt −0.62 to +0.10, slow −0.47 to +1.19, fast −0.48 to +0.05 mV), with steps of 0.75 to 0.79 mV at tt, 0.67 to 0.73 mV at slow and 0.94 to 1.00 mV at fast. Slow sample 4 ends 1.78 steps from its null, so its search in equalize mode and its reads see thresholds nearly two steps apart (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator evaluates on every clock as the controller runs it, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
+The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.62 to +1.19 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.62 to +0.10, slow −0.47 to +1.19, fast −0.48 to +0.05 mV), whose comparator decides on every clock as the controller runs it. The trim steps of that run are 0.75 to 0.79 mV at tt, 0.67 to 0.73 mV at slow and 0.94 to 0.99 mV at fast. Slow sample 4 ends 1.78 steps from its null, so its search in equalize mode and its reads see thresholds nearly two steps apart (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator also evaluates on every clock, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
 
 Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
