@@ -65,25 +65,27 @@ Four faults are planted by signoff in copies of the project, and the same `.ci/r
 
 ### Run time
 
-`.ci/run` took 5054 s (84 minutes) on 8 cores with nothing else on the machine, against the 30 minute aim and the 60 minute budget. signoff/secmask.toml took 3601 s for its spec stage and 1216 s for its faults, and signoff/secmask_core.toml about 4 minutes. The CPU time of a calibration or key run is ngspice's total analysis time from its log, and that of the other runs the time between the first and last file of its run folder, which with 8 runs on 8 cores is close to its CPU time.
+`.ci/run` on a clean clone of commit 9977527 took 7305 s on 8 cores, with nothing else on the machine after its first ten minutes. Both configurations ended SIGNOFF PASS. The 30 minute aim and the 60 minute budget are missed, and so is the 7200 s limit of a landing (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` and runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`. The spec stage of signoff/secmask.toml took 5648 s and its faults 1645 s. signoff/secmask_core.toml took about 32 minutes beside it, 1899 s of them for its spec stage.
 
-| Bench or fault | Runs | Time a run | CPU minutes |
+Up to 36 simulations shared the 8 cores, so the time that ngspice reports for a run of this CI run is its wall time, two to four times its CPU time. The CPU column therefore comes from runs of the same decks at eight on 8 cores:
+- calibration and key: hand reruns of the run folders of the CI run of commit d3030d0 (`doc/attempts/ci_time.md`, attempt 7);
+- model and core calibration: the runs named in `doc/notes/ci-time-out.md` and `doc/notes/core-calibration-clocked.md`.
+
+| Bench or fault | Runs | Wall time a run in this CI run | CPU time a run, 8 runs on 8 cores |
 |---|---|---|---|
-| calibration | 18 | 11.6 to 13.7 min | 229 |
-| key | 8 | 21.3 to 23.7 min | 184 |
-| model | 6 | 3.0 to 3.5 min | 20 |
-| array | 40 | 22 to 34 s | 18 |
-| flow | 1 | 4.7 min | 5 |
-| reliability | 1 | 1.9 min | 2 |
-| logic | 1 | under 1 min | under 1 |
-| core calibration (`signoff/secmask_core.toml`) | 18 | 62 to 87 s | 21 |
-| fault trim_select_crossed (model bench) | 6 | 5.6 to 8.4 min | 38 |
-| fault array_cells_wide (array bench) | 40 | 18 to 29 s | 16 |
-| fault reset_single_flop (logic bench) | 1 | 2 s | under 1 |
+| calibration (1 ns step limit) | 18 | 51 to 55 min | 879 to 900 s at a 2 ns limit; 1 ns took about 6 % more to the read phase on slow 3 |
+| key | 8 | 36 to 37 min | 1415 to 1444 s |
+| model | 6 | 26 to 28 min | 746 to 814 s |
+| array | 40 | 1.5 to 2.2 min | |
+| flow | 1 | 17 min | |
+| reliability | 1 | 5.6 min | |
+| logic | 1 | 6 s | |
+| core calibration (`signoff/secmask_core.toml`) | 18 | 14 to 31 min | 278 to 409 s |
+| fault trim_select_crossed (model bench) | 6 | 24 to 27 min | 1277 to 1380 s |
+| fault array_cells_wide (array bench) | 40 | 0.6 to 1.6 min | |
+| fault reset_single_flop (logic bench) | 1 | under 1 min | |
 
-Since that run the model bench and the core calibration bench evaluate the comparator on every clock as the controller does, which the table above does not yet show. Measured here beside other simulations, a model run takes 805 to 872 CPU seconds (311 s before, at slow), a model run under the crossed trim-select fault 1277 to 1380 s, and a core calibration run 278 to 409 s (112 to 120 s before, at tt). The `.ci/run` of commit d3030d0 on a clean clone passed all 13 rows of its spec stage in 6284 s on a machine about 1.6 times slower than in the run above, and had not finished its faults when last read (signoff/pending, ci_time).
-
-The key deck differs from that of the sign-off run of commit e19495f only by the KLU solver, yet its runs took 1278 to 1420 s against 1041 to 1083 s, so the machine ran about a quarter slower than on that day. Against that, the calibration runs (693 to 823 s against 692 to 957 s) and the model runs (3.0 to 3.5 against 4.1 to 4.5 minutes) are cheaper by a fifth and by about half, and the faults stage fell from 1678 to 1216 s. The search and reference phase, the first 9.8 us of every calibration and key run, holds most of the time, and the 192 trim-unit devices cost about 30 % of it (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
+Against the run of commit ae5f07d (5054 s in all, spec 3601 s, faults 1216 s), the model and core calibration benches now evaluate the comparator on every clock as the controller does. That costs about 2.7 and 3 times their CPU time. The machine also ran about 1.6 times slower than on that day. trtol 7 in the decks that hold d_cosim and the bridges saves about 30 % of a calibration or key run. `-j 18` lets the crossed trim-select fault run its six model runs at once, where at `-j 8` they went two at a time. The search and reference phase, the first 9.8 us of every calibration and key run, holds most of the time, and the 192 trim-unit devices cost about 30 % of it (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
 
 ## Layout
 

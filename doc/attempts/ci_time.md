@@ -66,3 +66,8 @@ The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run a
 ## Sign-off run of commit ae5f07d
 
 `.ci/run` on a clean clone of commit ae5f07d, with an empty HOME and nothing else on the machine, took 5054 s (84 minutes) on 8 cores and ended SIGNOFF PASS for both configurations. The spec stage of `signoff/secmask.toml` took 3601 s and met all 13 rows with no voided run: 18 calibration runs of 693 to 823 CPU seconds (13,737 s in all, read_bits 4 to 6) and 8 key runs of 1278 to 1420 s. Its three planted faults took 1216 s, of which the crossed trim-select fault's six model runs took 337 to 506 s each, two at a time. `signoff/secmask_core.toml` took about 4 minutes, with core calibration runs of 62 to 87 s against 49 to 69 s before and the same residuals. The key deck differs from that of commit e19495f only by the solver, and its runs took about a quarter longer, so the machine was slower than on that day and the two totals cannot be compared directly. Against the key runs of the same day, the calibration runs are about a fifth cheaper and the model runs about half. The time stays over its budget, and signoff/pending keeps it.
+
+## Sign-off run of commit 9977527
+
+`.ci/run` on a clean clone of commit 9977527, with an empty HOME, took 7305 s on 8 cores and ended SIGNOFF PASS for both configurations. One hand rerun shared the machine for its first ten minutes. The spec stage of `signoff/secmask.toml` took 5648 s and met all 13 rows with no voided run. The 18 calibration runs at trtol 7 with a 1 ns step limit took 51 to 55 minutes of wall time each, and the 8 key runs 36 to 37 minutes, sharing the cores with up to 35 other runs. Its three planted faults took 1645 s. The six model runs of the crossed trim-select fault ran at once, 24 to 27 minutes each. `signoff/secmask_core.toml` ran beside it and ended after about 32 minutes, with 1899 s for its spec stage. The key runs started only once the 18 calibration runs had freed their places, about 53 minutes in, so the last part of the spec stage ran them with fewer than eight runs on the machine. The total stays 105 s over the 7200 s of a landing, and signoff/pending keeps it.
+
