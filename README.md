@@ -67,11 +67,12 @@ Four faults are planted by signoff in copies of the project, and the same `.ci/r
 
 `.ci/run` on a clean clone of commit 9977527 took 7305 s on 8 cores, with nothing else on the machine after its first ten minutes. Both configurations ended SIGNOFF PASS. The 30 minute aim and the 60 minute budget are missed, and so is the 7200 s limit of a landing (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` and runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`. The spec stage of signoff/secmask.toml took 5648 s and its faults 1645 s. signoff/secmask_core.toml took about 32 minutes beside it, 1899 s of them for its spec stage.
 
-Up to 36 simulations shared the 8 cores, so the time that ngspice reports for a run of this CI run is its wall time, two to four times its CPU time. The CPU column therefore comes from runs of the same decks at eight on 8 cores:
-- calibration and key: hand reruns of the run folders of the CI run of commit d3030d0 (`doc/attempts/ci_time.md`, attempt 7);
-- model and core calibration: the runs named in `doc/notes/ci-time-out.md` and `doc/notes/core-calibration-clocked.md`.
+Up to 36 simulations shared the 8 cores, so the time that ngspice reports for a run of this CI run is its wall time, two to four times its CPU time. The last column therefore comes from other runs of the same decks, whose analysis time is close to their CPU time:
+- calibration and key: hand reruns of the run folders of the CI run of commit d3030d0, eight at a time on 8 cores (`doc/attempts/ci_time.md`, attempt 7);
+- model: the CI run of commit d3030d0, eight runs on 8 cores;
+- the model under the crossed trim-select fault and the core calibration: runs beside other simulations on this machine (`doc/notes/core-calibration-clocked.md`).
 
-| Bench or fault | Runs | Wall time a run in this CI run | CPU time a run, 8 runs on 8 cores |
+| Bench or fault | Runs | Wall time a run in this CI run | CPU time a run, from the runs named above |
 |---|---|---|---|
 | calibration (1 ns step limit) | 18 | 51 to 55 min | 879 to 900 s at a 2 ns limit; 1 ns took about 6 % more to the read phase on slow 3 |
 | key | 8 | 36 to 37 min | 1415 to 1444 s |
