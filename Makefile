@@ -39,14 +39,18 @@ test: check signoff
 # three, so at -j 8 the six model runs of the crossed trim-select fault went two at a time while
 # the other cores stood idle. At -j 18 each fault has six, one for each of its runs, and the spec
 # stage shares the cores among up to 18 runs. The other configurations run beside $(CONFIG), each
-# into its own log, which is printed once all have ended.
+# into its own log, which is printed once all have ended, two runs at a time: they then take
+# about a tenth of the cores while the spec stage of $(CONFIG) keeps all eight busy, and finish
+# in the cores that its faults stage leaves idle once the six model runs of the crossed
+# trim-select fault are the only runs left.
 SIGNOFF_JOBS ?= 18
+OTHER_JOBS ?= 2
 OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout
 	@mkdir -p $(BUILD); set -o pipefail; status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
-	    signoff run $$config -j $(SIGNOFF_JOBS) > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $$config -j $(OTHER_JOBS) > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) | tee $(BUILD)/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
