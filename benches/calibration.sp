@@ -79,10 +79,11 @@ let reference = 1u + 88 * period
 let stop_time = reference + 10n
 stop when time > $&stop_time
 * The input is interpolated at each decision, so the step between edges need not land on it.
-* The step limit is 1 ns. At trtol 1, 5 ns let a tt die stop with a timestep collapse just
-* after the falling clock edge of a decision, and 2 ns did not; at trtol 7 (signoff/secmask.toml),
-* 2 ns let slow sample 3 stop at 7.36 us, and 1 ns took it through.
-tran 2n 20u 0 1n
+* The step limit is 5 ns, as in the model and core calibration benches. At trtol 7
+* (signoff/secmask.toml) a limit of 2 ns let slow sample 3 stop with a timestep collapse at
+* 7.36 us, and 1, 3 and 5 ns took it through; 1 ns costs about an eighth more time, in steps
+* between the edges where nothing moves.
+tran 2n 20u 0 5n
 * analysis time and time points up to the read phase
 rusage time accept rejected
 
