@@ -269,7 +269,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 |---|---|
 | `make check` | Unit tests of the measurement scripts and the model, then the controller testbench and reset test (`scripts/logic_bench.py`) |
 | `make flow` | The controller through the OpenROAD flow (`scripts/flow_bench.py`), about 4 minutes |
-| `make test` | `make check`, then `signoff run -j 18` on each configuration in `signoff/`, side by side (the CI test command) |
+| `make test` | `make check`, then `signoff run -j 18` on `signoff/secmask.toml` and, beside it, `signoff run -j 2` on each other configuration in `signoff/` (the CI test command) |
 | `make key` | The whole macro at tt on the first two mismatch dies of the sign-off run, printing the trim code, the key bits, the flags and the power of the first die |
 | `make comparator` | Comparator thresholds and trim steps at tt |
 | `make model` | The model bench at tt on two dies |

@@ -51,9 +51,29 @@ The faults stage is also scheduled differently. signoff gives each of the three 
 
 The first CI run with these settings, on commit 0bfdb42, stopped the calibration run of slow sample 3 at 7.36 us with a timestep collapse. The other 17 calibration dies and the core configuration (SIGNOFF PASS, 34 minutes) ran through, and that run was ended there. A 1 ns step limit took that die through in a hand rerun. The calibration bench now has it, at about 6 % more time to the read phase than 1.5 ns on that die (doc/notes/calibration-step-limit.md).
 
+## Attempt 8: the calibration bench at a 5 ns step limit, and the core configuration two at a time
+
+The run folders of the CI run of commit 9977527 give each run's start (its command file) and end (its log):
+
+| Runs | Start, s | End, s |
+|---|---|---|
+| 18 core calibration runs (`signoff/secmask_core.toml`) | 0 | 1785 to 1897 |
+| 18 calibration runs | 1 to 2 | 3090 to 3299 |
+| 40 array runs | 3090 to 3385 | 3202 to 3494 |
+| 8 key runs | 3385 to 3431 | 5593 to 5645 |
+| 6 model runs | 3437 to 3464 | 5012 to 5118 |
+| flow | 3484 | 4488 |
+| 40 array runs of the fault array_cells_wide | 5649 to 6030 | 5694 to 6105 |
+| 6 model runs of the fault trim_select_crossed | 5653 | 7100 to 7289 |
+
+Up to 5593 s, 52 s before the end of the spec stage, eight or more runs shared the 8 cores, so that stage was bound by its CPU time and not by the order of its runs: starting the key runs earlier would not have shortened it. After 6105 s the six model runs of the crossed trim-select fault were the only runs left, and two cores stood idle for about 1200 s.
+
+- The calibration bench has a 5 ns step limit in place of 1 ns. With eight reruns at a time of the run folder of slow sample 3, the search and reference phase took 649 CPU s against 728 s, with 26 % fewer time points: the points between the edges, where nothing moves, cost about 13 ms each against about 30 ms at the edges. All 18 dies ran through in `signoff sim` at the three corners, with the same trim codes (doc/notes/calibration-step-limit.md).
+- `make signoff` runs `signoff/secmask_core.toml` with `-j 2` (OTHER_JOBS in the Makefile). Its runs then take about a tenth of the cores during the spec stage of `signoff/secmask.toml` and finish in the cores that the faults stage leaves idle.
+
 ## Result
 
-The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run at trtol 7 (attempt 7), with a step limit of 1 ns in the calibration bench and 2 ns in the key bench (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
+The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run at trtol 7 (attempt 7), with a step limit of 5 ns in the calibration bench (attempt 8) and 2 ns in the key bench (doc/notes/calibration-step-limit.md). The CI time stays over its aim and is listed in signoff/pending with the time of the last sign-off run.
 
 ## Sign-off run of commit 75a0fdd
 
@@ -69,5 +89,5 @@ The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run a
 
 ## Sign-off run of commit 9977527
 
-`.ci/run` on a clean clone of commit 9977527, with an empty HOME, took 7305 s on 8 cores and ended SIGNOFF PASS for both configurations. One hand rerun shared the machine for its first ten minutes. The spec stage of `signoff/secmask.toml` took 5648 s and met all 13 rows with no voided run. The 18 calibration runs at trtol 7 with a 1 ns step limit took 51 to 55 minutes of wall time each, and the 8 key runs 36 to 37 minutes, sharing the cores with up to 35 other runs. Its three planted faults took 1645 s. The six model runs of the crossed trim-select fault ran at once, 24 to 27 minutes each. `signoff/secmask_core.toml` ran beside it and ended after about 32 minutes, with 1899 s for its spec stage. The key runs started only once the 18 calibration runs had freed their places, about 53 minutes in, so the last part of the spec stage ran them with fewer than eight runs on the machine. The total stays 105 s over the 7200 s of a landing, and signoff/pending keeps it.
+`.ci/run` on a clean clone of commit 9977527, with an empty HOME, took 7305 s on 8 cores and ended SIGNOFF PASS for both configurations. One hand rerun shared the machine for its first ten minutes. The spec stage of `signoff/secmask.toml` took 5648 s and met all 13 rows with no voided run. The 18 calibration runs at trtol 7 with a 1 ns step limit took 51 to 55 minutes of wall time each, and the 8 key runs 36 to 37 minutes, sharing the cores with up to 35 other runs. Its three planted faults took 1645 s. The six model runs of the crossed trim-select fault ran at once, 24 to 27 minutes each. `signoff/secmask_core.toml` ran beside it and ended after about 32 minutes, with 1899 s for its spec stage. The key runs started only once the 18 calibration runs had freed their places, about 56 minutes in. Eight or more runs still shared the cores until 52 s before the end of the spec stage (attempt 8). The total stays 105 s over the 7200 s of a landing, and signoff/pending keeps it.
 

@@ -8,6 +8,6 @@ With `rshunt=1e12` (1 TOhm from every node to ground), reltol 1e-4 and a 2 ns st
 
 ## Fix
 
-Every deck keeps reltol 1e-4 and `rshunt=1e12`. A stronger shunt of 1e10 (100 pS) let three stopped dies run past their stop, but a fourth run at reltol 1e-3 stopped with it at 10.55 us (slow, sample 2), so the looser tolerances were dropped rather than patched. Under reltol 1e-4, trtol 1 and a 2 ns step limit no stop was seen in a full sign-off run. The calibration bench keeps that 2 ns limit (doc/notes/calibration-step-limit.md) and interpolates the input at each decision. Since then the decks factor with KLU and simulate the extracted comparator. They now run at trtol 7 (`set xtrtol=7`, doc/attempts/ci_time.md, attempt 7). With the 2 ns limit, that stopped one calibration die of a CI run, so the calibration bench has a 1 ns limit and the key bench keeps 2 ns (doc/notes/calibration-step-limit.md).
+Every deck keeps reltol 1e-4 and `rshunt=1e12`. A stronger shunt of 1e10 (100 pS) let three stopped dies run past their stop, but a fourth run at reltol 1e-3 stopped with it at 10.55 us (slow, sample 2), so the looser tolerances were dropped rather than patched. Under reltol 1e-4, trtol 1 and a 2 ns step limit no stop was seen in a full sign-off run. The calibration bench keeps that 2 ns limit (doc/notes/calibration-step-limit.md) and interpolates the input at each decision. Since then the decks factor with KLU and simulate the extracted comparator. They now run at trtol 7 (`set xtrtol=7`, doc/attempts/ci_time.md, attempt 7). With the 2 ns limit, that stopped one calibration die of a CI run. On the extracted core at trtol 7 that die ran through at 1, 3 and 5 ns, and so did all 18 calibration dies at 5 ns, so the calibration bench has a 5 ns limit and the key bench keeps 2 ns (doc/notes/calibration-step-limit.md).
 
 Two slow dies of an earlier sign-off run also failed their operating point at the start (ss, 0 C, wcs resistors). The calibration bench now ramps both supplies from 0 in 1 us, as the key bench does, so the run starts from a trivial operating point.

@@ -15,10 +15,10 @@ The faults stage came next. signoff gives each planted fault an equal share of i
   - Hand reruns of the CI run folders, eight at a time on 8 cores, covered four calibration dies and all eight key dies.
   - These runs had about 42 % fewer time points and 29 to 36 % less analysis time. ngspice reports wall time, which with eight runs on 8 cores is close to CPU time.
   - No run stopped, including the sample numbers that had stopped at trtol 7 with a 5 ns step limit on the schematic.
-  - In the next CI run, one calibration die of the 18 stopped at trtol 7 with the 2 ns step limit. The calibration bench now has a 1 ns limit (`doc/notes/calibration-step-limit.md`).
+  - In the next CI run, one calibration die of the 18 stopped at trtol 7 with the 2 ns step limit. The calibration bench then had a 1 ns limit, and now has 5 ns, with which all 18 dies ran through (`doc/notes/calibration-step-limit.md`).
   - The key figures were the same (`doc/attempts/ci_time.md`, attempt 7).
 - `make signoff` runs signoff with `-j 18`, which gives each fault six cores, one for each run of model_trim_code. The spec stage then shares the 8 cores among up to 18 runs.
-- `make signoff` runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`, so that its 18 core calibration runs share the cores with the spec stage. Before, they ran after the faults.
+- `make signoff` runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`, so that its 18 core calibration runs share the cores with the spec stage. Before, they ran after the faults. It now runs them two at a time, so that they also fill the cores that the faults stage leaves idle.
 - `patience = 2` in both configurations doubles every time-out, because a run now takes two to four times its CPU time.
 
 ## Result
