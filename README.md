@@ -16,12 +16,12 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 9977527 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7). The spec stage met all 13 rows in 5648 s on 8 cores, and no ngspice run stopped with an error.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 8157615 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7), and the calibration bench has a 5 ns step limit (attempt 8). The spec stage met all 13 rows in 4882 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | −1.49 to +1.49 mV, met (tt −0.89 to −0.07, slow −1.49 to +1.49, fast −0.61 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.78 to 8.89, fast 6.67 to 7.58) | tt, slow, fast, 6 samples each | extracted core |
+| residual_offset | ±2 mV | −1.49 to +1.50 mV, met (tt −0.90 to −0.07, slow −1.49 to +1.50, fast −0.62 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.58 to 8.89, fast 6.67 to 7.56) | tt, slow, fast, 6 samples each | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
@@ -32,18 +32,18 @@ Beside the rows, the calibration bench of the same run gives the following (extr
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.64 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
-| k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 11 to 13 | 6 to 8 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 0.69 to 0.73 mV | 0.65 to 0.73 mV | 0.88 to 0.93 mV | 1.0 to 1.6 mV |
+| V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.63 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
+| k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 10 to 13 | 6 to 8 | 3 to 14 |
+| mean trim step over c ± k (trim_step_mv) | 0.67 to 0.73 mV | 0.65 to 0.73 mV | 0.89 to 0.92 mV | 1.0 to 1.6 mV |
 | calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 42 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | −8.6 to +13.4 mV | −12.4 to +12.2 mV | −9.2 to +14.5 mV | 5.5 mV sigma |
-| residual against the ±0.75 mV budget | −0.89 to −0.07 mV | −1.49 to +1.49 mV | −0.61 to +0.36 mV | ±0.75 mV |
+| comparator offset (comparator_offset_mv) | −8.8 to +13.2 mV | −12.3 to +12.2 mV | −9.4 to +14.2 mV | 5.5 mV sigma |
+| residual against the ±0.75 mV budget | −0.90 to −0.07 mV | −1.49 to +1.50 mV | −0.62 to +0.36 mV | ±0.75 mV |
 | held cell currents (cell_current_na) | 35 to 128 nA | 26 to 106 nA | 48 to 151 nA | |
-| reference against equalize common mode (reference_cm_shift_mv) | 1.0 to 3.4 mV | 0.2 to 2.5 mV | 3.3 to 8.1 mV | within 10 mV |
+| reference against equalize common mode (reference_cm_shift_mv) | 1.1 to 3.5 mV | 0.1 to 2.4 mV | 3.3 to 8.1 mV | within 10 mV |
 | input common mode in equalize mode (equalize_cm_mv) | 161 to 186 mV | 237 to 261 mV | 74 to 99 mV | 50 to 450 mV |
 | VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | −3.6 to +3.4 mV | −0.8 to +3.2 mV | −2.3 to +3.7 mV | within 5 mV |
 
-At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.49 mV with steps of 0.65 to 0.73 mV), and one tt die ends at −0.89 mV, against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
+At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.50 mV with steps of 0.65 to 0.73 mV), and one tt die ends at −0.90 mV, against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
 
 The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
 
@@ -65,26 +65,28 @@ Four faults are planted by signoff in copies of the project, and the same `.ci/r
 
 ### Run time
 
-`.ci/run` on a clean clone of commit 9977527 took 7305 s on 8 cores, with nothing else on the machine after its first ten minutes. Both configurations ended SIGNOFF PASS. The 30 minute aim and the 60 minute budget are missed, and so is the 7200 s limit of a landing (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` and runs `signoff/secmask_core.toml` beside `signoff/secmask.toml`. The spec stage of signoff/secmask.toml took 5648 s and its faults 1645 s. signoff/secmask_core.toml took about 32 minutes beside it, 1899 s of them for its spec stage.
+`.ci/run` on a clean clone of commit 8157615 took 6679 s on 8 cores, with nothing else on the machine. Both configurations ended SIGNOFF PASS. That is within the 7200 s limit of a landing, but the 30 minute aim and the 60 minute budget are missed (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` on `signoff/secmask.toml` and, beside it, with `-j 2` on `signoff/secmask_core.toml`. The spec stage of signoff/secmask.toml took 4882 s and its faults 1786 s. The spec stage of signoff/secmask_core.toml ended after 6298 s, while the faults of the other configuration were still running.
 
-Up to 36 simulations shared the 8 cores, so the time that ngspice reports for a run of this CI run is its wall time, two to four times its CPU time. The last column therefore comes from other runs of the same decks, whose analysis time is close to their CPU time:
-- calibration and key: hand reruns of the run folders of the CI run of commit d3030d0, eight at a time on 8 cores (`doc/attempts/ci_time.md`, attempt 7);
+Up to 20 simulations shared the 8 cores, so the time that ngspice reports for a run of this CI run is its wall time, up to about three times its CPU time. The last column therefore comes from other runs of the same decks, whose analysis time is close to their CPU time:
+- calibration and key: hand reruns of the run folders of the CI runs of commits d3030d0 and 9977527, eight at a time on 8 cores (`doc/attempts/ci_time.md`, attempts 7 and 8);
 - model: the CI run of commit d3030d0, eight runs on 8 cores;
 - the model under the crossed trim-select fault and the core calibration: runs beside other simulations on this machine (`doc/notes/core-calibration-clocked.md`).
 
 | Bench or fault | Runs | Wall time a run in this CI run | CPU time a run, from the runs named above |
 |---|---|---|---|
-| calibration (1 ns step limit) | 18 | 51 to 55 min | 879 to 900 s at a 2 ns limit; 1 ns took about 6 % more to the read phase on slow 3 |
-| key | 8 | 36 to 37 min | 1415 to 1444 s |
-| model | 6 | 26 to 28 min | 746 to 814 s |
-| array | 40 | 1.5 to 2.2 min | |
-| flow | 1 | 17 min | |
-| reliability | 1 | 5.6 min | |
-| logic | 1 | 6 s | |
-| core calibration (`signoff/secmask_core.toml`) | 18 | 14 to 31 min | 278 to 409 s |
-| fault trim_select_crossed (model bench) | 6 | 24 to 27 min | 1277 to 1380 s |
-| fault array_cells_wide (array bench) | 40 | 0.6 to 1.6 min | |
+| calibration (5 ns step limit) | 18 | 32 to 34 min | 879 to 900 s at a 2 ns limit; to the end of the reference phase of slow 3, 649 s at 5 ns against 728 s at 1 ns |
+| key | 8 | 44 to 45 min | 1415 to 1444 s |
+| model | 6 | 29 to 32 min | 746 to 814 s |
+| array | 40 | 1.4 to 2.1 min | |
+| flow | 1 | 19 min | |
+| reliability | 1 | 6.7 min | |
+| logic | 1 | 10 s | |
+| core calibration (`signoff/secmask_core.toml`, two at a time) | 18 | 7 to 17 min | 278 to 409 s |
+| fault trim_select_crossed (model bench) | 6 | 27 to 30 min | 1277 to 1380 s |
+| fault array_cells_wide (array bench) | 40 | 0.8 to 1.6 min | |
 | fault reset_single_flop (logic bench) | 1 | under 1 min | |
+
+Against the run of commit 9977527 (7305 s, spec 5648 s, faults 1645 s), the calibration runs ended after 32 to 34 minutes against 51 to 55, and the spec stage 766 s sooner. Their 5 ns step limit saves the steps between the clock edges, where nothing moves, and the core configuration now takes two cores at most. The faults stage took 141 s longer: the last six core calibration runs, two at a time, shared the cores with the six model runs of the crossed trim-select fault, the runs that set the length of that stage (`doc/attempts/ci_time.md`, attempt 8).
 
 Against the run of commit ae5f07d (5054 s in all, spec 3601 s, faults 1216 s), the model and core calibration benches now evaluate the comparator on every clock as the controller does. That costs about 2.7 and 3 times their CPU time. The machine also ran about 1.6 times slower than on that day. trtol 7 in the decks that hold d_cosim and the bridges saves about 30 % of a calibration or key run. `-j 18` lets the crossed trim-select fault run its six model runs at once, where at `-j 8` they went two at a time. The search and reference phase, the first 9.8 us of every calibration and key run, holds most of the time, and the 192 trim-unit devices cost about 30 % of it (`doc/notes/extracted-run-time.md`, `doc/attempts/ci_time.md`).
 
@@ -226,7 +228,7 @@ The figures below are from `signoff sim signoff/secmask.toml model --corner tt,s
 | fast | 1 | 24 | 24 | 0 | 8, 8 | 7, 7 | 7.48, 6.55 mV | 0.90 mV |
 | fast | 2 | 45 | 44 | 1 | 8, 8 | 6, 6 | 7.68, 6.27 mV | 0.91 mV |
 
-model_trim_code (at most 1 code) is met on all six dies, and the masking steps differ by at most one code. The step over codes 24 to 40 is that of the macro's calibration bench at the same corner (0.69 to 0.73 mV at tt, 0.65 to 0.73 mV at slow), and the centring step is 0.24 to 0.34 mV at tt and slow, about half a step. Evaluated once from the operating point, the same dies gave steps of 0.89 to 0.92 mV at tt and 1.04 to 1.06 mV at slow and put the threshold at code 32 of slow sample 2 at −27.5 mV against −12.6 mV clocked, so the transistor code of that die moved from 57 to 51. The drawn threshold shift of the FIA device is the same after the search and after the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array.
+model_trim_code (at most 1 code) is met on all six dies, and the masking steps differ by at most one code. The step over codes 24 to 40 is that of the macro's calibration bench at the same corner (0.67 to 0.73 mV at tt, 0.65 to 0.73 mV at slow), and the centring step is 0.24 to 0.34 mV at tt and slow, about half a step. Evaluated once from the operating point, the same dies gave steps of 0.89 to 0.92 mV at tt and 1.04 to 1.06 mV at slow and put the threshold at code 32 of slow sample 2 at −27.5 mV against −12.6 mV clocked, so the transistor code of that die moved from 57 to 51. The drawn threshold shift of the FIA device is the same after the search and after the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array.
 
 The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. In the faults stage of the sign-off run of commit ae5f07d, the patched copy gave trim_code_error of 4 codes on sample 1 at tt, slow and fast (transistor code 31, model 27) and 0 on sample 2 (code 63 both), so model_trim_code fails.
 

@@ -91,3 +91,6 @@ The runs keep reltol 1e-4 and `rshunt=1e12`. The decks with XSPICE devices run a
 
 `.ci/run` on a clean clone of commit 9977527, with an empty HOME, took 7305 s on 8 cores and ended SIGNOFF PASS for both configurations. One hand rerun shared the machine for its first ten minutes. The spec stage of `signoff/secmask.toml` took 5648 s and met all 13 rows with no voided run. The 18 calibration runs at trtol 7 with a 1 ns step limit took 51 to 55 minutes of wall time each, and the 8 key runs 36 to 37 minutes, sharing the cores with up to 35 other runs. Its three planted faults took 1645 s. The six model runs of the crossed trim-select fault ran at once, 24 to 27 minutes each. `signoff/secmask_core.toml` ran beside it and ended after about 32 minutes, with 1899 s for its spec stage. The key runs started only once the 18 calibration runs had freed their places, about 56 minutes in. Eight or more runs still shared the cores until 52 s before the end of the spec stage (attempt 8). The total stays 105 s over the 7200 s of a landing, and signoff/pending keeps it.
 
+## Sign-off run of commit 8157615
+
+`.ci/run` on a clean clone of commit 8157615, with an empty HOME and nothing else on the machine, took 6679 s on 8 cores and ended SIGNOFF PASS for both configurations. The spec stage of `signoff/secmask.toml` took 4882 s and met all 13 rows with no voided run. Its 18 calibration runs at a 5 ns step limit took 1902 to 2051 s of wall time each and gave the same figures as the `signoff sim` runs of attempt 8. The array runs followed, and the 8 key runs ran from about 2150 s to 4819 to 4880 s. The three planted faults took 1786 s, 141 s more than in the run of commit 9977527. The six model runs of the crossed trim-select fault took 1609 to 1775 s, with the last six core calibration runs beside them, two at a time, up to 6296 s. The spec stage of `signoff/secmask_core.toml` ended after 6298 s, with the same residuals as before. Against the run of commit 9977527 the whole run took 626 s less and is 521 s within the 7200 s of a landing. It stays over the 60 minute budget, and signoff/pending keeps it.

@@ -24,3 +24,5 @@ The faults stage came next. signoff gives each planted fault an equal share of i
 ## Result
 
 `.ci/run` on a clean clone of commit 9977527 ended SIGNOFF PASS for both configurations in 7305 s: 5648 s for the spec stage and 1645 s for the faults. That is still 105 s over 7200 s, and signoff/pending (ci_time) lists the levers not yet tried.
+
+`.ci/run` on a clean clone of commit 8157615 ended SIGNOFF PASS for both configurations in 6679 s: 4882 s for the spec stage and 1786 s for the faults. The calibration bench has a 5 ns step limit in place of 1 ns, and the core configuration runs two at a time (`doc/attempts/ci_time.md`, attempt 8). That is 521 s within 7200 s.
