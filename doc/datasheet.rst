@@ -156,7 +156,7 @@ The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capa
      - 6.2 to 7.0 mV
      - within 10 mV
 
-V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF is therefore placed low enough that the masking threshold stays under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every one of these schematic dies still keeps c ± k inside the trim range. On the extracted core the step is about 0.7 mV and k about 10 at tt, and the reliability bench, drawing the comparator from the extracted core's figures at tt, puts 8.5 % of dies outside it with cal_error (README, Reliability).
+V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF was placed for a masking threshold under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. With slow transistors at 70 °C, where V_REF is about 0.3 mV higher than at slow, the extracted core reads 7.86 to 9.003 mV on three dies and misses on one (row mask_threshold_slow_hot, ``signoff/pending``): the reads rest the comparator for two clocks and the searches do not, and the rested comparator's trim step is about 12 % larger than the step that the searches count (``doc/notes/masking-threshold-slow-hot.md``). The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every one of these schematic dies still keeps c ± k inside the trim range. On the extracted core the step is about 0.7 mV and k about 10 at tt, and the reliability bench, drawing the comparator from the extracted core's figures at tt, puts 8.5 % of dies outside it with cal_error (README, Reliability).
 
 .. list-table:: Crossings, two dies each (``make crossings``, commit 416d807, schematic; ``doc/crossings.md``)
    :header-rows: 1
@@ -186,6 +186,8 @@ V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between
      - 6.10 to 7.18 mV
      - 6.02, 6.15 mV
      - 173, 175 mV
+
+The crossings run has no case with slow transistors hot, where V_REF is highest. The row mask_threshold_slow_hot of the sign-off run covers ss, 1.08 V, 70 °C with the passives at wcs on the extracted core, and misses there (above).
 
 .. list-table:: Extracted comparator and switch block (six dies at tt and at slow from ``signoff run signoff/secmask_core.toml -j 3`` with a calibration bench entry added, commit 1f5db80, stopped during fast; two fast dies from ``signoff sim COPY calibration --corner fast --samples 2 -j 1``, COPY being signoff/secmask.toml with the layout keys of both cells, commit 7815038; both trees hold the same circuits and layout)
    :header-rows: 1
@@ -376,7 +378,7 @@ Trim curve
 .. image:: trim_curve.png
    :alt: input-referred threshold against trim code at tt, slow and fast
 
-The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reads, and each threshold is the input held as an evaluation starts. Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reference searches, and each threshold is the input held as an evaluation starts. The controller's reads evaluate only on their decision clocks, two clocks after the last evaluation, where the step is about 12 % larger (``doc/notes/masking-threshold-slow-hot.md``). Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
 
 Model
 -----

@@ -154,6 +154,11 @@ The layout by halves, the budgets on the extracted core and the CI time were rev
      - The time of each run in the sign-off log of ``.ci/run``, recorded in the README. The planted circuit faults aim at array_sigma and model_trim_code.
    * - 23
      - major
-     - The model bench took every decision from rest, which the chip never does. At slow the clocked search ended 2 to 6 codes from the model's code.
+     - The model bench took every decision from the operating point, which the chip never does. At slow the clocked search ended 2 to 6 codes from the model's code.
      - Search, curve, centring step and held V_REF from clocked evaluations.
      - model_trim_code at every corner.
+   * - 24
+     - minor
+     - With slow transistors at 70 °C the masking threshold reached 9.003 mV: the reads rest the comparator two clocks, the searches do not, and the rested step is about 12 % larger.
+     - Reads evaluating on every clock, not yet in the product.
+     - Open. Row mask_threshold_slow_hot, three dies.

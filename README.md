@@ -22,6 +22,7 @@ Every figure in this section comes from the sign-off run `signoff run signoff/se
 |---|---|---|---|---|
 | residual_offset | ±2 mV | −1.49 to +1.50 mV, met (tt −0.90 to −0.07, slow −1.49 to +1.50, fast −0.62 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
 | mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.58 to 8.89, fast 6.67 to 7.56) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold_slow_hot (signoff/secmask.toml) | 5 to 9 mV each sign | 7.86 to 9.003 mV, missed on sample 2 at c − k (signoff/pending); from `signoff sim signoff/secmask.toml calibration --corner slow_hot --samples 6` on the circuits of commit 05e4790, whose first three dies are the row's | ss, 1.08 V, 70 °C, wcs passives, 3 samples | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
