@@ -378,7 +378,7 @@ Trim curve
 .. image:: trim_curve.png
    :alt: input-referred threshold against trim code at tt, slow and fast
 
-The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reference searches, and each threshold is the input held as an evaluation starts. The controller's reads evaluate only on their decision clocks, two clocks after the last evaluation, where the step is about 12 % larger (``doc/notes/masking-threshold-slow-hot.md``). Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reference searches, and each threshold is the input held as an evaluation starts. The controller's reads evaluate only on their decision clocks, after two idle clocks (see the calibration section above). Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
 
 Model
 -----

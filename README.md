@@ -16,13 +16,13 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 8157615 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7), and the calibration bench has a 5 ns step limit (attempt 8). The spec stage met all 13 rows in 4882 s on 8 cores, and no ngspice run stopped with an error.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 8157615 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7), and the calibration bench has a 5 ns step limit (attempt 8). The spec stage met all 13 rows in 4882 s on 8 cores, and no ngspice run stopped with an error. The sign-off run that `.ci/run` made on a clean clone of commit 096f64e adds the row mask_threshold_slow_hot, which it misses and which stands in `signoff/pending`; every other row gave the same worst figure as in the run of commit 8157615.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
 | residual_offset | ±2 mV | −1.49 to +1.50 mV, met (tt −0.90 to −0.07, slow −1.49 to +1.50, fast −0.62 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
 | mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.58 to 8.89, fast 6.67 to 7.56) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold_slow_hot (signoff/secmask.toml) | 5 to 9 mV each sign | 7.86 to 9.003 mV, missed on sample 2 at c − k (signoff/pending); from `signoff sim signoff/secmask.toml calibration --corner slow_hot --samples 6` on the circuits of commit 05e4790, whose first three dies are the row's | ss, 1.08 V, 70 °C, wcs passives, 3 samples | extracted core |
+| mask_threshold_slow_hot (signoff/secmask.toml) | 5 to 9 mV each sign | 7.86 to 9.003 mV, missed on sample 2 at c − k (signoff/pending), from the sign-off run of commit 096f64e; six dies of `signoff sim signoff/secmask.toml calibration --corner slow_hot --samples 6` read 6.65 to 9.26 mV (`doc/notes/masking-threshold-slow-hot.md`) | ss, 1.08 V, 70 °C, wcs passives, 3 samples | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
@@ -65,6 +65,8 @@ The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended S
 Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ### Run time
+
+`.ci/run` on a clean clone of commit 096f64e, which adds three calibration runs at slow_hot, took 5616 s on 8 cores with nothing else on the machine: the spec stage of signoff/secmask.toml 4648 s (SIGNOFF OPEN, its one open item being the row mask_threshold_slow_hot), its faults 957 s, and the spec stage of signoff/secmask_core.toml 5368 s (SIGNOFF PASS). The machine ran faster than on the day of the run below, which did less work, so the two totals do not measure the cost of the new runs; each took about 600 CPU seconds in the `signoff sim` run of the same dies.
 
 `.ci/run` on a clean clone of commit 8157615 took 6679 s on 8 cores, with nothing else on the machine. Both configurations ended SIGNOFF PASS. That is within the 7200 s limit of a landing, but the 30 minute aim and the 60 minute budget are missed (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` on `signoff/secmask.toml` and, beside it, with `-j 2` on `signoff/secmask_core.toml`. The spec stage of signoff/secmask.toml took 4882 s and its faults 1786 s. The spec stage of signoff/secmask_core.toml ended after 6298 s, while the faults of the other configuration were still running.
 
