@@ -27,4 +27,4 @@ A pmos diode of 0.15/1 um from VDDA to fia_top, in the extracted comparator of t
 
 ## Attempt 4: reads on every clock
 
-The controller held comp_en high from clock 1 to clock 9 of each bit, with the trim codes c + k, c − k and c set on clocks 1, 4 and 7, so that every read decision follows an evaluation on the clock before it, as in the search and the reference searches (the controller RTL changed in a copy, compiled into the run folders' d_cosim model). Every die without cal_error met the row, at 7.42 to 8.51 mV, and the residuals moved to −0.37 to +0.05 mV from −0.87 to −0.19 mV. The trim step of the reads fell by 0 to 6 %. Each run took 668 to 728 s of ngspice analysis time against 552 to 586 s, 19 to 29 % more. A key run reads 16 bits, so its cost grows more. Scaled from these runs (about 130 s more a calibration run, about 375 s more a key run for its 16 bits, an estimate that no key run has checked), the change and the three dies of the new row would add about 7,700 CPU seconds, some 960 s on 8 cores, to the 6679 s of the sign-off run of commit 8157615, past the 7200 s landing limit. The change is therefore not yet in the product.
+The controller held comp_en high from clock 1 to clock 9 of each bit, with the trim codes c + k, c − k and c set on clocks 1, 4 and 7, so that every read decision follows an evaluation on the clock before it, as in the search and the reference searches (the controller RTL changed in a copy, compiled into the run folders' d_cosim model). Every die without cal_error met the row, at 7.42 to 8.51 mV, and the residuals moved to −0.37 to +0.05 mV from −0.87 to −0.19 mV. The trim step of the reads fell by 0 to 6 %. Each run took 668 to 728 s of ngspice analysis time against 552 to 586 s, 19 to 29 % more. A key run reads 16 bits, so its cost grows more. Scaled from these runs (about 130 s more a calibration run, about 375 s more a key run for its 16 bits, an estimate that no key run has checked), the change adds about 5,900 CPU seconds, some 740 s on 8 cores, to a sign-off run. On the day of the 6679 s run of commit 8157615 that and the three dies of the new row would have passed the 7200 s landing limit; on the day of the 5616 s run of commit 096f64e, which holds those dies, it would end near 6400 s. The change has had no key run and no sign-off run, so it is not yet in the product.
