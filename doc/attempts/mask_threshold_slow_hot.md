@@ -27,4 +27,15 @@ A pmos diode of 0.15/1 um from VDDA to fia_top, in the extracted comparator of t
 
 ## Attempt 4: reads on every clock
 
-The controller held comp_en high from clock 1 to clock 9 of each bit, with the trim codes c + k, c − k and c set on clocks 1, 4 and 7, so that every read decision follows an evaluation on the clock before it, as in the search and the reference searches (the controller RTL changed in a copy, compiled into the run folders' d_cosim model). Every die without cal_error met the row, at 7.42 to 8.51 mV, and the residuals moved to −0.37 to +0.05 mV from −0.87 to −0.19 mV. The trim step of the reads fell by 0 to 6 %. Each run took 668 to 728 s of ngspice analysis time against 552 to 586 s, 19 to 29 % more. A key run reads 16 bits, so its cost grows more. Scaled from these runs (about 130 s more a calibration run, about 375 s more a key run for its 16 bits, an estimate that no key run has checked), the change adds about 5,900 CPU seconds, some 740 s on 8 cores, to a sign-off run. On the day of the 6679 s run of commit 8157615 that and the three dies of the new row would have passed the 7200 s landing limit; on the day of the 5616 s run of commit 096f64e, which holds those dies, it would end near 6400 s. The change has had no key run and no sign-off run, so it is not yet in the product.
+The controller held comp_en high from clock 1 to clock 9 of each bit, with the trim codes c + k, c − k and c set on clocks 1, 4 and 7, so that every read decision follows an evaluation on the clock before it, as in the search and the reference searches (the controller RTL changed in a copy, compiled into the run folders' d_cosim model). Every die without cal_error met the row, at 7.42 to 8.51 mV, and the residuals moved to −0.37 to +0.05 mV from −0.87 to −0.19 mV. The trim step of the reads fell by 0 to 6 %. Each run took 668 to 728 s of ngspice analysis time against 552 to 586 s for the runs before, 19 to 29 % more, both sets six at a time beside up to four other simulations. With the same controller in a copy of the tree (`signoff sim signoff/secmask.toml key --corner tt --samples 4 -j 4` beside the same command on the unchanged tree and four calibration runs, twelve runs at once at first, and `signoff sim signoff/secmask.toml calibration --corner fast --samples 2` and `--corner fast --at vdd=1.08 --at vddd=1.08 --samples 2`, extracted core):
+
+| Run | Unchanged controller | Reads on every clock |
+|---|---|---|
+| key, tt dies 1 to 4: correct_fraction | 1 on every die | 1 on every die |
+| key, tt dies 1 to 4: analog_power_uw | 6.65 to 7.15 | 9.32 to 9.81 |
+| key, tt dies 1 to 4: analysis time | 969 to 1008 s | 1123 to 1160 s |
+| calibration, fast dies 1 and 2: mask_mv | 7.20, 7.49; 7.27, 7.32 (sign-off run of commit 096f64e) | 7.14, 7.59; 6.86, 7.74 |
+| calibration, fast dies 1 and 2: residual_mv | −0.29, −0.33 | −0.37, −0.07 |
+| calibration, ff at 1.08 V, dies 1 and 2: mask_mv | not run | 6.38, 6.40; 6.88, 7.44 |
+
+Every key run took 88 calibration clocks, and each die kept its calibrated code. A key run took 13 to 17 % longer, a calibration run 19 to 29 % longer. Scaled from these runs, the change adds about 3,700 CPU seconds to a sign-off run, some 460 s on 8 cores: within the 7200 s landing limit on the day of the 5616 s run of commit 096f64e, at about it on the day of the 6679 s run of commit 8157615. The change has had no sign-off run, no slow or fast key run, and the core calibration bench still reads after rest as the present controller does, so it is not yet in the product.
