@@ -34,8 +34,9 @@ The controller held comp_en high from clock 1 to clock 9 of each bit, with the t
 | key, tt dies 1 to 4: correct_fraction | 1 on every die | 1 on every die |
 | key, tt dies 1 to 4: analog_power_uw | 6.65 to 7.15 | 9.32 to 9.81 |
 | key, tt dies 1 to 4: analysis time | 969 to 1008 s | 1123 to 1160 s |
+| key, slow and fast dies 1 and 2 (`--corner slow,fast --samples 2`): correct_fraction, analog_power_uw | 1; 5.54, 5.55 at slow and 8.19, 8.19 at fast (sign-off run of commit 096f64e) | 1; 7.70, 7.70 at slow and 11.43, 11.44 at fast |
 | calibration, fast dies 1 and 2: mask_mv | 7.20, 7.49; 7.27, 7.32 (sign-off run of commit 096f64e) | 7.14, 7.59; 6.86, 7.74 |
 | calibration, fast dies 1 and 2: residual_mv | −0.29, −0.33 | −0.37, −0.07 |
 | calibration, ff at 1.08 V, dies 1 and 2: mask_mv | not run | 6.38, 6.40; 6.88, 7.44 |
 
-Every key run took 88 calibration clocks, and each die kept its calibrated code. A key run took 13 to 17 % longer, a calibration run 19 to 29 % longer. Scaled from these runs, the change adds about 3,700 CPU seconds to a sign-off run, some 460 s on 8 cores: within the 7200 s landing limit on the day of the 5616 s run of commit 096f64e, at about it on the day of the 6679 s run of commit 8157615. The change has had no sign-off run, no slow or fast key run, and the core calibration bench still reads after rest as the present controller does, so it is not yet in the product.
+Every key run took 88 calibration clocks, and each die kept its calibrated code. A key run took 13 to 17 % longer, a calibration run 19 to 29 % longer. Scaled from these runs, the change adds about 3,700 CPU seconds to a sign-off run, some 460 s on 8 cores: within the 7200 s landing limit on the day of the 5616 s run of commit 096f64e, at about it on the day of the 6679 s run of commit 8157615. The change has had no sign-off run, and the core calibration bench still reads after rest as the present controller does, so it is not yet in the product.

@@ -34,4 +34,4 @@ Hand reruns of the run folders of dies 2 and 6 with the inputs and the reference
 
 ## Fix
 
-Not yet in the product. The reads with comp_en high on every clock from clock 1 to 9 (doc/attempts/mask_threshold_slow_hot.md, attempt 4) brought the five dies without cal_error to 7.42 to 8.51 mV and their residuals to −0.37 to +0.05 mV, and kept four tt key dies at correct_fraction 1 with 9.32 to 9.81 uW of analog power, but a calibration run took 19 to 29 % longer and a key run 13 to 17 %. They have had no sign-off run yet.
+Not yet in the product. The reads with comp_en high on every clock from clock 1 to 9 (doc/attempts/mask_threshold_slow_hot.md, attempt 4) brought the five dies without cal_error to 7.42 to 8.51 mV and their residuals to −0.37 to +0.05 mV, and kept four tt key dies and two each at slow and fast at correct_fraction 1, with 9.32 to 9.81 uW of analog power at tt, but a calibration run took 19 to 29 % longer and a key run 13 to 17 %. They have had no sign-off run yet.
