@@ -30,7 +30,7 @@ A hand-written deck of the extracted comparator and switch block alone (the core
 
 The same deck gave the reference-mode flip at code 44 within 0.1 mV of the read threshold when both ran on every clock. So the reads take k steps that are about 12 % larger than the steps the searches counted, and the masking threshold lands about 12 % beyond V_REF plus the truncation. V_REF is highest with slow transistors hot (7.31 to 7.86 mV on the six dies, against 6.97 to 7.63 mV at slow), so this corner passes 9 mV first.
 
-Hand reruns of the run folders of dies 2 and 6 with the inputs and the reference network saved also show a kick on the reference network as the hold opens: the difference of its two ends rises by about 3.5 mV within 1 ns. Between the hold and the start of the evaluation, the held difference moves up to 0.5 mV further from zero in reference mode than in read mode (0.01 and 0.48 mV for +k and −k on die 6, 0.13 and 0.18 mV on die 2). That part is what held_reference_mv shows; it is smaller than the step change above.
+Hand reruns of the run folders of dies 2 and 6 with the inputs and the reference network saved also show a kick on the reference network as the hold opens: the difference of its two ends rises by about 3.5 mV within 1 ns. Between the hold and the start of the evaluation, the held difference moves up to 0.5 mV further from zero in reference mode than in read mode (0.01 and 0.48 mV for +k and −k on die 6, 0.13 and 0.18 mV on die 2). held_reference_mv, read as the evaluation starts, holds this part and also a shift of 2.2 to 2.9 mV towards positive that read mode shows as well (2.6 to 2.8 mV on the same dies). The reference-mode part is smaller than the step change above.
 
 ## Fix
 
