@@ -60,7 +60,7 @@ signoff: rtl layout
 railed-bit: rtl
 	for corner in tt slow fast; do signoff sim $(CONFIG) railed_bit --corner $$corner --out $(BUILD)/railed_bit/$$corner || exit 1; done
 
-crossings: rtl
+crossings: rtl layout
 	PYTHON=$(PYTHON) scripts/crossings.sh
 
 # datasheet plots from the run folders of the last sign-off run; matplotlib is the system python's

@@ -255,9 +255,12 @@ rusage time accept rejected
 * in which every decision came out alike is followed by one of twice its width beside it,
 * with one more halving, at most four times. Leakage at fast puts the seen input some 35 uV
 * off the source difference, so each probe is aimed by the shift of the decision before it.
-* Each probe runs as a read of the controller. comp_en stays low through one clock in equalize
-* mode, where the probe's difference is set, and one in read mode, then the code is set and
-* comp_en rises for one evaluation.
+* Each probe runs as a read of the controller, whose decision follows an evaluation at the same
+* code on the clock before. comp_en stays low through one clock in equalize mode, where the
+* probe's difference is set, then read mode starts with the code set and comp_en high for two
+* evaluations, of which the second is the decision. The controller starts evaluating one clock
+* later in read mode; the threshold is judged on the input held as the evaluation starts, so the
+* source's settling does not enter it, and the probe keeps three clocks.
 alter vcentre dc = $&logic_high
 let codes[0] = trim_code
 let codes[1] = min(trim_code + 1, 63)
@@ -286,7 +289,7 @@ while target lt 3
       let probe = (low + high) / 2 - shift
       let half = probe / 2
 
-      * equalize clock, read clock, evaluation
+      * equalize clock, then two evaluations in read mode
       let stage = 0
       while stage lt 3
         if stage eq 0
@@ -299,8 +302,6 @@ while target lt 3
         if stage eq 1
           alter vequalize dc = 0
           alter vread dc = $&logic_high
-        end
-        if stage eq 2
           let weight = 1
           foreach bit 0 1 2 3 4 5
             let level = logic_high * (floor(code_now / weight) - 2 * floor(code_now / (2 * weight)))

@@ -220,26 +220,17 @@ module secmask_controller (
               read     <= 1'b1;
               equalize <= 1'b0;
             end
-            4'd2: begin
+            // The comparator evaluates on every clock from 2 to 9, as in the searches, so that
+            // each decision at clocks 3, 6 and 9 follows a clocked evaluation: a comparator
+            // rested for clocks has a larger trim step than the searches measured k with.
+            4'd1: begin
               trim    <= trim_plus;
               comp_en <= 1'b1;
             end
-            4'd3: begin
-              decision_plus <= decision;
-              comp_en       <= 1'b0;
-            end
-            4'd5: begin
-              trim    <= trim_minus;
-              comp_en <= 1'b1;
-            end
-            4'd6: begin
-              decision_minus <= decision;
-              comp_en        <= 1'b0;
-            end
-            4'd8: begin
-              trim    <= result;
-              comp_en <= 1'b1;
-            end
+            4'd3: decision_plus <= decision;
+            4'd4: trim <= trim_minus;
+            4'd6: decision_minus <= decision;
+            4'd7: trim <= result;
             4'd9: begin
               key[index]    <= decision;
               stable[index] <= (decision == decision_plus) && (decision == decision_minus);

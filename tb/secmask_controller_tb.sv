@@ -256,11 +256,11 @@ module secmask_controller_tb;
         check(row == (4'b0001 << (b / 4)) && col == (4'b0001 << (b % 4)), "read address");
         check((k == 0) ? (equalize && !read) : (read && !equalize), "read mode");
         check(!reference, "reference mode during reads");
-        check(comp_en == (k == 3 || k == 6 || k == 9), "read comp_en");
+        check(comp_en == (k >= 2), "read comp_en");
         check(centre, "centre during reads");
         check(cal_done && !done, "flags during reads");
-        if (k >= 3 && k <= 5) code_at = clamp_code(seen_code() + seen_read_step());
-        else if (k >= 6 && k <= 8) code_at = clamp_code(seen_code() - seen_read_step());
+        if (k >= 2 && k <= 4) code_at = clamp_code(seen_code() + seen_read_step());
+        else if (k >= 5 && k <= 7) code_at = clamp_code(seen_code() - seen_read_step());
         else code_at = seen_code();
         check(trim == code_at, $sformatf("read trim %0d, expected %0d", trim, code_at));
       end else begin
