@@ -95,7 +95,7 @@ The controller changes its outputs on the rising edge of CLK, while the comparat
      - INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0. cal_done rises at clock 88
    * - Read
      - 88 to 247
-     - Ten clocks a bit. Equalize at clock 0 of the bit, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63. The key bit is the last decision
+     - Ten clocks a bit. Equalize at clock 0 of the bit, read mode from clock 1, the comparator evaluating on every clock from clock 2 to 9 at codes c + k (clocks 2 to 4), c − k (5 to 7) and c (8 and 9) with k = (k+ + k− + 2) >> 1, saturated at 0 and 63. Decisions are taken at clocks 3, 6 and 9, each after an evaluation at its code on the clock before. The key bit is the last decision
    * - Done
      - from 248
      - Switches off and comparator idle, results held until reset
@@ -378,7 +378,7 @@ Trim curve
 .. image:: trim_curve.png
    :alt: input-referred threshold against trim code at tt, slow and fast
 
-The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search and the reference searches, and each threshold is the input held as an evaluation starts. The controller's reads evaluate only on their decision clocks, after two idle clocks (see the calibration section above). Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
+The curve is the read-mode threshold of the comparator and switch block, bisected at every eighth code and at code 63 behind the array's source resistance and common mode, on the first die of each corner of the model bench (``signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2``, extracted core). The comparator evaluates on every clock, as in the search, the reference searches and the reads, and each threshold is the input held as an evaluation starts. Each curve carries its own die's comparator offset. The step is about 0.7 mV at tt, 0.63 mV at slow and 0.9 mV at fast over codes 24 to 40, and grows towards both ends of the code range. The model takes this table as it is and interpolates between its points.
 
 Model
 -----

@@ -160,5 +160,5 @@ The layout by halves, the budgets on the extracted core and the CI time were rev
    * - 24
      - minor
      - With slow transistors at 70 °C the masking threshold reached 9.003 mV: the reads rest the comparator two clocks, the searches do not, and the rested step is about 12 % larger.
-     - Reads evaluating on every clock, not yet in the product.
-     - Open. Row mask_threshold_slow_hot, three dies.
+     - Reads evaluate on every clock from clock 2 of each bit, as the searches do.
+     - Row mask_threshold_slow_hot, three dies; ``make crossings``.

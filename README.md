@@ -160,7 +160,7 @@ The key and calibration benches drive every analog control pin from the controll
 | Search | 18 to 47 | Six trials of five decisions from the most significant bit, a trial bit kept on a majority of 1 |
 | Reference, k+ | 48 to 67 | Reference mode with INP raised and the centring unit in, four trials over c + 8 down to c + 1, a bit kept on a majority of 1 |
 | Reference, k− | 68 to 87 | INN raised, four trials over c − 8 down to c − 1, a bit kept on a majority of 0 |
-| Read | 88 to 247 | Ten clocks a bit: equalize at clock 0, read mode from clock 1, decisions at clocks 3, 6 and 9 at codes c + k, c − k and c with k = (k+ + k− + 2) >> 1, saturated at 0 and 63 |
+| Read | 88 to 247 | Ten clocks a bit: equalize at clock 0, read mode from clock 1, comp_en high from clock 2 to 9 at codes c + k (clocks 2 to 4), c − k (5 to 7) and c (8 and 9) with k = (k+ + k− + 2) >> 1, saturated at 0 and 63, decisions at clocks 3, 6 and 9 |
 | Done | from 248 | Switches off, results held until reset |
 
 Clock n starts at the n-th rising edge of clk after rst_n rises. The first two clocks of the settle phase pass the release through the synchroniser. cal_done is asserted at clock 88 and done at clock 248. Reset at any point returns to the settle phase at once, without a clock edge.

@@ -39,4 +39,4 @@ The controller held comp_en high from clock 1 to clock 9 of each bit, with the t
 | calibration, fast dies 1 and 2: residual_mv | −0.29, −0.33 | −0.37, −0.07 |
 | calibration, ff at 1.08 V, dies 1 and 2: mask_mv | not run | 6.38, 6.40; 6.88, 7.44 |
 
-Every key run took 88 calibration clocks, and each die kept its calibrated code. A key run took 13 to 17 % longer, a calibration run 19 to 29 % longer. Scaled from these runs, the change adds about 3,700 CPU seconds to a sign-off run, some 460 s on 8 cores: within the 7200 s landing limit on the day of the 5616 s run of commit 096f64e, at about it on the day of the 6679 s run of commit 8157615. The change has had no sign-off run, and the core calibration bench still reads after rest as the present controller does, so it is not yet in the product.
+Every key run took 88 calibration clocks, and each die kept its calibrated code. A key run took 13 to 17 % longer, a calibration run 19 to 29 % longer. Scaled from these runs, the change adds about 3,700 CPU seconds to a sign-off run, some 460 s on 8 cores: within the 7200 s landing limit on the day of the 5616 s run of commit 096f64e, at about it on the day of the 6679 s run of commit 8157615. Attempt 4 is in the product from commit 352b3bb, with the core calibration bench reading the same way (doc/notes/masking-threshold-slow-hot.md, Fix).

@@ -12,9 +12,9 @@ The bench runs one transient and pauses it 0.5 ns after every rising clock edge,
 
 The search runs in equalize mode with the centring unit out. The first two clocks stand for the controller's clocks 16 and 17 at code 32 with comp_en low, and comp_en rises for the first trial. Each of the six trials takes five decisions on consecutive clocks and keeps its bit on a majority of 1. The code changes at the pause after the fifth. Each trial is printed with its code and its five decisions, and search_first_disagree counts the trials whose first decision differs from their majority.
 
-Each read probe runs as a read of the controller. comp_en is low through one clock in equalize mode, where the probe's difference is set, and one clock in read mode, and then the code is set and comp_en rises for one evaluation. The bisections at c, c + 1 and c − 1 are those of the old deck, judged at the input seen as the clock falls. The hold opens 0.51 ns after the edge at tt, and by then the clock has already moved the input by 0.2 mV. When the code changes, the trim lines switch half a clock before the evaluation and move the seen input by up to 0.7 mV, so the shift of the first decision at a new code does not aim the next probe. Without that rule the bisection at c − 1 of tt sample 1 stopped 0.12 mV wide.
+Each read probe runs as a read of the controller, whose decisions each follow an evaluation at the same code on the clock before (commit 352b3bb; before it, the controller read after idle clocks, and so did this bench). comp_en is low through one clock in equalize mode, where the probe's difference is set; then read mode starts with the code set and comp_en high for two evaluations, and the second decides. The bisections at c, c + 1 and c − 1 are those of the old deck, judged at the input seen as the clock falls. The hold opens 0.51 ns after the edge at tt, and by then the clock has already moved the input by 0.2 mV. When the code changes, the trim lines switch half a clock before the evaluation and move the seen input by up to 0.7 mV, so the shift of the first decision at a new code does not aim the next probe. Without that rule the bisection at c − 1 of tt sample 1 stopped 0.12 mV wide.
 
-The controller reads after two clocks in read mode, not one. A run of the reads with two read clocks on tt sample 1 put all three thresholds 0.07 to 0.08 mV lower (residual −0.67 against −0.60 mV) and took 26 % more CPU time for the reads. The reads as transients of their own, from the operating point, cost as much as the continuous run (190 against 185 s) and give the rested thresholds above, so the bench stays one continuous transient.
+The controller first evaluates on the second clock in read mode, the bench on the first, which keeps a probe at three clocks. With the controller's timing, four clocks a probe, tt samples 1 and 2 ended at −0.43 and +0.11 mV against −0.42 and +0.13 mV, in 17.9 against 13.0 CPU minutes for the two runs (`signoff sim signoff/secmask_core.toml calibration --corner tt --samples 2`, commit 352b3bb and a copy with the extra clock). The reads as transients of their own, from the operating point, cost as much as the continuous run (190 against 185 s) and give the rested thresholds above, so the bench stays one continuous transient.
 
 The step limit is 5 ns. On tt sample 1 it gave code 24 and −0.6020 mV in 329 CPU seconds, and 2.5 ns gave code 24 and −0.6013 mV in 349 s, with the thresholds at c ± 1 within 1.2 uV. Most time points fall on the clock edges and on the lines set at each pause, so the limit matters little to the run time.
 

@@ -34,4 +34,14 @@ Hand reruns of the run folders of dies 2 and 6 with the inputs and the reference
 
 ## Fix
 
-Not yet in the product. The reads with comp_en high on every clock from clock 1 to 9 (doc/attempts/mask_threshold_slow_hot.md, attempt 4) brought the five dies without cal_error to 7.42 to 8.51 mV and their residuals to −0.37 to +0.05 mV, and kept four tt key dies and two each at slow and fast at correct_fraction 1, with 9.32 to 9.81 uW of analog power at tt, but a calibration run took 19 to 29 % longer and a key run 13 to 17 %. They have had no sign-off run yet.
+Commit 352b3bb: the controller raises comp_en at clock 2 of each bit and keeps it high to clock 9, with the codes c + k, c − k and c set for clocks 2, 5 and 8 (doc/attempts/mask_threshold_slow_hot.md, attempt 4). Each read decision, still at clocks 3, 6 and 9, now follows an evaluation at its own code on the clock before, as each decision of the searches does. The core calibration bench reads the same way.
+
+`signoff sim signoff/secmask.toml calibration --corner slow_hot --samples 3` on commit 352b3bb (extracted core) gave:
+
+| Die | trim_code | k+, k− | vref_mv | residual_mv | mask_mv | trim_step_mv |
+|---|---|---|---|---|---|---|
+| 1 | 20 | 12, 12 | 7.59 | −0.18 | 8.20, 8.42 | 0.64 |
+| 2 | 29 | 12, 12 | 7.72 | +0.05 | 8.24, 8.26 | 0.63 |
+| 3 | 46 | 12, 12 | 7.31 | −0.37 | 7.92, 7.42 | 0.59 |
+
+The comparator now evaluates on eight clocks of each bit instead of three, which raises the analog power and the run time of every calibration and key run (README, Results and Run time).
