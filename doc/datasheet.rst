@@ -105,60 +105,75 @@ Each reference search finds the last code below V_REF, so each truncates by up t
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 70 °C, at bcs). Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
+The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 70 °C, at bcs), and slow_hot (ss, 1.08 V, 70 °C, at wcs) for the masking threshold. Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
 
-.. list-table:: Calibration, six dies a corner (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 75a0fdd, calibration bench, schematic)
+.. list-table:: Calibration (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 5202491, calibration bench, extracted core)
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
+     - tt, 6 dies
+     - slow, 6 dies
+     - fast, 6 dies
+     - slow_hot, 3 dies
      - Limit or budget
    * - Residual offset after calibration
-     - −1.08 to +0.50 mV
-     - −0.80 to +0.62 mV
-     - −1.26 to +0.18 mV
+     - −0.66 to +0.05 mV
+     - −0.40 to +0.31 mV
+     - −0.58 to +0.29 mV
+     - −0.37 to +0.05 mV
      - ±2 mV
    * - Masking threshold, each sign
-     - 6.55 to 8.11 mV
-     - 7.37 to 8.23 mV
-     - 6.09 to 6.95 mV
+     - 6.95 to 8.21 mV
+     - 6.90 to 8.27 mV
+     - 6.75 to 7.74 mV
+     - 7.42 to 8.42 mV
      - 5 to 9 mV
    * - V_REF
      - 6.65 to 7.22 mV
-     - 7.01 to 7.66 mV
-     - 5.85 to 6.30 mV
+     - 6.97 to 7.63 mV
+     - 6.01 to 6.42 mV
+     - 7.31 to 7.72 mV
      - 6.2 to 7.8 mV (budget)
    * - k+ and k−
-     - 5 to 6
+     - 9 to 11
+     - 10 to 13
      - 6 to 8
-     - 3 to 4
+     - 12
      - 3 to 14
    * - Mean trim step over c ± k
-     - 1.11 to 1.28 mV
-     - 0.93 to 1.07 mV
-     - 1.34 to 1.54 mV
+     - 0.69 to 0.73 mV
+     - 0.59 to 0.67 mV
+     - 0.87 to 0.93 mV
+     - 0.59 to 0.64 mV
      - 1.0 to 1.45 mV (budget)
    * - Calibrated code
-     - 25 to 53
-     - 24 to 54
-     - 26 to 50
+     - 13 to 44
+     - 13 to 49
+     - 16 to 42
+     - 20 to 46
      - 6 to 57
+   * - Comparator offset
+     - −8.8 to +13.3 mV
+     - −11.0 to +11.8 mV
+     - −9.4 to +14.4 mV
+     - −8.6 to +7.3 mV
+     - 5.5 mV sigma (budget)
    * - Input common mode in equalize mode
-     - 170 to 179 mV
-     - 252 to 261 mV
-     - 77 to 84 mV
+     - 161 to 186 mV
+     - 237 to 261 mV
+     - 74 to 99 mV
+     - 176 to 199 mV
      - 50 to 450 mV
    * - Reference common mode against equalize mode
-     - 1.6 to 2.8 mV
-     - 0.6 to 1.8 mV
-     - 6.2 to 7.0 mV
+     - 1.1 to 3.5 mV
+     - 0.1 to 2.4 mV
+     - 3.3 to 8.1 mV
+     - 0.7 to 3.0 mV
      - within 10 mV
 
-V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. V_REF was placed for a masking threshold under 9 mV at slow, and fast misses the V_REF budget on five of six dies while its masking threshold holds. With slow transistors at 70 °C, where V_REF is about 0.3 mV higher than at slow, the extracted core reads 7.86 to 9.003 mV on three dies and misses on one (row mask_threshold_slow_hot, ``signoff/pending``): the reads rest the comparator for two clocks and the searches do not, and the rested comparator's trim step is about 12 % larger than the step that the searches count (``doc/notes/masking-threshold-slow-hot.md``). The trim step misses its budget at the slow and fast ends. The calibrated code spreads over 25 to 53 at tt, about 12 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every one of these schematic dies still keeps c ± k inside the trim range. On the extracted core the step is about 0.7 mV and k about 10 at tt, and the reliability bench, drawing the comparator from the extracted core's figures at tt, puts 8.5 % of dies outside it with cal_error (README, Reliability).
+V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between its resistor corners, because IBIAS is an external current. The reads evaluate on every clock as the searches do, so they see the step that the reference searches counted, and the masking threshold follows V_REF as the sequence above describes. It is highest where V_REF is, with slow transistors hot or with the passives at wcs, and lowest at fast, where V_REF misses its budget on two of six dies while the masking threshold holds. About 47 fF of extracted wiring sits on each integrating node, so the trim step is about two thirds of the schematic's, misses its budget at every corner, and k is about 10 at tt. The calibrated code spreads over 13 to 44 at tt, about 8.5 mV of comparator offset (one sigma) against a budget of 5.5 mV. Every one of these dies keeps c ± k inside the trim range, and the reliability bench, drawing the comparator from the extracted core's figures at tt, puts 8.5 % of dies outside it with cal_error (README, Reliability).
 
-.. list-table:: Crossings, two dies each (``make crossings``, commit 416d807, schematic; ``doc/crossings.md``)
+.. list-table:: Crossings, two dies each (``make crossings``, commit 352b3bb, extracted core; ``doc/crossings.md``)
    :header-rows: 1
 
    * - Corner
@@ -167,63 +182,37 @@ V_REF follows the rppd sheet resistance, which the kit spreads by ±10 % between
      - V_REF
      - Input common mode
    * - ss, 1.32 V, 0 °C
-     - −0.71, −0.31 mV
-     - 7.18 to 7.47 mV
-     - 7.12, 7.29 mV
-     - 254, 257 mV
+     - −0.11, −0.33 mV
+     - 7.06 to 8.37 mV
+     - 7.39, 7.55 mV
+     - 238, 261 mV
+   * - ss, 1.32 V, 70 °C
+     - −0.28, −0.40 mV
+     - 7.73 to 7.95 mV
+     - 7.67, 7.80 mV
+     - 177, 199 mV
    * - ff, 1.08 V, 70 °C
-     - −0.01, −0.24 mV
-     - 5.82 to 6.21 mV
-     - 5.88, 5.94 mV
-     - 78, 80 mV
+     - −0.07, −0.31 mV
+     - 6.38 to 7.44 mV
+     - 6.05, 6.35 mV
+     - 76, 99 mV
+   * - ff, 1.08 V, 0 °C
+     - −0.15, +0.23 mV
+     - 6.34 to 7.43 mV
+     - 6.26, 6.42 mV
+     - 135, 160 mV
    * - tt with passives at wcs
-     - −0.05, −0.30 mV
-     - 7.36 to 7.75 mV
-     - 7.36, 7.51 mV
-     - 173, 175 mV
+     - −0.11, +0.06 mV
+     - 7.94 to 8.18 mV
+     - 7.61, 7.78 mV
+     - 162, 186 mV
    * - tt with passives at bcs
-     - −0.89, +0.17 mV
-     - 6.10 to 7.18 mV
-     - 6.02, 6.15 mV
-     - 173, 175 mV
+     - +0.47, +0.05 mV
+     - 6.58 to 7.30 mV
+     - 6.26, 6.39 mV
+     - 162, 186 mV
 
-The crossings run has no case with slow transistors hot, where V_REF is highest. The row mask_threshold_slow_hot of the sign-off run covers ss, 1.08 V, 70 °C with the passives at wcs on the extracted core, and misses there (above).
-
-.. list-table:: Extracted comparator and switch block (six dies at tt and at slow from ``signoff run signoff/secmask_core.toml -j 3`` with a calibration bench entry added, commit 1f5db80, stopped during fast; two fast dies from ``signoff sim COPY calibration --corner fast --samples 2 -j 1``, COPY being signoff/secmask.toml with the layout keys of both cells, commit 7815038; both trees hold the same circuits and layout)
-   :header-rows: 1
-
-   * - Figure
-     - tt, 6 dies
-     - slow, 6 dies
-     - fast, 2 dies
-     - Limit or budget
-   * - Residual offset
-     - −0.70 to +0.18 mV
-     - −0.83 to +0.45 mV
-     - +0.18, −0.28 mV
-     - ±2 mV
-   * - Masking threshold, each sign
-     - 6.64 to 8.31 mV
-     - 7.90 to 8.99 mV
-     - 7.03 to 7.57 mV
-     - 5 to 9 mV
-   * - k+ and k−
-     - 9 to 10
-     - 11 to 12
-     - 7 to 8
-     - 3 to 14
-   * - Trim step
-     - 0.68 to 0.75 mV
-     - 0.67 to 0.74 mV
-     - 0.90, 0.93 mV
-     - 1.0 to 1.45 mV (budget)
-   * - V_REF
-     - 6.65 to 7.23 mV
-     - 6.97 to 7.65 mV
-     - 6.15, 6.22 mV
-     - 6.2 to 7.8 mV (budget)
-
-On the extracted core about 47 fF of wiring sits on each integrating node, so the trim step is about two thirds of the schematic's and k is larger. The held reference sits about 1 mV above V_REF, and slow keeps the least margin, 0.01 mV under the 9 mV limit on one die.
+With slow transistors at 1.08 V and 70 °C the row mask_threshold_slow_hot of the sign-off run holds the masking threshold on three dies (README, Results). Over these crossings and the rows, the masking threshold lies highest with slow transistors or with the passives at wcs, where V_REF is high, and lowest at ff with the passives at bcs, where it is low.
 
 .. list-table:: Comparator and switch block without mismatch (``signoff sim signoff/secmask.toml comparator --corner C``, circuits of commit 7815038, schematic)
    :header-rows: 1

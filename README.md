@@ -16,18 +16,18 @@ secmask-sg13 is a 16-bit key-generation PUF macro on IHP SG13G2 for a secure-boo
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 8157615 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7), and the calibration bench has a 5 ns step limit (attempt 8). The spec stage met all 13 rows in 4882 s on 8 cores, and no ngspice run stopped with an error. The sign-off run that `.ci/run` made on a clean clone of commit 096f64e adds the row mask_threshold_slow_hot, which it misses and which stands in `signoff/pending`; every other row gave the same worst figure as in the run of commit 8157615.
+Every figure in this section comes from the sign-off run `signoff run signoff/secmask.toml` that `.ci/run` made on a clean clone of commit 5202491 with an empty HOME (its run logs), unless another run is named. The comparator and switch block are simulated in every row from the netlists that signoff extracts from their layout with capacitance only. The bias, regulator, array and the kit buffers of the benches are schematic, so signoff's own table marks these rows "met on the schematic". The key, clock and power figures come from the whole circuit with the controller acting through d_cosim. The decks with XSPICE devices run at trtol 7 (`doc/attempts/ci_time.md`, attempt 7), and the calibration bench has a 5 ns step limit (attempt 8). The spec stage met all 14 rows in 4954 s on 8 cores, and no ngspice run stopped with an error.
 
 | Row | Limit | Figure | Corners and samples | Source |
 |---|---|---|---|---|
-| residual_offset | ±2 mV | −1.49 to +1.50 mV, met (tt −0.90 to −0.07, slow −1.49 to +1.50, fast −0.62 to +0.36) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold | 5 to 9 mV each sign | 6.67 to 8.89 mV, met (tt 6.79 to 8.00, slow 7.58 to 8.89, fast 6.67 to 7.56) | tt, slow, fast, 6 samples each | extracted core |
-| mask_threshold_slow_hot (signoff/secmask.toml) | 5 to 9 mV each sign | 7.86 to 9.003 mV, missed on sample 2 at c − k (signoff/pending), from the sign-off run of commit 096f64e; six dies of `signoff sim signoff/secmask.toml calibration --corner slow_hot --samples 6` read 6.65 to 9.26 mV (`doc/notes/masking-threshold-slow-hot.md`) | ss, 1.08 V, 70 °C, wcs passives, 3 samples | extracted core |
+| residual_offset | ±2 mV | −0.66 to +0.31 mV, met (tt −0.66 to +0.05, slow −0.40 to +0.31, fast −0.58 to +0.29) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold | 5 to 9 mV each sign | 6.75 to 8.27 mV, met (tt 6.95 to 8.21, slow 6.90 to 8.27, fast 6.75 to 7.74) | tt, slow, fast, 6 samples each | extracted core |
+| mask_threshold_slow_hot (signoff/secmask.toml) | 5 to 9 mV each sign | 7.42 to 8.42 mV, met | ss, 1.08 V, 70 °C, wcs passives, 3 samples | extracted core |
 | array_sigma | at least 20 mV | 46.2 mV, met | tt, sigma of 40 samples | schematic array, extracted core as its load |
 | key_typical | 1.0 | 1 in every sample, met (10 to 13 qualified bits a die) | tt, 4 samples | extracted core |
 | key_corners | 1.0 | 1 in every sample, met | tt, slow, fast, 2 samples each | extracted core |
 | calibration_clocks | at most 128 | 88 clocks in every sample, met | tt, slow, fast, 2 samples each | extracted core |
-| analog_power | at most 20 uW | 6.65 to 7.15 uW, met (5.54 to 5.55 at slow and 8.19 at fast, not a row) | tt, 4 samples | extracted core |
+| analog_power | at most 20 uW | 9.32 to 9.81 uW, met (7.70 at slow and 11.43 to 11.44 at fast, not a row) | tt, 4 samples | extracted core |
 
 Beside the rows, the calibration bench of the same run gives the following (extracted core, six dies a corner, address 0 held with its own cells). No die ended with cal_error.
 
@@ -35,16 +35,16 @@ Beside the rows, the calibration bench of the same run gives the following (extr
 |---|---|---|---|---|
 | V_REF (vref_mv) | 6.65 to 7.22 mV | 6.97 to 7.63 mV | 6.01 to 6.42 mV | 6.2 to 7.8 mV |
 | k+ and k− (mask_step_plus, mask_step_minus) | 9 to 11 | 10 to 13 | 6 to 8 | 3 to 14 |
-| mean trim step over c ± k (trim_step_mv) | 0.67 to 0.73 mV | 0.65 to 0.73 mV | 0.89 to 0.92 mV | 1.0 to 1.6 mV |
+| mean trim step over c ± k (trim_step_mv) | 0.69 to 0.73 mV | 0.59 to 0.67 mV | 0.87 to 0.93 mV | 1.0 to 1.6 mV |
 | calibrated code (trim_code) | 13 to 44 | 13 to 49 | 16 to 42 | 6 to 57 |
-| comparator offset (comparator_offset_mv) | −8.8 to +13.2 mV | −12.3 to +12.2 mV | −9.4 to +14.2 mV | 5.5 mV sigma |
-| residual against the ±0.75 mV budget | −0.90 to −0.07 mV | −1.49 to +1.50 mV | −0.62 to +0.36 mV | ±0.75 mV |
+| comparator offset (comparator_offset_mv) | −8.8 to +13.3 mV | −11.0 to +11.8 mV | −9.4 to +14.4 mV | 5.5 mV sigma |
+| residual against the ±0.75 mV budget | −0.66 to +0.05 mV | −0.40 to +0.31 mV | −0.58 to +0.29 mV | ±0.75 mV |
 | held cell currents (cell_current_na) | 35 to 128 nA | 26 to 106 nA | 48 to 151 nA | |
 | reference against equalize common mode (reference_cm_shift_mv) | 1.1 to 3.5 mV | 0.1 to 2.4 mV | 3.3 to 8.1 mV | within 10 mV |
 | input common mode in equalize mode (equalize_cm_mv) | 161 to 186 mV | 237 to 261 mV | 74 to 99 mV | 50 to 450 mV |
 | VX at clock 18, the start of the search, against its final value (vx_error_mv, key bench) | −3.6 to +3.4 mV | −0.8 to +3.2 mV | −2.3 to +3.7 mV | within 5 mV |
 
-At slow five of six dies end more than a step from the code that nulls their read threshold (residuals of −1.49 to +1.50 mV with steps of 0.65 to 0.73 mV), and one tt die ends at −0.90 mV, against the ±0.75 mV budget, as if the search in equalize mode and the reads saw different thresholds or steps. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
+Every die ends within the ±0.75 mV residual budget, since the reads now evaluate on every clock as the search does; when they evaluated only on their decision clocks, five slow dies ended more than a step from their null, at up to ±1.5 mV (sign-off run of commit 8157615). The trim step that the reads see is now the clocked one, 0.59 to 0.67 mV at slow against the 0.65 to 0.73 mV that the rested reads saw then. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
 
 The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
 
@@ -54,11 +54,11 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 |---|---|---|---|
 | logic_bench | 0 failures | 0, met | RTL, around the behavioural die of `tb/secmask_die.sv` and around `model/secmask_model.sv` over 40 noiseless dies (`tb/secmask_model_tb.sv`) |
 | logic_reset | 0 unknown outputs | 0, met | RTL |
-| flow_setup_slack | at least 0 ns | 9.63 ns, met (slow 9.63, fast 9.85) | routed, slow and fast Liberty with 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.124 ns, met (slow 0.369, fast 0.124) | routed, slow and fast Liberty with 5 % derate |
+| flow_setup_slack | at least 0 ns | 9.64 ns, met (slow 9.64, fast 9.86) | routed, slow and fast Liberty with 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.129 ns, met (slow 0.385, fast 0.129) | routed, slow and fast Liberty with 5 % derate |
 | flow_violations | 0 | 0, met | detailed router |
 
-The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,683 um² of cells on a die of 204.6 × 204.6 um, which holds the flow's 17.5 um ring margin.
+The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,557 um² of cells on a die of 41,317 um², which holds the flow's 17.5 um ring margin.
 
 The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.62 to +1.19 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.62 to +0.10, slow −0.47 to +1.19, fast −0.48 to +0.05 mV), whose comparator decides on every clock as the controller runs it. The trim steps of that run are 0.75 to 0.79 mV at tt, 0.67 to 0.73 mV at slow and 0.94 to 0.99 mV at fast. Slow sample 4 ends 1.78 steps from its null, so its search in equalize mode and its reads see thresholds nearly two steps apart (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator also evaluates on every clock, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
 
@@ -220,7 +220,7 @@ The model bench (`scripts/model_bench.py`, a command bench on the switch block a
 
 The comparator is evaluated as the controller runs it, on every clock of one transient with comp_en high, because its first evaluation after rest sees another threshold than the evaluations that follow on later clocks (`doc/notes/model-bench-clocked-evaluation.md`). The deck first runs the controller's search on the transistors: two clocks at code 32 in equalize mode with comp_en low, which rises with the first trial, six trials of five decisions kept on a majority of 1, and the k+ and k− searches in reference mode with the centring unit in, each decision read just after the rising edge that ends its clock, where the next code is set. On the clocks that follow it bisects the read-mode threshold at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 and with the centring unit in, one probe a clock. Each code is first held for one clock at the input of its first probe, and each probe's input is set 29.4 ns after the falling edge of the clock before, once that clock's decision and kick have been read. Every threshold is judged at the input held as the evaluation starts. V_REF for the model is the mean input held at the start of the later four evaluations of each reference trial. Every decision must trip the latch on one side and bring DEC to that side's rail, or the run stops with an error. Once the first decisions of a span agree, the span's edge on that side is probed, and a span that the threshold has missed is followed by single probes stepping outward until a decision turns, after which the bracket is halved to the span's own resolution. The script then writes the die's parameter file with no noise, runs the controller with the model in Icarus and compares the results. A run takes 149 to 151 clocks on a sound die, 72 of them in the search.
 
-The figures below are from `signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2` on the commit that made the bench clocked (model against the extracted core, signoff's default seed, the same dies as in the sign-off runs before it).
+The figures below are from `signoff sim signoff/secmask.toml model --corner tt,slow,fast --samples 2` on the commit that made the bench clocked (model against the extracted core, signoff's default seed, the same dies as in the sign-off runs before it). The sign-off run of commit 5202491 gave the same codes and masking steps.
 
 | Corner | Sample | Transistor code | Model code | trim_code_error | k+ transistor, model | k− transistor, model | Held V_REF, + and − | Step, codes 24 to 40 |
 |---|---|---|---|---|---|---|---|---|
@@ -231,7 +231,7 @@ The figures below are from `signoff sim signoff/secmask.toml model --corner tt,s
 | fast | 1 | 24 | 24 | 0 | 8, 8 | 7, 7 | 7.48, 6.55 mV | 0.90 mV |
 | fast | 2 | 45 | 44 | 1 | 8, 8 | 6, 6 | 7.68, 6.27 mV | 0.91 mV |
 
-model_trim_code (at most 1 code) is met on all six dies, and the masking steps differ by at most one code. The step over codes 24 to 40 is that of the macro's calibration bench at the same corner (0.67 to 0.73 mV at tt, 0.65 to 0.73 mV at slow), and the centring step is 0.24 to 0.34 mV at tt and slow, about half a step. Evaluated once from the operating point, the same dies gave steps of 0.89 to 0.92 mV at tt and 1.04 to 1.06 mV at slow and put the threshold at code 32 of slow sample 2 at −27.5 mV against −12.6 mV clocked, so the transistor code of that die moved from 57 to 51. The drawn threshold shift of the FIA device is the same after the search and after the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array.
+model_trim_code (at most 1 code) is met on all six dies, and the masking steps differ by at most one code. The step over codes 24 to 40 is that of the macro's calibration bench at the same corner (0.69 to 0.73 mV at tt, 0.59 to 0.67 mV at slow, its reads evaluating on every clock), and the centring step is 0.24 to 0.34 mV at tt and slow, about half a step. Evaluated once from the operating point, the same dies gave steps of 0.89 to 0.92 mV at tt and 1.04 to 1.06 mV at slow and put the threshold at code 32 of slow sample 2 at −27.5 mV against −12.6 mV clocked, so the transistor code of that die moved from 57 to 51. The drawn threshold shift of the FIA device is the same after the search and after the curve in every run. These dies are other mismatch draws than those of the calibration bench, and the model bench's source stands in for the array.
 
 The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines of the bit-4 trim group at their driver, so the threshold falls by 16 units where a code sets bit 4. In the faults stage of the sign-off run of commit ae5f07d, the patched copy gave trim_code_error of 4 codes on sample 1 at tt, slow and fast (transistor code 31, model 27) and 0 on sample 2 (code 63 both), so model_trim_code fails.
 
@@ -239,32 +239,32 @@ The fault `tests/faults/trim_select_crossed.patch` crosses the two select lines 
 
 The reliability bench (`scripts/reliability_bench.py`) runs the model with the controller over 1000 dies (seeds 1 to 1000). Each die is enrolled at 1.20 V and 27 °C and reread at every combination of 1.08, 1.20 and 1.32 V and 0, 27 and 70 °C. Every reread runs the whole sequence, search and reference phase included, as the macro does at each power-up. The testbench draws each die's comparator from the calibration bench of the sign-off run of commit e19495f at tt on the extracted core (trim step 0.705 ± 0.016 mV, comparator offset 1.7 ± 8.4 mV, V_REF 7.0 ± 0.19 mV) and its tau_ns from 12.4 to 46.0 ns (array bench, schematic core), and the model draws the array. ber counts the key bits that differ from enrolment among the bits flagged stable at enrolment. The 14 mV window record flags instead every bit whose enrolled difference lies within ±7 mV of the calibrated threshold, a window of 2δ = 14 mV as Zambrano et al. define it ("A Physical Unclonable Function Based on a Differential Subthreshold PMOS Array with 9.73 × 10−4 Stabilized BER and 1.3 pJ/bit in 65 nm", Section 3.2).
 
-The figures below are from `signoff sim signoff/secmask.toml reliability --corner tt` on commit fd67c6b (model, about 1.3 CPU minutes).
+The figures below are from the reliability bench of the sign-off run that `.ci/run` made on a clean clone of commit 5202491 (model), whose controller evaluates the comparator on every clock of a read from clock 2, so each read takes eight input-pair kicks where it took three.
 
 | Figure | Value | Row or comparison |
 |---|---|---|
-| ber | 2.4 × 10⁻⁴ (31 errors in 126 945 reads) | model_ber, at most 10⁻³ (stretch), met |
-| masked_fraction | 0.118 | |
-| ones_fraction | 0.501 | |
+| ber | 2.5 × 10⁻⁴ (32 errors in 126 792 reads) | model_ber, at most 10⁻³ (stretch), met |
+| masked_fraction | 0.120 | |
+| ones_fraction | 0.502 | |
 | inter_die_hd | 0.500 | model_inter_die_hd, 0.45 to 0.55 (stretch), met |
-| native_ber (every bit) | 0.019 | |
+| native_ber (every bit) | 0.020 | |
 | cal_error_fraction | 0.085 | at most 0.1 % (architecture budget), missed |
-| window14_ber | 0 (no error in about 127 000 reads) | 9.73 × 10⁻⁴ in the 65 nm paper (Table 2), measured with a 14 mV window and spatial majority voting of three |
+| window14_ber | 1.6 × 10⁻⁵ (2 errors in about 127 000 reads) | 9.73 × 10⁻⁴ in the 65 nm paper (Table 2), measured with a 14 mV window and spatial majority voting of three |
 | window14_masked_fraction | 0.116 | 0.19 in the 65 nm paper (Table 2) |
 
 | Supply | Temperature | ber | window14_ber |
 |---|---|---|---|
-| 1.08 V | 0 °C | 7.1 × 10⁻⁵ | 0 |
-| 1.08 V | 27 °C | 2.8 × 10⁻⁴ | 0 |
-| 1.08 V | 70 °C | 4.3 × 10⁻⁴ | 0 |
-| 1.20 V | 0 °C | 3.5 × 10⁻⁴ | 0 |
-| 1.20 V | 27 °C | 2.8 × 10⁻⁴ | 0 |
-| 1.20 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
-| 1.32 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
-| 1.32 V | 27 °C | 2.1 × 10⁻⁴ | 0 |
-| 1.32 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
+| 1.08 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.08 V | 27 °C | 1.4 × 10⁻⁴ | 7.1 × 10⁻⁵ |
+| 1.08 V | 70 °C | 2.1 × 10⁻⁴ | 0 |
+| 1.20 V | 0 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.20 V | 27 °C | 1.4 × 10⁻⁴ | 0 |
+| 1.20 V | 70 °C | 5.0 × 10⁻⁴ | 7.1 × 10⁻⁵ |
+| 1.32 V | 0 °C | 2.1 × 10⁻⁴ | 0 |
+| 1.32 V | 27 °C | 5.0 × 10⁻⁴ | 0 |
+| 1.32 V | 70 °C | 2.8 × 10⁻⁴ | 0 |
 
-With the extracted core's step of about 0.7 mV and k of about 10, the calibrated code must lie within about 10 to 53, about ±15 mV of comparator offset, and 8.5 % of the dies end with cal_error (signoff/pending). The sign-off run of commit ae5f07d printed the same ber, inter_die_hd and cal_error_fraction. The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
+With the extracted core's step of about 0.7 mV and k of about 10, the calibrated code must lie within about 10 to 53, about ±15 mV of comparator offset, and 8.5 % of the dies end with cal_error (signoff/pending). With the earlier controller, which evaluated only on the decision clocks of a read, the bench gave a ber of 2.4 × 10⁻⁴ (31 errors), the same inter_die_hd and cal_error_fraction, and no error in the 14 mV window record (`signoff sim signoff/secmask.toml reliability --corner tt` on commit fd67c6b). The errors come from the noise estimate, as the rate at 1.20 V and 27 °C shows. The kit's mismatch model moves a pair in the linear range by only a few µV/K and about 0.1 mV/V (the array runs above), so the record holds none of the polarity flips with supply and temperature that the 65 nm paper reports from silicon over the wider range of 0.8 to 1.3 V and 0 to 75 °C. Its stabilised figure includes majority voting, which this macro does not have. The flagged bits are those whose k-step decisions disagreed at enrolment, and the masking step there is about 7 mV each side, so it is close to the 14 mV window in width.
 
 ## Tools and commands
 

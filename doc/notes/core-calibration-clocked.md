@@ -54,4 +54,4 @@ The old deck, rerun by hand from the same slow run folders (`ngspice -b run.sp` 
 | slow 5 | 44 | 39 | +0.219 | −0.212 | 1.047 | 0.677 | 82 |
 | slow 6 | 41 | 37 | +0.219 | −0.470 | 1.078 | 0.712 | 83 |
 
-core_residual_offset (±2 mV) is met on all 18 dies of the clocked bench. On samples 1 and 2 of each corner the codes are those of the clocked transistor search of the model bench on the same dies (`doc/notes/model-bench-clocked-evaluation.md`). The only first decision against its majority is that of slow 4 at code 32, the one decision after rest. On that die the search in equalize mode keeps code 39, while the reads put the thresholds at codes 38 and 39 at +0.52 and +1.19 mV, so the search and the reads see thresholds nearly two steps apart.
+core_residual_offset (±2 mV) is met on all 18 dies of the clocked bench. On samples 1 and 2 of each corner the codes are those of the clocked transistor search of the model bench on the same dies (`doc/notes/model-bench-clocked-evaluation.md`). The only first decision against its majority is that of slow 4 at code 32, the one decision after rest. On that die the search in equalize mode keeps code 39, while the reads, each then one evaluation after idle clocks, put the thresholds at codes 38 and 39 at +0.52 and +1.19 mV, so the search and the reads saw thresholds nearly two steps apart. With each read decision following an evaluation at its code (commit 352b3bb), the same die ends at code 39 with +0.11 mV (sign-off run of commit 5202491).
