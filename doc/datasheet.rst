@@ -299,9 +299,9 @@ Transient runs are noiseless, so the noise enters only the model's error records
 Key, clocks and power
 ---------------------
 
-The whole macro runs from supply ramps of 1 µs to done in the key bench, with the controller acting through d_cosim. A bit counts as correct when its pair difference is beyond 11 mV and it is reported stable with the sign of its difference.
+The whole macro runs from supply ramps of 1 µs to done in the key bench, with the controller acting through d_cosim. A bit counts as correct when its pair difference is beyond 11 mV and it is reported stable with the sign of its difference. The comparator evaluates on eight of the ten clocks of every bit; when it evaluated only on the three decision clocks, the analog power was 6.65 to 7.15 µW at tt (sign-off run of commit 8157615, extracted core).
 
-.. list-table:: Whole macro (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 75a0fdd, key bench, schematic)
+.. list-table:: Whole macro (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 5202491, key bench, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -320,14 +320,14 @@ The whole macro runs from supply ramps of 1 µs to done in the key bench, with t
      - 88
      - at most 128
    * - Analog supply power, one bit per µs
-     - 3.64 to 3.74 µW
-     - 3.05 to 3.10 µW
-     - 4.50 to 4.57 µW
+     - 9.32 to 9.81 µW
+     - 7.70 µW
+     - 11.43 to 11.44 µW
      - at most 20 µW at tt
    * - VX at the start of the search against its final value
      - −3.6 to +3.4 mV
      - −0.8 to +3.2 mV
-     - −2.4 to +3.6 mV
+     - −2.3 to +3.7 mV
      - within 5 mV (budget)
 
 .. image:: key_map.png

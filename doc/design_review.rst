@@ -21,7 +21,7 @@ The architecture was reviewed against the specification and the locked limits be
      - critical
      - Calibrating with the inputs tied to OUTL of address 0 runs the search near 0.05 V on a die whose address-0 pair is railed, where the FIA NMOS half is cut off, so the nulled offset is not the read offset.
      - Equalize mode also ties OUTL to OUTR, so the search runs at the balanced common mode.
-     - The key bench over samples. The comparator bench (``signoff sim signoff/secmask.toml comparator --corner tt --at common_mode=0.12`` and ``=0.35``, no mismatch) gives a residual of -0.005 and -0.013 mV at the two ends, but at 0.35 V its trim step is 2.26 to 3.17 mV, outside the 1.0 to 1.45 mV budget. The array's own common mode spans 76.4 to 257.1 mV over the crossings (``doc/crossings.md``, ``make crossings`` on commit 416d807). The calibration bench runs the whole macro at the array's own common mode, and its runs cover both ends of that range: 252 to 261 mV at slow and 76.5 to 84 mV at fast (``signoff sim signoff/secmask.toml calibration --corner C -j 3`` on commit 7815038, six dies each), and 254 to 257 mV at ss 1.32 V 0 °C and 78 to 80 mV at ff 1.08 V 70 °C (``make crossings``). The residual is -1.26 to +0.62 mV in all of them, within the ±2 mV limit (schematic). The comparator bench's larger step at 0.35 V lies outside the range the array reaches.
+     - The key bench over samples. The comparator bench (``signoff sim signoff/secmask.toml comparator --corner tt --at common_mode=0.12`` and ``=0.35``, no mismatch) gives a residual of -0.005 and -0.013 mV at the two ends, but at 0.35 V its trim step is 2.26 to 3.17 mV, outside the 1.0 to 1.45 mV budget. The array's own common mode spans 76.3 to 257.1 mV over the crossings (``doc/crossings.md``, ``make crossings`` on commit 352b3bb). The calibration bench runs the whole macro at the array's own common mode, and its runs cover both ends of that range: 252 to 261 mV at slow and 76.5 to 84 mV at fast (``signoff sim signoff/secmask.toml calibration --corner C -j 3`` on commit 7815038, six dies each), and, on the extracted core, 238 to 261 mV at ss 1.32 V 0 °C and 76 to 99 mV at ff 1.08 V 70 °C (``make crossings`` on commit 352b3bb). The residual is -1.26 to +0.62 mV in all of them, within the ±2 mV limit. The comparator bench's larger step at 0.35 V lies outside the range the array reaches.
    * - 3
      - critical
      - A capacitor trim on the FIA outputs does not move the threshold, because the floating reservoir carries no common-mode current. The search would end at code 0 or 63.
@@ -46,7 +46,7 @@ The architecture was reviewed against the specification and the locked limits be
      - major
      - Long lv NMOS loads sit at 0.06 to 0.22 V, and even minimum loads span 0.17 to 0.41 V over corners, below the planned comparator range. The cells below the selected one lower the array sigma to about 30 mV.
      - The comparator input range is taken from the array DC sweep (0.05 to 0.45 V), and the sigma target is 30 mV at tt.
-     - The array_sigma row, and ``benches/array.sp`` printing the common mode and gain, at slow and fast and at the crossings by ``make crossings`` (common mode 76 to 257 mV, gain 1.64 to 1.97, ``make crossings`` on commit 416d807). The calibration runs at both ends of that range are listed under fault 2.
+     - The array_sigma row, and ``benches/array.sp`` printing the common mode and gain, at slow and fast and at the crossings by ``make crossings`` (common mode 76 to 257 mV, gain 1.64 to 1.97, ``make crossings`` on commit 352b3bb). The calibration runs at both ends of that range are listed under fault 2.
    * - 8
      - minor
      - With VX at 0.60 V at ss, the selected cell has 38 mV across it and works in triode, because the unselected cells below it hold its drain near their threshold.

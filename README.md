@@ -46,7 +46,7 @@ Beside the rows, the calibration bench of the same run gives the following (extr
 
 Every die ends within the ±0.75 mV residual budget, since the reads now evaluate on every clock as the search does; when they evaluated only on their decision clocks, five slow dies ended more than a step from their null, at up to ±1.5 mV (sign-off run of commit 8157615). The trim step that the reads see is now the clocked one, 0.59 to 0.67 mV at slow against the 0.65 to 0.73 mV that the rested reads saw then. The trim step misses its budget at every corner, V_REF falls below 6.2 mV on two fast dies, and the comparator offset spreads far beyond its budget (signoff/pending). held_reference_mv, the input difference as the comparator starts to evaluate in each reference search, reads 3.6 to 10.8 mV over all dies, while k+ and k− stay within two codes of each other, so it holds more than the error of the hold (`doc/notes/calibration-held-address.md`).
 
-The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core. Their figures in `doc/datasheet.rst` and `doc/crossings.md` (`make crossings` on commit 416d807) are from the schematic.
+The array bench at tt (40 samples, same run, the extracted comparator and switch block as the array's load) gives a die_offset_mv sigma of 6.5 mV, tau_ns of 27.8 to 239 ns (tau_balanced_ns, the same die with balanced load currents, 20.8 to 78.8 ns), a common mode of 133 to 194 mV, a gain of 1.68 to 2.31 and 31.7 to 33.5 fF on each output, against 21.0 to 23.0 fF with the schematic core. The extracted core fires about 5 ns after the falling clock edge at tt, against 1.5 ns on the schematic (`doc/notes/model-bench-extracted-decision.md`). The comparator, railed-bit and array-noise benches are not rerun on the extracted core, and their figures in `doc/datasheet.rst` are from the schematic. `doc/crossings.md` (`make crossings` on commit 352b3bb) runs the extracted core.
 
 The controller rows come from the logic bench (Icarus, RTL) and the flow bench (the stock OpenROAD flow, routed and extracted by the flow's own RC rules) of the same run.
 
@@ -60,13 +60,13 @@ The controller rows come from the logic bench (Icarus, RTL) and the flow bench (
 
 The worst setup path is the 10 ns bound on rst_n into the synchroniser. The routed controller has 12,557 um² of cells on a die of 41,317 um², which holds the flow's 17.5 um ring margin.
 
-The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.62 to +1.19 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.62 to +0.10, slow −0.47 to +1.19, fast −0.48 to +0.05 mV), whose comparator decides on every clock as the controller runs it. The trim steps of that run are 0.75 to 0.79 mV at tt, 0.67 to 0.73 mV at slow and 0.94 to 0.99 mV at fast. Slow sample 4 ends 1.78 steps from its null, so its search in equalize mode and its reads see thresholds nearly two steps apart (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator also evaluates on every clock, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
+The core configuration `signoff/secmask_core.toml` of the same `.ci/run` ended SIGNOFF PASS. DRC and LVS pass for both cells, and core_residual_offset (±2 mV) is met at −0.42 to +0.15 mV over the 18 dies of `benches/core_calibration.sp` (tt −0.42 to +0.13, slow −0.26 to +0.11, fast −0.18 to +0.15 mV), whose comparator decides on every clock as the controller runs it, each read decision after an evaluation at its code. The trim steps of that run are 0.71 to 0.73 mV at tt, 0.61 to 0.67 mV at slow and 0.90 to 0.94 mV at fast. Slow sample 4, which ended 1.78 steps from its null when the reads followed idle clocks, now ends at +0.11 mV (`doc/notes/core-calibration-clocked.md`). The model bench, whose comparator also evaluates on every clock, sees the same trim step as the macro's calibration bench (README, Model against the transistors). The larger step that it saw when every decision was one evaluation from the operating point, 0.89 to 1.11 mV, belongs to a comparator that has rested, which the chip never runs.
 
-Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 8002 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
+Four faults are planted by signoff in copies of the project, and the same `.ci/run` caught each. Array cells drawn ten times too wide (`tests/faults/array_cells_wide.patch`) bring array_sigma to 13.0 mV. A reset synchroniser reduced to one flop (`tests/faults/reset_single_flop.patch`) gives 5919 logic_bench failures. The select lines of the bit-4 trim group crossed at their driver in the schematic and the layout alike (`tests/faults/trim_select_crossed.patch`, with `make layout`) give trim_code_error of 4 codes on one die at each corner (transistor code 31, model 27) and 0 on the other, so model_trim_code fails. In `signoff/secmask_core.toml`, a trim unit's switch drawn off its integrating line (`tests/faults/trim_unit_open_drain.patch`) fails the comparator's LVS. Every open item stands in `signoff/pending`, which CI prints with its reason for each, together with the figures above that miss their budget.
 
 ### Run time
 
-`.ci/run` on a clean clone of commit 096f64e, which adds three calibration runs at slow_hot, took 5616 s on 8 cores with nothing else on the machine: the spec stage of signoff/secmask.toml 4648 s (SIGNOFF OPEN, its one open item being the row mask_threshold_slow_hot), its faults 957 s, and the spec stage of signoff/secmask_core.toml 5368 s (SIGNOFF PASS). The machine ran faster than on the day of the run below, which did less work, so the two totals do not measure the cost of the new runs; each took about 600 CPU seconds in the `signoff sim` run of the same dies.
+`.ci/run` on a clean clone of commit 5202491 took 6398 s on 8 cores, with nothing beside it but document edits and one package install, and both configurations ended SIGNOFF PASS: the spec stage of signoff/secmask.toml 4954 s, its faults 1435 s, and beside them the spec stage of signoff/secmask_core.toml 6147 s. That is within the 7200 s limit of a landing, with 802 s to spare, and misses the 60 minute budget and the 30 minute aim (signoff/pending, ci_time). Its calibration runs ended after 27 to 33 minutes of wall time, its key runs after 46 to 47 and its core calibration runs after 6 to 16. Against the earlier runs, the controller now evaluates the comparator on eight clocks of each read instead of three. Run side by side with the earlier controller, that took 19 to 29 % more CPU time a calibration run and 13 to 17 % a key run (`doc/attempts/mask_threshold_slow_hot.md`, attempt 4), and the core calibration bench, which reads the same way, took 13.0 against 14.0 CPU minutes for two tt dies. The row mask_threshold_slow_hot adds three calibration runs. The faults stage, whose benches did not change, took 957 s in the run of commit 096f64e (5616 s in all, spec 4648 s) and 1786 s in the run below, so the machine's speed on the day moves the total as much as these changes.
 
 `.ci/run` on a clean clone of commit 8157615 took 6679 s on 8 cores, with nothing else on the machine. Both configurations ended SIGNOFF PASS. That is within the 7200 s limit of a landing, but the 30 minute aim and the 60 minute budget are missed (signoff/pending, ci_time). `make signoff` runs signoff with `-j 18` on `signoff/secmask.toml` and, beside it, with `-j 2` on `signoff/secmask_core.toml`. The spec stage of signoff/secmask.toml took 4882 s and its faults 1786 s. The spec stage of signoff/secmask_core.toml ended after 6298 s, while the faults of the other configuration were still running.
 
@@ -126,7 +126,7 @@ The trim puts code c units on the left integrating node and 63 − c on the righ
 |---|---|---|---|
 | array | `benches/array.sp` | Bias, regulator and array in the top, read path idle | difference_mv (array_sigma), die_offset_mv, tau_ns, tau_balanced_ns (the same die with its load currents balanced by a bench current), settle_error_250_mv, common mode, gain, cell current, output capacitance, VG margin, selected-cell source-drain voltage for rows 0 and 3, IBIAS pin voltage (ibias_mv) |
 | calibration | `benches/calibration.sp` | The whole top and the controller through d_cosim. Address 0 is held, its lines tied through 1 kΩ to the logic supply or ground, so its own cells carry their current at every corner and sample, and two bench current sources add only the difference that the bisection needs. One transient runs the search and the reference phase, then bisects the read thresholds at c + k, c − k and c over the read phase, one bit at a time until every interval is within 0.5 mV (ten bits at most), each step judged at the input seen 1 ns before the decision. The brackets start 5 mV wide around 0 at c and around ±(vref_mv + 0.5 mV) at c ± k and step outward while a bound has not moved. Every device up to the macro stands in the same order as in the key bench, so a sample is the same die in both | residual_mv, mask_mv for each sign, trim_code, mask_step_plus, mask_step_minus, cal_error, vref_mv, held_reference_mv (the input difference as the comparator starts to evaluate in each reference search), cell_current_na of each side, trim_step_mv, comparator_offset_mv, equalize_cm_mv, reference_cm_shift_mv, read_bits and read_gain_mv_per_na |
-| calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. One clocked transient runs the controller's search in equalize mode, five decisions a trial on consecutive clocks with comp_en raised at the first trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in, each probe one evaluation after a clock in equalize mode and a clock in read mode with comp_en low | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns, search_first_disagree |
+| calibration (core) | `benches/core_calibration.sp` | The switch block and comparator alone in `signoff/secmask_core.toml`, behind the array's output resistance and common mode at the corner (chosen by the supply), driven through kit buffers. One clocked transient runs the controller's search in equalize mode, five decisions a trial on consecutive clocks with comp_en raised at the first trial, then bisects the read threshold at c, c + 1 and c − 1 with the centring unit in, each probe a clock in equalize mode with comp_en low and then two evaluations in read mode at the probe's code, the second deciding, as each read decision of the controller follows an evaluation at its code | residual_mv (core_residual_offset), trim_code, trim_step_mv, residual_steps, code_offset (c − 31.5), slowest_decision_ns, search_first_disagree |
 | key | `benches/key.sp` | The whole top with the controller through d_cosim, from supply ramps of 1 µs to done | correct_fraction (by `scripts/key_figures.py`), cal_clocks, analog_power_uw, vx_error_mv (VX at clock 18, the start of the search, against its final value), trim_code, mask steps and the difference, key and stable flag of every bit |
 | comparator | `benches/comparator.sp` | Switch block and comparator with bench trim codes | thresholds at codes 0, 32 and 63, trim steps, centring step, shorted-input decisions, V_REF, decision time, power |
 | railed_bit | `benches/railed_bit.sp` | The whole top, from a railed bit to an 11 mV opposite bit | the three decisions of the second bit |
