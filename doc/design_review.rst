@@ -159,6 +159,6 @@ The layout by halves, the budgets on the extracted core and the CI time were rev
      - model_trim_code at every corner.
    * - 24
      - minor
-     - With slow transistors at 70 °C the masking threshold reached 9.003 mV: the reads rest the comparator two clocks, the searches do not, and the rested step is about 12 % larger.
-     - Reads evaluate on every clock from clock 2 of each bit, as the searches do.
-     - Row mask_threshold_slow_hot, three dies; ``make crossings``.
+     - At ss, 1.08 V, 70 °C the masking threshold reached 9.003 mV: reads rested the comparator, searches did not, and the rested step is 12 % larger.
+     - Reads evaluate on every clock from clock 2.
+     - Row mask_threshold_slow_hot; ``make crossings``.

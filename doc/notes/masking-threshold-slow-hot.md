@@ -45,3 +45,11 @@ Commit 352b3bb: the controller raises comp_en at clock 2 of each bit and keeps i
 | 3 | 46 | 12, 12 | 7.31 | −0.37 | 7.92, 7.42 | 0.59 |
 
 The comparator now evaluates on eight clocks of each bit instead of three, which raises the analog power and the run time of every calibration and key run (README, Results and Run time).
+
+## Runs after the fix
+
+- `.ci/run` on a clean clone of commit 5202491 (empty HOME): both configurations SIGNOFF PASS in 6398 s. mask_threshold_slow_hot reads 7.42 to 8.42 mV on its three dies, mask_threshold 6.75 to 8.27 mV and residual_offset −0.66 to +0.31 mV over tt, slow and fast (six dies each), and core_residual_offset −0.42 to +0.15 mV over 18 dies, all extracted core. Every die of both benches now ends inside the ±0.75 mV residual budget.
+- `make crossings` on commit 352b3bb (extracted core, two dies a case): the masking threshold reads 6.34 to 8.37 mV at ss 1.32 V 0 °C and 70 °C, ff 1.08 V 70 °C and 0 °C, and tt with the passives at wcs and bcs (`doc/crossings.md`). ff at 1.32 V and 0 °C and tt away from 1.20 V and 27 °C were not run.
+- Analog power at tt rose from 6.65 to 7.15 uW to 9.32 to 9.81 uW (limit 20 uW), at slow from 5.54 to 7.70 uW and at fast from 8.19 to 11.44 uW.
+- The mean trim step over c ± k that the calibration bench reads is now the clocked step the searches use: 0.59 to 0.67 mV at slow against 0.65 to 0.73 mV before (sign-off run of commit 8157615), 9 % lower at the low end, against the listed 1.0 mV budget (signoff/pending, trim_step_budget). The circuit's step did not change; the reads no longer see the rested one.
+- CPU time: 19 to 29 % more a calibration run and 13 to 17 % a key run in runs side by side (doc/attempts/mask_threshold_slow_hot.md, attempt 4), about 3,700 CPU s of a sign-off run; the core calibration bench kept its cost (13.0 against 14.0 CPU minutes for two tt dies).
