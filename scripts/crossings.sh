@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Runs the array and calibration benches at the crossings of the specification's ranges and
 # writes doc/crossings.md. CASES cases run at once, each on JOBS simulations with its own folder
-# and section file, and the sections are joined in the order listed. A run that fails is written down with its error,
-# never left out.
+# and section file, and the sections are joined in the order listed. A run that fails is written
+# down with its error, never left out.
 set -u
 config=signoff/secmask.toml
 out=build/crossings
