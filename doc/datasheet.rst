@@ -105,7 +105,7 @@ Each reference search finds the last code below V_REF, so each truncates by up t
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 70 °C, at bcs), and slow_hot (ss, 1.08 V, 70 °C, at wcs) for the masking threshold. Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
+The corners are tt (1.20 V, 27 °C), slow (ss, 1.08 V, 0 °C, resistors and capacitors at wcs), fast (ff, 1.32 V, 70 °C, at bcs) and, for the masking threshold, slow_hot (ss, 1.08 V, 70 °C, at wcs). Mismatch uses the fixed seeds of the sign-off tool, so a sample number is the same die in every run of a bench. Unless stated otherwise the figures are from the schematic, in which the comparator and switch block carry no wire capacitance.
 
 .. list-table:: Calibration (``signoff run signoff/secmask.toml`` by ``.ci/run`` on a clean clone of commit 5202491, calibration bench, extracted core)
    :header-rows: 1
